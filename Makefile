@@ -1,0 +1,63 @@
+# ============================================================================
+# Makefile : chainsizer build from source into build/
+# ============================================================================
+
+PYTHON ?= python3
+CELLS  := vco_pair vco_tail vco_varactor
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layout test signoff check clean varactor-cv
+
+all: netlists layout
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+# xschem needs a writable .xschem folder in HOME and in-memory undo when
+# several runs start together, so each run gets a private HOME under build/.
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist build/home/.xschem
+	cd build/netlist && HOME=$(abspath build/home) xschem -n -s -q -x \
+	    --rcfile ../../xschem/xschemrc \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o . -N $*.spice ../../xschem/$*.sch
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/*.py
+	$(PYTHON) layout/build.py build/gds
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists layout
+	signoff run signoff/vco.toml
+
+check: test signoff
+
+clean:
+	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Studies outside CI
+# ---------------------------------------------------------------------------
+
+varactor-cv: build/netlist/vco_varactor.spice bench/varactor_cv.spice
+	@mkdir -p build/bench
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bench/
+	cd build/bench && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../bench/varactor_cv.spice > varactor_cv.log
+	cat build/bench/varactor_cv.txt

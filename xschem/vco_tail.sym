@@ -1,0 +1,21 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 40 -60 40 -60 -20 {}
+L 7 -80 0 -60 0 {}
+L 7 60 0 80 0 {}
+L 7 60 20 80 20 {}
+B 5 77.5 -2.5 82.5 2.5 {name=TAIL dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=IBIAS dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}
+T {IBIAS} -55 -6 0 0 0.2 0.2 {}
+T {TAIL} 55 -6 0 1 0.2 0.2 {}
+T {VSS} 55 14 0 1 0.2 0.2 {}
+T {@symname} -60 45 0 0 0.25 0.25 {}
+T {@name} -60 -38 0 0 0.25 0.25 {}

@@ -1,0 +1,7 @@
+# ============================================================================
+# xschemrc : project xschem set-up over the kit's
+# ============================================================================
+
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set netlist_dir [pwd]

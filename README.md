@@ -1,0 +1,86 @@
+# chainsizer
+
+chainsizer is a Python sizing tool for cross-coupled LC VCOs. It codes the
+negative-resistance method of the X-band paper (Design and Simulation of an X
+Band LC VCO, sections II and III) and sizes the devices from gm/ID tables swept
+in ngspice in place of the paper's square-law width. The tool proves itself
+with an X-band VCO core on IHP SG13G2 with 1.2 V sg13_lv devices, drawn in
+xschem, laid out with klayout.db scripts and signed off after the kit's DRC,
+LVS and parasitic extraction. The LO buffer beside the VCO follows.
+
+The first central cells of the VCO core are built so far. Their sizes are the
+first-pass budget of the plan until the sizing tool writes them.
+
+## 1. Set-up
+
+The main job builds every netlist and layout from source into build/:
+
+    make
+
+The test command runs the unit tests and then the sign-off whole:
+
+    make check
+
+`signoff` is a required tool. Only a last line of SIGNOFF PASS from
+`signoff run signoff/vco.toml` means signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending with its reason, and that
+list is printed by CI (.ci/run).
+
+## 2. Tools
+
+The following versions were found on the build machine and are the ones the
+flow was run with.
+
+| Tool                  | Version  | Used for                               |
+|-----------------------|----------|----------------------------------------|
+| xschem                | 3.4.7    | schematics, symbols, netlists          |
+| KLayout               | 0.30.8   | DRC deck of the kit (through signoff)  |
+| klayout (Python)      | 0.30.12  | layout scripts under layout/           |
+| Magic                 | 8.3.629  | extraction (through signoff)           |
+| Netgen                | 1.5.321  | LVS (through signoff)                  |
+| ngspice               | 45       | studies and benches                    |
+| signoff               | 1.6c     | sign-off                               |
+| IHP SG13G2 PDK        | 0.3.0    | kit under PDK_ROOT                     |
+| Python                | 3.11.7   | layout scripts, tests                  |
+| pytest                | 9.2.0    | unit tests                             |
+
+numpy, scipy and spicelib are named by the requirements for the sizing code.
+Nothing built so far imports them, so they are not yet installed by CI.
+
+## 3. Cells
+
+Each cell has an xschem schematic with the kit's symbols and a symbol of its
+own under xschem/, and a layout script under layout/ that draws it from own
+primitives (multi-finger MOS, substrate ring, n-well tie ring, via stack).
+The cells and their ports are listed below.
+
+| Cell         | Ports               | Devices (first-pass budget)                                  |
+|--------------|---------------------|--------------------------------------------------------------|
+| vco_pair     | OUTP OUTN TAIL VSS  | two sg13_lv_nmos, w 40 um, l 0.13 um, ng 8, and two dummies  |
+| vco_tail     | TAIL IBIAS VSS      | tail w 60 um, ng 40 and reference w 3 um, ng 2, l 0.5 um      |
+| vco_varactor | VG VTUNE VDD VSS    | one sg13_lv_pmos, w 40 um, l 0.3 um, ng 20                   |
+
+The pair is drawn as two-finger units in the order ABBAABBA sharing the TAIL
+source, with a dummy finger at each end, and sits in a closed p+ substrate
+ring. The tail row has the reference fingers in the middle, with 20 tail
+fingers and one dummy on each side. The varactor half is used in inversion
+mode: the gate VG is AC-coupled to the tank, source and drain are driven by
+VTUNE, and the n-well is held at VDD by its own tie ring inside an outer
+substrate ring.
+
+## 4. Sign-off figures
+
+The following figures were reported by `signoff run signoff/vco.toml`
+(signoff 1.6c) in the run recorded in section 5. Area is the layout's, matched
+devices are counted by LVS after parallel fingers are merged, and wiring
+capacitance is the extracted total.
+
+| Cell         | Area (um2) | Matched devices | Drawn fingers | Wiring (fF) |
+|--------------|------------|-----------------|---------------|-------------|
+| vco_pair     | 100.03     | 4               | 18            | 21.22       |
+| vco_tail     | 203.79     | 4               | 44            | 26.38       |
+| vco_varactor | 165.26     | 1               | 20            | 9.70        |
+
+## 5. Runs
+
+RUNS_PLACEHOLDER

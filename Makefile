@@ -60,4 +60,4 @@ varactor-cv: build/netlist/vco_varactor.spice bench/varactor_cv.spice
 	@mkdir -p build/bench
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bench/
 	cd build/bench && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../bench/varactor_cv.spice > varactor_cv.log
-	cat build/bench/varactor_cv.txt
+	cat build/bench/varactor_cv.txt build/bench/varactor_charge.txt

@@ -4,6 +4,8 @@
 * l 0.3 um, ng 20), swept over VTUNE from 0 to 1.2 V at tt, 27 C:
 *   vco_varactor cell: gate VG at 0.6 V, source and drain on VTUNE, well on VDD
 *   direct tie:        gate on VTUNE, source, drain and well together at 0.6 V
+* The cell's value at both ends is measured a second way, as the charge
+* taken by a 10 mV step of VG, and written to varactor_charge.txt.
 
 .lib cornerMOSlv.lib mos_tt
 .include ../netlist/vco_varactor.spice
@@ -14,7 +16,7 @@
 * ---------------------------------------------------------------------------
 vdd    vdd    0      1.2
 vtune  vtune  0      0
-vgate  vg     0      dc 0.6 ac 1
+vgate  vg     0      dc 0.6 ac 1 pwl(0 0.6 1n 0.6 11n 0.61)
 xcell  vg vtune vdd 0 vco_varactor
 
 * ---------------------------------------------------------------------------
@@ -37,6 +39,19 @@ while step le 24
   let cdirect = -imag(i(vtuned)) / (2 * pi * 1e9) * 1e15
   echo "$&vt $&ccell $&cdirect" >> varactor_cv.txt
   let step = step + 1
+end
+
+* charge check
+echo "vtune_v  ac_fF  charge_fF" > varactor_charge.txt
+foreach vt 0 1.2
+  alter vtune dc = $vt
+  ac lin 1 1e9 1e9
+  let cac = -imag(i(vgate)) / (2 * pi * 1e9) * 1e15
+  set acvalue = "$&cac"
+  tran 20p 12n
+  meas tran qstep integ i(vgate) from=0.5n to=11.5n
+  let ccharge = -qstep / 0.01 * 1e15
+  echo "$vt $acvalue $&ccharge" >> varactor_charge.txt
 end
 quit
 .endc

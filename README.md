@@ -83,4 +83,17 @@ capacitance is the extracted total.
 
 ## 5. Runs
 
-RUNS_PLACEHOLDER
+The figures of section 4 come from the `signoff run signoff/vco.toml` that
+.ci/run started on a clean clone of commit COMMIT on 2026-12-25. It ended in
+SIGNOFF OPEN, with drc, lvs, pex and the open_gate fault passing and every
+spec row open for want of its bench, as signoff/pending lists.
+
+The varactor study is run outside CI and takes a few seconds:
+
+    make varactor-cv
+
+It sweeps one varactor half over VTUNE at tt in the cell's connection and in
+a direct tie, and checks the cell's value at both ends against the charge
+taken by a small gate step. Its figures are given in the design review
+(doc/design_review.rst, section 3), and tests/test_varactor_cv.py runs it
+with the unit tests.

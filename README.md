@@ -93,7 +93,7 @@ The varactor study is run outside CI and takes a few seconds:
     make varactor-cv
 
 It sweeps one varactor half over VTUNE at tt in the cell's connection and in
-a direct tie, and checks the cell's value at both ends against the charge
-taken by a small gate step. Its figures are given in the design review
+a direct tie, and measures the cell's value at both ends a second way, as the
+charge taken by a small gate step. Its figures are given in the design review
 (doc/design_review.rst, section 3), and tests/test_varactor_cv.py runs it
 with the unit tests.

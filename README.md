@@ -84,7 +84,7 @@ capacitance is the extracted total.
 ## 5. Runs
 
 The figures of section 4 come from the `signoff run signoff/vco.toml` that
-.ci/run started on a clean clone of commit COMMIT on 2026-12-25. It ended in
+.ci/run started on a clean clone of commit f4bb020 on 2026-12-25. It ended in
 SIGNOFF OPEN, with drc, lvs, pex and the open_gate fault passing and every
 spec row open for want of its bench, as signoff/pending lists.
 

@@ -83,8 +83,9 @@ given.
      - Size faults build with the whole chain from the schematic. The
        open_gate fault needs only ``make layout`` because the sign-off
        extracts from the GDS it judges.
-     - open_gate caught by lvs:vco_pair in the run of section 4. The size
-       faults (chainsizer:fault:half_tail_amplitude and others).
+     - open_gate caught by lvs:vco_pair in the sign-off run named in the
+       README, section 5. The size faults
+       (chainsizer:fault:half_tail_amplitude and others).
    * - 9
      - Post scripts calling an installed ``chainsizer`` run the original
        package, never the fault copy's.
@@ -103,9 +104,9 @@ given.
        overruns 60 minutes on two cores.
      - high
      - Still open. The sign-off's own extraction writes one instance a
-       finger (18 for vco_pair in the run of section 4), so the merge with
-       ng has to come from an own extraction given to the sign-off, or the
-       bench lengths have to be cut. Stage times are printed by .ci/run.
+       finger (18 for vco_pair in the sign-off run named in the README), so
+       the merge with ng has to come from an own extraction given to the
+       sign-off, or the bench lengths have to be cut. Stage times are printed by .ci/run.
      - Bench times on the extracted core when the benches land
        (chainsizer:schematic_table, vco:spec rows).
    * - 12

@@ -58,6 +58,7 @@ clean:
 
 varactor-cv: build/netlist/vco_varactor.spice bench/varactor_cv.spice
 	@mkdir -p build/bench
+	rm -f build/bench/varactor_cv.txt build/bench/varactor_charge.txt
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bench/
 	cd build/bench && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../bench/varactor_cv.spice > varactor_cv.log
 	cat build/bench/varactor_cv.txt build/bench/varactor_charge.txt

@@ -5,10 +5,12 @@ chainsizer VCO design review
 1. Plan review
 ==============
 
-The plan of the VCO core was reviewed before design work by reviewers who were
-given only the requirements and the plan. Their findings are kept in the
-following table with the fix taken and the test or run that covers each. A
-covering item that is not built yet stands in signoff/pending under the key
+The twelve findings below are those of the plan's design review record
+(Design review of the chainsizer plan), which reports a review before design
+work by reviewers given only the requirements and the plan. That review and
+its ngspice checks were read, not repeated here. The table keeps each finding
+in the project's terms with the fix taken and the test or run that covers it.
+A covering item that is not built yet stands in signoff/pending under the key
 given.
 
 .. list-table::
@@ -106,7 +108,8 @@ given.
      - Still open. The sign-off's own extraction writes one instance a
        finger (18 for vco_pair in the sign-off run named in the README), so
        the merge with ng has to come from an own extraction given to the
-       sign-off, or the bench lengths have to be cut. Stage times are printed by .ci/run.
+       sign-off, or the bench lengths have to be cut. Stage times are
+       printed by .ci/run.
      - Bench times on the extracted core when the benches land
        (chainsizer:schematic_table, vco:spec rows).
    * - 12
@@ -202,8 +205,9 @@ and 1.15 V, where the gate bias plus the threshold is reached.
 
 The amendment (varactor in inversion mode with its n-well on VDD, 15 fF load
 per output, bypassed bias divider, first-pass sizes) was reviewed by a fresh
-reviewer given only the requirements, the plan and the amendment. The
-reviewer's runs used kit devices and cap_cmim with an ideal spiral of two
+reviewer given only the requirements, the plan and the amendment. Its figures
+are the reviewer's own ngspice runs, which were not repeated here. Those runs
+used kit devices and cap_cmim with an ideal spiral of two
 0.95 nH halves at the plan's Q, 25 fF of estimated wiring per node and 1 pF
 coupling capacitors. Power (1.66 mW at ff_cold), amplitude (0.59 V or more),
 tail headroom and the fixed capacitor with the 15 fF load held in those runs.

@@ -137,3 +137,22 @@ def test_ring_with_a_gap_is_not_closed():
     for side in primitives.ring_boxes(inner, 360)[:3]:
         canvas.box("activ", side.left, side.bottom, side.right, side.top)
     assert not closed_around(canvas.region("activ"), inner)
+
+
+# ---------------------------------------------------------------------------
+# Gate straps
+# ---------------------------------------------------------------------------
+
+def test_strap_on_an_unknown_side_fails():
+    canvas = Canvas("strap")
+    row = primitives.mos_row(canvas, "nmos", 0, 0, 1000, 130, 2)
+    with pytest.raises(LayoutError, match="top or bottom"):
+        primitives.gate_strap(canvas, row, 0, 1, "left")
+
+
+@pytest.mark.parametrize("first, last", [(0, 2), (1, 0), (-1, 1)])
+def test_strap_past_the_row_fails(first, last):
+    canvas = Canvas("strap")
+    row = primitives.mos_row(canvas, "nmos", 0, 0, 1000, 130, 2)
+    with pytest.raises(LayoutError, match="not in a row of 2"):
+        primitives.gate_strap(canvas, row, first, last, "top")

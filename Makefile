@@ -3,14 +3,41 @@
 # ============================================================================
 
 PYTHON ?= python3
+JOBS   ?= 2
 CELLS  := vco_pair vco_tail vco_varactor
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout test signoff check clean varactor-cv
+.PHONY: all tables size design netlists layout test signoff check clean varactor-cv
 
-all: netlists layout
+all: size netlists layout
+
+# ---------------------------------------------------------------------------
+# Tables and sizing
+# ---------------------------------------------------------------------------
+# design/ holds the committed sizes. `make size` writes a fresh copy under
+# build/design/ for the sign-off's rebuilt check, `make design` replaces the
+# committed one.
+
+TABLES := build/tables/manifest.json
+SIZES  := build/design/vco_sizes.json
+
+tables: $(TABLES)
+
+$(TABLES): chainsizer/sweep.py chainsizer/corners.py signoff/vco.limits.toml
+	$(PYTHON) -m chainsizer sweep --limits signoff/vco.limits.toml --out build/tables --jobs $(JOBS)
+
+size: $(SIZES)
+
+$(SIZES): $(TABLES) design/vco.yaml chainsizer/*.py
+	@mkdir -p build/design
+	$(PYTHON) -m chainsizer size design/vco.yaml --tables build/tables \
+	    --out $@ --report build/design/vco_sizing.txt > /dev/null
+	@echo "sizes: $@"
+
+design: $(SIZES)
+	cp $(SIZES) build/design/vco_sizing.txt design/
 
 # ---------------------------------------------------------------------------
 # Netlists
@@ -41,10 +68,10 @@ $(LAYOUTS) &: layout/*.py
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: $(TABLES)
+	CHAINSIZER_TABLES=$(abspath build/tables) $(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: size netlists layout
 	signoff run signoff/vco.toml
 
 check: test signoff

@@ -1,8 +1,50 @@
 # ============================================================================
-# conftest.py : import path for the layout scripts
+# conftest.py : layout import path and swept tables
 # ============================================================================
 
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+
+# ---------------------------------------------------------------------------
+# Swept tables
+# ---------------------------------------------------------------------------
+# CHAINSIZER_TABLES names a finished sweep to reuse. Without it the sweep
+# runs once per session into a temporary folder, about 25 s on six workers.
+
+REPOSITORY    = Path(__file__).resolve().parents[1]
+SWEEP_TIMEOUT = 300
+
+
+@pytest.fixture(scope="session")
+def swept_tables(tmp_path_factory):
+    from chainsizer.gmid import read_manifest
+
+    named = os.environ.get("CHAINSIZER_TABLES")
+    if named:
+        read_manifest(named)
+        yield Path(named)
+        return
+
+    folder = tmp_path_factory.mktemp("tables")
+    command = [sys.executable, "-m", "chainsizer", "sweep",
+               "--limits", str(REPOSITORY / "signoff" / "vco.limits.toml"),
+               "--out", str(folder), "--jobs", str(min(6, os.cpu_count() or 1))]
+    try:
+        result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True,
+                                timeout=SWEEP_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"sweep ran past {SWEEP_TIMEOUT} s")
+    if result.returncode != 0:
+        pytest.fail(f"sweep exited {result.returncode}\n{result.stderr[-2000:]}")
+    read_manifest(folder)
+    yield folder
+
+    # the tables take about 140 MB, too much to leave in pytest's kept folders
+    shutil.rmtree(folder, ignore_errors=True)

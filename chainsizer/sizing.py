@@ -1,0 +1,640 @@
+# ============================================================================
+# sizing.py : VCO core sizing flow from its requirements
+# ============================================================================
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from chainsizer import equations
+from chainsizer.corners import KIT, CornerError, load_corners
+from chainsizer.gmid import DeviceTable, MimTable, VaractorTable, read_manifest
+from chainsizer.vco import CoreModel, DesignError, Section, Sizes
+
+GENERATOR = "python3 -m chainsizer size design/vco.yaml"
+ROOM_TEMPERATURE = 300.15
+SEARCH_STEPS = 8
+TUNING_STEPS = 24
+
+
+class NoSolution(RuntimeError):
+    """No design meets a requirement; names the quantity and the shortfall."""
+
+    def __init__(self, quantity, message, shortfall=math.inf):
+        super().__init__(f"no solution: {quantity}: {message}")
+        self.quantity = quantity
+        self.shortfall = shortfall
+
+
+# ---------------------------------------------------------------------------
+# Design inputs
+# ---------------------------------------------------------------------------
+
+SCHEMA = {
+    "kit": str,
+    "limits": str,
+    "power": {"limit_mw": float, "design_mw": float, "oscillation_rise": float},
+    "frequency": {"centre_ghz": float, "low_ghz": float, "high_ghz": float,
+                  "margin_ghz": float, "span_ghz": float, "span_margin_ghz": float},
+    "loop_gain": {"alpha": float, "corner_margin": float, "varactor_margin": float},
+    "amplitude": {"min_v": float, "margin": float},
+    "noise": {"noise_factor": float, "offset_mhz": float},
+    "tank": {"inductance_nh": list, "quality": dict, "spiral_ff": float},
+    "load": {"output_ff": float, "wiring_ff": float},
+    "pair": {"length_um": float, "finger_width_um": float, "finger_multiple": int,
+             "room_share": float},
+    "tail": {"length_um": float, "mirror_ratio": int, "reference_fingers": int,
+             "gm_over_id": float, "headroom_v": float},
+    "varactor": {"length_um": float, "finger_width_um": float, "gate_bias_v": list,
+                 "coupling_ratio": float, "bias_resistance_kohm": float},
+    "fixed_capacitor": {"min_area_um2": float, "min_side_um": float},
+}
+
+# Zero is allowed for these margins, every other number must be positive
+MAY_BE_ZERO = {"margin_ghz", "span_margin_ghz", "spiral_ff", "output_ff", "wiring_ff",
+               "headroom_v", "room_share"}
+
+
+def _check(value, kind, where):
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise DesignError(f"{where}: expected a number, got {value!r}")
+        if value < 0 or (value == 0 and where.rsplit(".", 1)[-1] not in MAY_BE_ZERO):
+            raise DesignError(f"{where}: must be positive, got {value!r}")
+        return float(value)
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+            raise DesignError(f"{where}: expected a positive whole number, got {value!r}")
+        return value
+    if not isinstance(value, kind):
+        raise DesignError(f"{where}: expected {kind.__name__}, got {value!r}")
+    return value
+
+
+def _validate(data, schema, where):
+    if not isinstance(data, dict):
+        raise DesignError(f"{where or 'design'}: expected a mapping, got {data!r}")
+    unknown = set(data) - set(schema)
+    if unknown:
+        raise DesignError(f"{where or 'design'}: unknown key {sorted(unknown)[0]!r}")
+    checked = {}
+    for key, kind in schema.items():
+        path = f"{where}.{key}" if where else key
+        if key not in data:
+            raise DesignError(f"{path}: missing")
+        if isinstance(kind, dict):
+            checked[key] = _validate(data[key], kind, path)
+        else:
+            checked[key] = _check(data[key], kind, path)
+    return checked
+
+
+def load_design(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no such design file")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise DesignError(f"{path}: not YAML ({error})") from None
+    design = _validate(data, SCHEMA, "")
+
+    if design["kit"] != KIT:
+        raise DesignError(f"kit: {design['kit']!r} is not supported, only {KIT!r}")
+    design["tank"]["inductance_nh"] = [
+        _check(value, float, f"tank.inductance_nh[{index}]")
+        for index, value in enumerate(design["tank"]["inductance_nh"])]
+    if not design["tank"]["inductance_nh"]:
+        raise DesignError("tank.inductance_nh: empty list")
+    design["tank"]["quality"] = {
+        str(name): _check(value, float, f"tank.quality.{name}")
+        for name, value in design["tank"]["quality"].items()}
+    gates = [_check(value, float, f"varactor.gate_bias_v[{index}]")
+             for index, value in enumerate(design["varactor"]["gate_bias_v"])]
+    if not gates:
+        raise DesignError("varactor.gate_bias_v: empty list")
+    design["varactor"]["gate_bias_v"] = gates
+
+    frequency = design["frequency"]
+    if not frequency["low_ghz"] < frequency["centre_ghz"] < frequency["high_ghz"]:
+        raise DesignError("frequency: low_ghz < centre_ghz < high_ghz is required")
+    if frequency["low_ghz"] - frequency["margin_ghz"] <= 0:
+        raise DesignError("frequency.margin_ghz: larger than the low end")
+    return design
+
+
+# ---------------------------------------------------------------------------
+# Flow
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Candidate:
+    inductance: float
+    sizes: Sizes = None
+    results: dict = field(default_factory=dict)
+    failure: NoSolution = None
+    alpha_margin: float = math.nan
+    phase_noise: float = math.nan
+    fom: float = math.nan
+    fom_tuning: float = math.nan
+    loaded_q: float = math.nan
+
+
+class Flow:
+    """Steps of the method at every corner, with the tables loaded once."""
+
+    def __init__(self, design, tables):
+        self.design = design
+        read_manifest(tables)
+        try:
+            self.corners = load_corners(design["limits"])
+        except CornerError as error:
+            raise DesignError(str(error)) from None
+        names = [corner.name for corner in self.corners]
+        if "tt" not in names:
+            raise DesignError("limits: no typical corner tt")
+        missing = [name for name in names if name not in design["tank"]["quality"]]
+        if missing:
+            raise DesignError(f"tank.quality: no Q for corner {missing[0]}")
+        self.typical = next(corner for corner in self.corners if corner.name == "tt")
+
+        varactor = design["varactor"]
+        length = varactor["length_um"]
+        self.models = {corner.name: CoreModel(tables, corner, design["pair"]["length_um"],
+                                              [length])
+                       for corner in self.corners}
+        self.tail_table = DeviceTable(tables, "tt", "nmos", design["tail"]["length_um"])
+        self.mim = {corner.name: MimTable(tables, corner.name) for corner in self.corners}
+        typical_varactor = VaractorTable(tables, "tt", length)
+        self.section_peak = [typical_varactor("capacitance", gate, self.typical.vdd)
+                             for gate in varactor["gate_bias_v"]]
+
+        frequency = design["frequency"]
+        self.f_low = (frequency["low_ghz"] - frequency["margin_ghz"]) * 1e9
+        self.f_high = (frequency["high_ghz"] + frequency["margin_ghz"]) * 1e9
+        self.f_centre = frequency["centre_ghz"] * 1e9
+        self.span_needed = (frequency["span_ghz"] + frequency["span_margin_ghz"]) * 1e9
+        gain = design["loop_gain"]
+        self.alpha_needed = gain["alpha"] * gain["corner_margin"] * gain["varactor_margin"]
+        self.amplitude_needed = design["amplitude"]["min_v"] * design["amplitude"]["margin"]
+        self.node_capacitance = (design["load"]["output_ff"] + design["load"]["wiring_ff"]
+                                 + design["tank"]["spiral_ff"]) * 1e-15
+        fixed = design["fixed_capacitor"]
+        self.fixed_min_side = max(fixed["min_side_um"], math.sqrt(fixed["min_area_um2"]))
+
+    # -----------------------------------------------------------------------
+    # Bias (eq. 1) and tail mirror
+    # -----------------------------------------------------------------------
+
+    def bias(self):
+        power = self.design["power"]
+        rise = power["oscillation_rise"]
+        worst = power["design_mw"] * rise
+        if worst > power["limit_mw"]:
+            raise NoSolution("power", f"{power['design_mw']:.4g} mW at rest times "
+                             f"{rise:.3g} in oscillation is {worst:.4g} mW, "
+                             f"{worst - power['limit_mw']:.3g} mW over the "
+                             f"{power['limit_mw']:.4g} mW limit",
+                             worst / power["limit_mw"] - 1)
+        supply = max(corner.vdd for corner in self.corners)
+        total = equations.bias_current(power["design_mw"] * 1e-3, supply)
+        ratio = self.design["tail"]["mirror_ratio"]
+        return total * ratio / (ratio + 1), total / (ratio + 1), supply
+
+    def mirror(self, reference_current):
+        """Reference and tail widths from gm/ID at tt, VDS at its gate voltage."""
+        tail = self.design["tail"]
+        table = self.tail_table
+        target = tail["gm_over_id"]
+        gates = np.linspace(0.2, 1.2, 201)
+        ratio = table.gm_over_id(gates, gates, 0.0)
+        if not ratio.min() <= target <= ratio.max():
+            raise NoSolution("tail", f"gm/ID {target} S/A is outside "
+                             f"{ratio.min():.1f} to {ratio.max():.1f} S/A at "
+                             f"l {tail['length_um']} um")
+        # gm/ID falls with VGS above threshold
+        order = np.argsort(ratio)
+        gate = float(np.interp(target, ratio[order], gates[order]))
+        density = table("ids", gate, gate, 0.0)
+        fingers = tail["reference_fingers"]
+        finger = math.ceil(reference_current / density / fingers / 0.05) * 0.05
+        return {"finger_width": round(finger, 2), "reference_fingers": fingers,
+                "tail_fingers": fingers * tail["mirror_ratio"], "gate": gate,
+                "density": density}
+
+    # -----------------------------------------------------------------------
+    # Sizes for one inductance
+    # -----------------------------------------------------------------------
+
+    def sizes(self, inductance, pair_width, section_width, fixed_side, tail_current,
+              reference_current, mirror):
+        varactor = self.design["varactor"]
+        typical_mim = self.mim["tt"]
+        sections = []
+        for gate, peak in zip(varactor["gate_bias_v"], self.section_peak):
+            coupling = varactor["coupling_ratio"] * peak * section_width
+            sections.append(Section(
+                width=section_width,
+                fingers=max(1, round(section_width / varactor["finger_width_um"])),
+                length=varactor["length_um"], gate_bias=gate,
+                coupling_side=float(typical_mim.square_side(coupling))))
+        pair = self.design["pair"]
+        tail = self.design["tail"]
+        return Sizes(
+            inductance=inductance, quality=dict(self.design["tank"]["quality"]),
+            frequency=self.f_centre, node_capacitance=self.node_capacitance,
+            tail_current=tail_current, reference_current=reference_current,
+            pair_width=pair_width,
+            pair_fingers=max(1, round(pair_width / pair["finger_width_um"])),
+            pair_length=pair["length_um"],
+            tail_width=mirror["finger_width"] * mirror["tail_fingers"],
+            tail_fingers=mirror["tail_fingers"],
+            reference_width=mirror["finger_width"] * mirror["reference_fingers"],
+            reference_fingers=mirror["reference_fingers"], tail_length=tail["length_um"],
+            fixed_side=fixed_side,
+            bias_resistance=varactor["bias_resistance_kohm"] * 1e3, sections=sections)
+
+    def node_capacitance_at(self, model, sizes, tune):
+        """Tank node capacitance at the ends of the tuning range, F."""
+        vdd = model.corner.vdd
+        pair = model.pair_state(sizes.pair_width, sizes.tail_current)[3]
+        omega = 2 * math.pi * sizes.frequency
+        varactor = model.varactor_admittance(sizes, np.asarray(tune) * vdd, omega).imag / omega
+        fixed = 2 * model.mim.capacitance(sizes.fixed_side, sizes.fixed_side)
+        return pair + sizes.node_capacitance + fixed + varactor
+
+    def tune_tank(self, inductance, pair_width, bias):
+        """Varactor width and fixed capacitor that place the tt window, eq. 5.
+
+        The varactor grows until every corner spans the required range, and
+        the fixed capacitor keeps the top of the tt range where it belongs.
+        """
+        tail_current, reference_current, mirror = bias
+        half = inductance / 2
+        quality = self.design["tank"]["quality"]
+        typical = self.models["tt"]
+        rs_tt = equations.series_resistance(half, quality["tt"], self.f_centre)
+        top = equations.resonance_capacitance(half, self.f_high, rs_tt)
+        bottom = equations.resonance_capacitance(half, self.f_low, rs_tt)
+
+        def placed(section_width):
+            trial = self.sizes(inductance, pair_width, section_width, 1.0, tail_current,
+                               reference_current, mirror)
+            rest = self.node_capacitance_at(typical, trial, [0.0])[0] \
+                - 2 * typical.mim.capacitance(1.0, 1.0)
+            fixed = (top - rest) / 2
+            if fixed <= typical.mim.capacitance(self.fixed_min_side, self.fixed_min_side):
+                raise NoSolution("fixed capacitor",
+                                 f"{fixed * 1e15:.2f} fF left for the fixed cap_cmim with "
+                                 f"L {inductance * 1e9:.2f} nH and a {pair_width:.1f} um pair, "
+                                 f"under the smallest cap_cmim of "
+                                 f"{self.fixed_min_side:.2f} um a side")
+            trial.fixed_side = float(typical.mim.square_side(fixed))
+            return trial
+
+        width = 10.0
+        for _ in range(4):
+            trial = placed(width)
+            low, high = self.node_capacitance_at(typical, trial, [0.0, 1.0])
+            width *= (bottom - top) / (high - low)
+        for _ in range(TUNING_STEPS):
+            trial = placed(width)
+            shortest = min(self.span(model, trial) / self.span_needed
+                           for model in self.models.values())
+            low, high = self.node_capacitance_at(typical, trial, [0.0, 1.0])
+            if shortest >= 1 and high >= bottom * 0.999:
+                return trial
+            width *= max(1.02, min(1.5, 1 / min(shortest, 1)), bottom / high)
+        raise NoSolution("span", f"no varactor width gives {self.span_needed / 1e9:.2f} GHz "
+                         f"at every corner with L {inductance * 1e9:.2f} nH")
+
+    def span(self, model, sizes):
+        half = sizes.inductance / 2
+        rs = equations.series_resistance(half, sizes.quality[model.corner.name],
+                                         sizes.frequency)
+        low, high = self.node_capacitance_at(model, sizes, [0.0, 1.0])
+        return (equations.resonance_frequency(half, low, rs)
+                - equations.resonance_frequency(half, high, rs))
+
+    def worst_alpha(self, sizes):
+        """Lowest ratio of alpha to its requirement over corners and tuning."""
+        ratios = {}
+        for name, model in self.models.items():
+            ratios[name] = float(model.evaluate(sizes).alpha.min()) / self.alpha_needed
+        worst = min(ratios, key=ratios.get)
+        return ratios[worst], worst
+
+    def design_for(self, inductance, bias):
+        """Narrowest pair that closes eq. 6 at every corner, with its tank."""
+        pair = self.design["pair"]
+        step = pair["finger_multiple"] * pair["finger_width_um"]
+        tail_current = bias[0]
+
+        def attempt(width):
+            try:
+                sizes = self.tune_tank(inductance, width, bias)
+            except NoSolution:
+                return None, (0.0, "")
+            return sizes, self.worst_alpha(sizes)
+
+        # widest pair that leaves room for the fixed capacitor
+        narrow, wide = pair["finger_multiple"] * 1.0, 200.0
+        sizes, _ = attempt(narrow)
+        if sizes is None:
+            self.tune_tank(inductance, narrow, bias)
+        if attempt(wide)[0] is None:
+            for _ in range(SEARCH_STEPS):
+                middle = (narrow + wide) / 2
+                if attempt(middle)[0] is None:
+                    wide = middle
+                else:
+                    narrow = middle
+            widest = narrow
+        else:
+            widest = wide
+        _, (ratio, corner) = attempt(widest)
+        if ratio < 1:
+            raise NoSolution("pair gm", f"alpha reaches {ratio * self.alpha_needed:.2f} at "
+                             f"{corner} with the widest pair that leaves room, "
+                             f"{widest:.1f} um at L {inductance * 1e9:.2f} nH and "
+                             f"{tail_current * 1e3:.3f} mA, where "
+                             f"{self.alpha_needed:.2f} is needed",
+                             1 - ratio)
+
+        # narrowest pair that meets alpha
+        narrow, wide = pair["finger_multiple"] * 1.0, widest
+        if attempt(narrow)[1][0] < 1:
+            for _ in range(SEARCH_STEPS):
+                middle = (narrow + wide) / 2
+                if attempt(middle)[1][0] >= 1:
+                    wide = middle
+                else:
+                    narrow = middle
+            narrowest = wide
+        else:
+            narrowest = narrow
+
+        # centre the pair between start-up and the room left for the fixed cap
+        width = narrowest + pair["room_share"] * (widest - narrowest)
+        for _ in range(SEARCH_STEPS):
+            try:
+                sizes = self.rounded(inductance, width, bias)
+            except NoSolution:
+                sizes = None
+            if sizes is not None and self.worst_alpha(sizes)[0] >= 1:
+                return sizes
+            width += step / pair["finger_multiple"] / 4
+            if width > widest:
+                break
+        raise NoSolution("pair gm", f"alpha falls under {self.alpha_needed:.2f} once the "
+                         f"pair is rounded to whole fingers at L {inductance * 1e9:.2f} nH",
+                         0.0)
+
+    def rounded(self, inductance, width, bias):
+        """Design with whole fingers for the pair and the varactor sections."""
+        pair = self.design["pair"]
+        step = pair["finger_multiple"] * pair["finger_width_um"]
+        fingers = math.ceil(width / step) * pair["finger_multiple"]
+        finger = math.ceil(width / fingers / 0.05) * 0.05
+        width = round(finger * fingers, 2)
+        sizes = self.tune_tank(inductance, width, bias)
+        varactor = self.design["varactor"]
+        section_fingers = math.ceil(sizes.sections[0].width / varactor["finger_width_um"])
+        section_finger = math.ceil(sizes.sections[0].width / section_fingers / 0.05) * 0.05
+        section_width = round(section_fingers * section_finger, 2)
+        sizes = self.sizes(inductance, width, section_width, sizes.fixed_side, *bias)
+        sizes.pair_fingers = fingers
+        for section in sizes.sections:
+            section.fingers = section_fingers
+            section.coupling_side = round(section.coupling_side, 2)
+        sizes.fixed_side = self.refit_fixed(sizes)
+        return sizes
+
+    def refit_fixed(self, sizes):
+        """Fixed capacitor side that puts the top of the tt range on its target."""
+        typical = self.models["tt"]
+        half = sizes.inductance / 2
+        rs = equations.series_resistance(half, sizes.quality["tt"], sizes.frequency)
+        top = equations.resonance_capacitance(half, self.f_high, rs)
+        present = 2 * typical.mim.capacitance(sizes.fixed_side, sizes.fixed_side)
+        rest = self.node_capacitance_at(typical, sizes, [0.0])[0] - present
+        return round(float(typical.mim.square_side((top - rest) / 2)), 2)
+
+    # -----------------------------------------------------------------------
+    # Checks of a finished design
+    # -----------------------------------------------------------------------
+
+    def check(self, candidate, tune_points=(0.0, 0.5, 1.0)):
+        """Rows of a finished design at every corner, amplitude at tune_points."""
+        sizes = candidate.sizes
+        for name, model in self.models.items():
+            candidate.results[name] = model.evaluate(sizes, amplitude_at=tune_points)
+
+        typical = candidate.results["tt"]
+        if typical.f_min > self.f_low + 0.5 * self.design["frequency"]["margin_ghz"] * 1e9 \
+                or typical.f_max < self.f_high - 0.5 * self.design["frequency"]["margin_ghz"] * 1e9:
+            raise NoSolution("tuning window", f"tt covers {typical.f_min / 1e9:.3f} GHz to "
+                             f"{typical.f_max / 1e9:.3f} GHz after rounding to whole fingers")
+        if self.fixed_min_side > sizes.fixed_side:
+            raise NoSolution("fixed capacitor", f"{sizes.fixed_side:.2f} um a side after "
+                             f"rounding, under {self.fixed_min_side:.2f} um")
+        tail_ratio = self.design["tail"]["gm_over_id"]
+        for name, result in candidate.results.items():
+            floor = 2 / tail_ratio + self.design["tail"]["headroom_v"]
+            if result.tail_node < floor:
+                raise NoSolution("tail headroom", f"tail node {result.tail_node:.3f} V at "
+                                 f"{name}, under {floor:.3f} V", 1 - result.tail_node / floor)
+            if result.span < self.span_needed * 0.999:
+                raise NoSolution("span", f"{result.span / 1e9:.3f} GHz at {name}, "
+                                 f"{self.span_needed / 1e9:.3f} GHz needed",
+                                 1 - result.span / self.span_needed)
+            alpha = float(result.alpha.min())
+            if alpha < self.alpha_needed * 0.999:
+                raise NoSolution("pair gm", f"alpha {alpha:.2f} at {name} after rounding, "
+                                 f"{self.alpha_needed:.2f} needed",
+                                 1 - alpha / self.alpha_needed)
+            lowest = min(result.amplitude.values())
+            if lowest < self.amplitude_needed:
+                raise NoSolution("amplitude", f"{lowest:.3f} V differential peak at {name}, "
+                                 f"{self.amplitude_needed:.3f} V needed",
+                                 1 - lowest / self.amplitude_needed)
+
+        # eq. 8 to 10 at tt, mid tuning
+        result = typical
+        middle = int(np.argmin(np.abs(result.tune - 0.5)))
+        half = sizes.inductance / 2
+        rs = equations.series_resistance(half, sizes.quality["tt"], sizes.frequency)
+        tank = equations.HalfTank(half, result.capacitance[middle], rs, sizes.frequency)
+        conductance = (equations.startup_transconductance(1.0, tank)
+                       + result.varactor_loss[middle] + result.gds)
+        frequency = result.frequency[middle]
+        candidate.loaded_q = 1 / (2 * math.pi * frequency * half * conductance)
+        amplitude = result.amplitude[min(result.amplitude, key=lambda tune: abs(tune - 0.5))]
+        power = amplitude ** 2 / 8 * conductance
+        noise = self.design["noise"]
+        offset = noise["offset_mhz"] * 1e6
+        candidate.phase_noise = equations.leeson_phase_noise(
+            noise["noise_factor"], ROOM_TEMPERATURE, power, candidate.loaded_q,
+            frequency, offset)
+        supply_power = (sizes.tail_current + sizes.reference_current) * self.typical.vdd
+        candidate.fom = equations.figure_of_merit(candidate.phase_noise, frequency, offset,
+                                                  supply_power)
+        candidate.fom_tuning = equations.figure_of_merit_tuning(
+            candidate.fom, equations.tuning_range_fraction(result.f_min, result.f_max,
+                                                           frequency))
+
+    def run(self):
+        tail_current, reference_current, supply = self.bias()
+        mirror = self.mirror(reference_current)
+        bias = (tail_current, reference_current, mirror)
+        candidates = []
+        for inductance in self.design["tank"]["inductance_nh"]:
+            candidate = Candidate(inductance * 1e-9)
+            try:
+                candidate.sizes = self.design_for(candidate.inductance, bias)
+                candidate.alpha_margin = self.worst_alpha(candidate.sizes)[0]
+            except NoSolution as failure:
+                candidate.failure = failure
+            candidates.append(candidate)
+
+        # the most start-up margin first, checked whole until one passes
+        chosen = None
+        ranked = sorted((candidate for candidate in candidates if candidate.failure is None),
+                        key=lambda candidate: -candidate.alpha_margin)
+        for candidate in ranked:
+            try:
+                self.check(candidate, tune_points=(0.0, 0.5, 1.0))
+            except NoSolution as failure:
+                candidate.failure = failure
+                continue
+            chosen = candidate
+            break
+        if chosen is None:
+            closest = min(candidates, key=lambda candidate: candidate.failure.shortfall)
+            raise closest.failure
+        return chosen, candidates, {"supply": supply, "mirror": mirror}
+
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+def sizes_json(sizes, design, mirror):
+    return {
+        "generator": GENERATOR,
+        "kit": KIT,
+        "limits": design["limits"],
+        "tank": {"inductance_nh": round(sizes.inductance * 1e9, 4),
+                 "quality": sizes.quality,
+                 "frequency_ghz": sizes.frequency / 1e9,
+                 "node_capacitance_ff": round(sizes.node_capacitance * 1e15, 3)},
+        "bias": {"tail_current_ua": round(sizes.tail_current * 1e6, 3),
+                 "reference_current_ua": round(sizes.reference_current * 1e6, 3)},
+        "pair": {"w_um": sizes.pair_width, "ng": sizes.pair_fingers,
+                 "l_um": sizes.pair_length},
+        "tail": {"w_um": round(sizes.tail_width, 3), "ng": sizes.tail_fingers,
+                 "l_um": sizes.tail_length},
+        "reference": {"w_um": round(sizes.reference_width, 3), "ng": sizes.reference_fingers,
+                      "l_um": sizes.tail_length},
+        "varactor": [{"w_um": section.width, "ng": section.fingers, "l_um": section.length,
+                      "gate_bias_v": section.gate_bias,
+                      "coupling_side_um": section.coupling_side}
+                     for section in sizes.sections],
+        "varactor_bias": {"resistance_kohm": sizes.bias_resistance / 1e3},
+        "fixed_capacitor": {"side_um": sizes.fixed_side},
+    }
+
+
+def report(chosen, candidates, extra, design, flow):
+    sizes = chosen.sizes
+    lines = [f"# vco_sizing.txt : written by {GENERATOR}", ""]
+
+    def table(title, header, rows):
+        lines.append(title)
+        widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+        for row in [header] + rows:
+            cells = [str(cell).rjust(width) for cell, width in zip(row[:-1], widths)]
+            lines.append("  " + "  ".join(cells + [str(row[-1])]).rstrip())
+        lines.append("")
+
+    mirror = extra["mirror"]
+    table("Bias (eq. 1 at the highest supply)", ["quantity", "value"], [
+        ["supply_v", f"{extra['supply']:.2f}"],
+        ["power_at_rest_mw", f"{design['power']['design_mw']:.3f}"],
+        ["tail_current_ua", f"{sizes.tail_current * 1e6:.1f}"],
+        ["reference_current_ua", f"{sizes.reference_current * 1e6:.2f}"],
+        ["tail_gm_over_id", f"{design['tail']['gm_over_id']:.1f}"],
+        ["tail_vgs_v", f"{mirror['gate']:.3f}"]])
+
+    table("Candidates (alpha margin is the worst alpha over its requirement)",
+          ["L_nH", "pair_um", "result"], [
+        [f"{candidate.inductance * 1e9:.2f}",
+         f"{candidate.sizes.pair_width:.1f}" if candidate.sizes else "-",
+         (f"chosen, alpha margin {candidate.alpha_margin:.3f}" if candidate is chosen
+         else f"alpha margin {candidate.alpha_margin:.3f}, not checked further"
+         if candidate.failure is None else str(candidate.failure))]
+        for candidate in candidates])
+
+    half = sizes.inductance / 2
+    typical = chosen.results["tt"]
+    rows = [["inductance_nh", f"{sizes.inductance * 1e9:.2f}"],
+            ["pair_w_um", f"{sizes.pair_width:.2f}"], ["pair_ng", sizes.pair_fingers],
+            ["tail_w_um", f"{sizes.tail_width:.2f}"], ["tail_ng", sizes.tail_fingers],
+            ["reference_w_um", f"{sizes.reference_width:.2f}"],
+            ["reference_ng", sizes.reference_fingers],
+            ["fixed_cmim_side_um", f"{sizes.fixed_side:.2f}"],
+            ["fixed_cmim_tt_ff", f"{flow.mim['tt'].capacitance(sizes.fixed_side, sizes.fixed_side) * 1e15:.2f}"]]
+    for index, section in enumerate(sizes.sections, start=1):
+        coupling = flow.mim["tt"].capacitance(section.coupling_side, section.coupling_side)
+        rows += [[f"varactor{index}_w_um", f"{section.width:.1f}"],
+                 [f"varactor{index}_ng", section.fingers],
+                 [f"varactor{index}_gate_v", f"{section.gate_bias:.2f}"],
+                 [f"coupling{index}_side_um", f"{section.coupling_side:.2f}"],
+                 [f"coupling{index}_tt_ff", f"{coupling * 1e15:.1f}"]]
+    rows += [["pair_gm_over_id_tt", f"{typical.gm / (sizes.tail_current / 2):.2f}"],
+             ["pair_node_ff_tt", f"{typical.pair_capacitance * 1e15:.1f}"],
+             ["other_node_ff", f"{sizes.node_capacitance * 1e15:.1f}"]]
+    table(f"Sizes (L {sizes.inductance * 1e9:.2f} nH differential, half circuit "
+          f"L/2 = {half * 1e9:.3f} nH)", ["quantity", "value"], rows)
+
+    header = ["corner", "Vs_V", "gm_mS", "gds_mS", "f_min_GHz", "f_max_GHz", "span_GHz",
+              "centre_GHz", "alpha_0", "alpha_0.5", "alpha_1", "amp_0_V", "amp_0.5_V",
+              "amp_1_V"]
+    rows = []
+    for name, result in chosen.results.items():
+        rows.append([name, f"{result.tail_node:.3f}", f"{result.gm * 1e3:.2f}",
+                     f"{result.gds * 1e3:.3f}", f"{result.f_min / 1e9:.3f}",
+                     f"{result.f_max / 1e9:.3f}", f"{result.span / 1e9:.3f}",
+                     f"{result.centre / 1e9:.3f}"]
+                    + [f"{result.alpha_at(tune):.2f}" for tune in (0.0, 0.5, 1.0)]
+                    + [f"{result.amplitude[tune]:.3f}" for tune in (0.0, 0.5, 1.0)])
+    table(f"Prediction by corner (alpha needed {flow.alpha_needed:.2f}, amplitude needed "
+          f"{flow.amplitude_needed:.3f} V, span needed {flow.span_needed / 1e9:.2f} GHz)",
+          header, rows)
+
+    table("Noise at tt, mid tuning (eq. 8 to 10, noise factor "
+          f"{design['noise']['noise_factor']:g})", ["quantity", "value"], [
+        ["loaded_q", f"{chosen.loaded_q:.2f}"],
+        ["pn_1mhz_dbc", f"{chosen.phase_noise:.1f}"],
+        ["fom_dbc", f"{chosen.fom:.1f}"],
+        ["fom_t_dbc", f"{chosen.fom_tuning:.1f}"]])
+    return "\n".join(lines)
+
+
+def run(arguments):
+    design = load_design(arguments.design)
+    flow = Flow(design, arguments.tables)
+    chosen, candidates, extra = flow.run()
+    text = report(chosen, candidates, extra, design, flow)
+    data = sizes_json(chosen.sizes, design, extra["mirror"])
+
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).write_text(json.dumps(data, indent=2) + "\n")
+    Path(arguments.report).write_text(text + "\n")
+    print(text)
+    return 0

@@ -1,0 +1,328 @@
+# ============================================================================
+# vco.py : VCO core half circuit at one corner
+# ============================================================================
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from chainsizer import equations
+from chainsizer.gmid import DeviceTable, MimTable, VaractorTable
+
+TUNE_POINTS = np.linspace(0.0, 1.0, 9)
+DESCRIBING_POINTS = 32
+AMPLITUDE_POINTS  = 24
+AMPLITUDE_PASSES  = 2
+
+
+class DesignError(ValueError):
+    """A sizes file or design input is missing, garbled or out of range."""
+
+
+# ---------------------------------------------------------------------------
+# Sizes
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Section:
+    """One varactor section of each tank node, behind its coupling cap_cmim."""
+
+    width: float                # um, total of the fingers
+    fingers: int
+    length: float               # um
+    gate_bias: float            # V
+    coupling_side: float        # um, square cap_cmim
+
+
+@dataclass
+class Sizes:
+    inductance: float           # H, differential
+    quality: dict               # spiral Q at frequency, by corner
+    frequency: float            # Hz, where Q is taken
+    node_capacitance: float     # F per node: load, wiring and spiral
+    tail_current: float         # A
+    reference_current: float    # A
+    pair_width: float           # um per device
+    pair_fingers: int
+    pair_length: float          # um
+    tail_width: float
+    tail_fingers: int
+    reference_width: float
+    reference_fingers: int
+    tail_length: float
+    fixed_side: float           # um, square cap_cmim across the tank
+    bias_resistance: float      # ohm, rppd from each varactor gate to its bias
+    sections: list = field(default_factory=list)
+
+    @classmethod
+    def from_json(cls, data):
+        try:
+            tank, bias = data["tank"], data["bias"]
+            pair, tail, reference = data["pair"], data["tail"], data["reference"]
+            sizes = cls(
+                inductance=float(tank["inductance_nh"]) * 1e-9,
+                quality={str(k): float(v) for k, v in tank["quality"].items()},
+                frequency=float(tank["frequency_ghz"]) * 1e9,
+                node_capacitance=float(tank["node_capacitance_ff"]) * 1e-15,
+                tail_current=float(bias["tail_current_ua"]) * 1e-6,
+                reference_current=float(bias["reference_current_ua"]) * 1e-6,
+                pair_width=float(pair["w_um"]), pair_fingers=int(pair["ng"]),
+                pair_length=float(pair["l_um"]),
+                tail_width=float(tail["w_um"]), tail_fingers=int(tail["ng"]),
+                tail_length=float(tail["l_um"]),
+                reference_width=float(reference["w_um"]),
+                reference_fingers=int(reference["ng"]),
+                fixed_side=float(data["fixed_capacitor"]["side_um"]),
+                bias_resistance=float(data["varactor_bias"]["resistance_kohm"]) * 1e3,
+                sections=[Section(width=float(s["w_um"]), fingers=int(s["ng"]),
+                                  length=float(s["l_um"]), gate_bias=float(s["gate_bias_v"]),
+                                  coupling_side=float(s["coupling_side_um"]))
+                          for s in data["varactor"]])
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise DesignError(f"sizes: missing or garbled entry ({error!r})") from None
+        for name in ("inductance", "frequency", "tail_current", "reference_current",
+                     "pair_width", "pair_length", "tail_width", "reference_width",
+                     "fixed_side", "bias_resistance"):
+            value = getattr(sizes, name)
+            if not (math.isfinite(value) and value > 0):
+                raise DesignError(f"sizes: {name} must be positive, got {value}")
+        if not sizes.sections:
+            raise DesignError("sizes: no varactor section")
+        return sizes
+
+
+# ---------------------------------------------------------------------------
+# Corner evaluation
+# ---------------------------------------------------------------------------
+
+@dataclass
+class CornerResult:
+    corner: str
+    vdd: float
+    tail_node: float            # V, pair sources at rest
+    gate_source: float          # V, pair at rest
+    gm: float                   # S per device
+    gds: float
+    pair_capacitance: float     # F per node
+    tune: np.ndarray
+    capacitance: np.ndarray     # F per node over tune
+    varactor_loss: np.ndarray   # S per node over tune
+    frequency: np.ndarray       # Hz over tune
+    alpha: np.ndarray
+    tank: equations.HalfTank = None
+    amplitude: dict = field(default_factory=dict)
+
+    @property
+    def f_min(self):
+        return float(self.frequency.min())
+
+    @property
+    def f_max(self):
+        return float(self.frequency.max())
+
+    @property
+    def centre(self):
+        return (self.f_min + self.f_max) / 2
+
+    @property
+    def span(self):
+        return self.f_max - self.f_min
+
+    def alpha_at(self, tune):
+        return float(np.interp(tune, self.tune, self.alpha))
+
+
+class CoreModel:
+    """Tables of one corner, shared by sizing and prediction."""
+
+    def __init__(self, tables, corner, pair_length, section_lengths):
+        self.corner = corner
+        self.nmos = DeviceTable(tables, corner.name, "nmos", pair_length)
+        self.mim = MimTable(tables, corner.name)
+        self.varactors = {length: VaractorTable(tables, corner.name, length)
+                          for length in set(section_lengths)}
+        self._bias = {}
+        self._state = {}
+        self._density = {}
+
+    # pair at rest
+    def pair_bias(self, width, tail_current):
+        """Tail node voltage with both devices at VGS = VDS = VDD - Vs, VSB = Vs."""
+        key = (round(width, 9), round(tail_current, 12))
+        if key in self._bias:
+            return self._bias[key]
+        vdd = self.corner.vdd
+        half = tail_current / 2 / width
+        low = 0.0
+        high = min(vdd - 0.05, self.nmos.limits()["vsb"][1])
+        for _ in range(3):
+            sources = np.linspace(low, high, 41)
+            current = self.nmos("ids", vdd - sources, vdd - sources, sources)
+            if current[0] < half:
+                raise DesignError(f"{self.corner.name}: pair of {width:.1f} um cannot carry "
+                                  f"{tail_current * 1e3:.3f} mA with its sources at "
+                                  f"{sources[0]:.3f} V")
+            if current[-1] > half:
+                raise DesignError(f"{self.corner.name}: pair of {width:.1f} um carries "
+                                  f"{tail_current * 1e3:.3f} mA with its sources above "
+                                  f"{sources[-1]:.3f} V, outside the tables")
+            index = int(np.argmax(current <= half))
+            low, high = sources[index - 1], sources[index]
+        # current falls with the source voltage, so interpolate on the last cell
+        low_current, high_current = self.nmos("ids", vdd - np.array([low, high]),
+                                              vdd - np.array([low, high]),
+                                              np.array([low, high]))
+        source = low + (low_current - half) / (low_current - high_current) * (high - low)
+        self._bias[key] = float(source)
+        return self._bias[key]
+
+    def pair_state(self, width, tail_current):
+        """Tail node, gm, gds and node capacitance of the pair at rest."""
+        key = (round(width, 9), round(tail_current, 12))
+        if key not in self._state:
+            source = self.pair_bias(width, tail_current)
+            gate = self.corner.vdd - source
+            self._state[key] = (
+                source, self.nmos("gm", gate, gate, source) * width,
+                self.nmos("gds", gate, gate, source) * width,
+                self.nmos.cross_coupled_capacitance(gate, gate, source) * width)
+        return self._state[key]
+
+    def section_density(self, section, vtune):
+        """Per-micron capacitance and conductance of a section over VTUNE."""
+        key = (section.length, section.gate_bias, tuple(np.round(vtune, 9)))
+        if key not in self._density:
+            table = self.varactors[section.length]
+            self._density[key] = (table("capacitance", section.gate_bias, vtune),
+                                  table("conductance", section.gate_bias, vtune))
+        return self._density[key]
+
+    def varactor_admittance(self, sizes, vtune, omega):
+        """Complex admittance per node of every section behind its coupling cap."""
+        total = np.zeros_like(vtune, dtype=complex)
+        for section in sizes.sections:
+            density, conductance = self.section_density(section, vtune)
+            capacitance = density * section.width
+            loss = conductance * section.width
+            gate = loss + 1j * omega * capacitance + 1 / sizes.bias_resistance
+            coupling = 1j * omega * self.mim.capacitance(section.coupling_side,
+                                                         section.coupling_side)
+            total += coupling * gate / (coupling + gate)
+        return total
+
+    def evaluate(self, sizes, amplitude_at=()):
+        corner = self.corner
+        if corner.name not in sizes.quality:
+            raise DesignError(f"sizes: no spiral Q for corner {corner.name}")
+        vdd = corner.vdd
+        width = sizes.pair_width
+
+        tail_node, gm, gds, pair_capacitance = self.pair_state(width, sizes.tail_current)
+        vgs = vdd - tail_node
+
+        half_inductance = sizes.inductance / 2
+        rs = equations.series_resistance(half_inductance, sizes.quality[corner.name],
+                                         sizes.frequency)
+        fixed = 2 * self.mim.capacitance(sizes.fixed_side, sizes.fixed_side)
+        omega = 2 * math.pi * sizes.frequency
+        vtune = TUNE_POINTS * vdd
+        varactor = self.varactor_admittance(sizes, vtune, omega)
+        capacitance = (pair_capacitance + fixed + sizes.node_capacitance
+                       + varactor.imag / omega)
+        loss = varactor.real
+
+        frequency = np.array([equations.resonance_frequency(half_inductance, c, rs)
+                              for c in capacitance])
+        alpha = np.array([
+            equations.loop_gain(gm - gds, equations.HalfTank(half_inductance, c, rs,
+                                                             sizes.frequency), g)
+            if gm > gds else 0.0
+            for c, g in zip(capacitance, loss)])
+
+        result = CornerResult(corner=corner.name, vdd=vdd, tail_node=tail_node,
+                              gate_source=vgs, gm=gm, gds=gds,
+                              pair_capacitance=pair_capacitance, tune=TUNE_POINTS.copy(),
+                              capacitance=capacitance, varactor_loss=loss,
+                              frequency=frequency, alpha=alpha)
+        for tune in amplitude_at:
+            index = int(np.argmin(np.abs(TUNE_POINTS - tune)))
+            tank = equations.HalfTank(half_inductance, capacitance[index], rs,
+                                      sizes.frequency)
+            conductance = equations.startup_transconductance(1.0, tank) + loss[index]
+            result.amplitude[float(TUNE_POINTS[index])] = self.amplitude(
+                width, sizes.tail_current, conductance)
+        return result
+
+    # ---------------------------------------------------------------------
+    # Describing function
+    # ---------------------------------------------------------------------
+
+    def differential_current(self, width, tail_current, amplitude):
+        """Fundamental of (i2 - i1) / 2 for differential swings of these peaks.
+
+        The tail is an ideal current, and the common source is solved at each
+        phase so that both drains together carry it. The search never lifts
+        the source above the lower drain, and a gate below the source is read
+        as VGS = 0, where the device is off.
+        """
+        vdd = self.corner.vdd
+        amplitude = np.atleast_1d(np.asarray(amplitude, dtype=float))
+        phase = 2 * math.pi * (np.arange(DESCRIBING_POINTS) + 0.5) / DESCRIBING_POINTS
+        swing = amplitude[:, None] * np.sin(phase)[None, :]
+        gates = np.stack([vdd - swing / 2, vdd + swing / 2])
+        drains = np.stack([vdd + swing / 2, vdd - swing / 2])
+        top = self.nmos.limits()["vsb"][1]
+
+        def drawn(source):
+            source = np.broadcast_to(source, gates.shape)
+            return self.nmos("ids", np.maximum(gates - source, 0),
+                             np.maximum(drains - source, 0), source) * width
+
+        low = np.zeros_like(swing)
+        high = np.minimum(drains.min(axis=0), top)
+        for _ in range(10):
+            middle = (low + high) / 2
+            above = drawn(middle).sum(axis=0) > tail_current
+            low = np.where(above, middle, low)
+            high = np.where(above, high, middle)
+
+        # last step by linear interpolation inside the bracket
+        at_low, at_high = drawn(low), drawn(high)
+        excess_low = at_low.sum(axis=0) - tail_current
+        excess_high = at_high.sum(axis=0) - tail_current
+        span = np.where(excess_low != excess_high, excess_low - excess_high, 1.0)
+        weight = np.clip(excess_low / span, 0.0, 1.0)
+        one, two = at_low + weight * (at_high - at_low)
+        return 2 / DESCRIBING_POINTS * np.sum((two - one) / 2 * np.sin(phase), axis=-1)
+
+    def amplitude_ceiling(self):
+        top = self.nmos.limits()["vgs"][1]
+        return 2 * min(top - self.corner.vdd, self.corner.vdd) * 0.98
+
+    def amplitude(self, width, tail_current, conductance):
+        """Differential peak amplitude where the pair's large-signal conductance
+        2 I1 / A falls to the tank's (eq. 4 generalised beyond full switching).
+
+        The search brackets the crossing on a coarse grid of swings, twice,
+        and interpolates inside the last bracket. A swing beyond the reach of
+        the tables returns that reach, which is then a lower bound, and
+        amplitude_ceiling() tells it.
+        """
+        def excess(amplitudes):
+            return 2 * self.differential_current(width, tail_current, amplitudes) \
+                / amplitudes - conductance
+
+        low, high = 1e-3, self.amplitude_ceiling()
+        for _ in range(AMPLITUDE_PASSES):
+            grid = np.linspace(low, high, AMPLITUDE_POINTS)
+            values = excess(grid)
+            if values[0] <= 0:
+                return 0.0
+            if values[-1] > 0:
+                # a drain below ground or a gate past the table
+                return float(high)
+            index = int(np.argmax(values <= 0))
+            low, high = grid[index - 1], grid[index]
+            low_value, high_value = values[index - 1], values[index]
+        return float(low + low_value / (low_value - high_value) * (high - low))

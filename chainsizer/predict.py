@@ -5,7 +5,7 @@
 import json
 from pathlib import Path
 
-from chainsizer.corners import CornerError, corner_by_name, load_corners
+from chainsizer.corners import KIT, CornerError, corner_by_name, load_corners
 from chainsizer.gmid import read_manifest
 from chainsizer.vco import CoreModel, DesignError, Sizes
 
@@ -28,6 +28,8 @@ def load_sizes(path):
 def predict(sizes_path, corner_name, tables):
     """CornerResult of the committed sizes at one corner of their limits file."""
     data, sizes = load_sizes(sizes_path)
+    if data.get("kit") != KIT:
+        raise DesignError(f"{sizes_path}: sizes for kit {data.get('kit')!r}, not {KIT!r}")
     limits = data.get("limits")
     if not isinstance(limits, str):
         raise DesignError(f"{sizes_path}: no limits file named")

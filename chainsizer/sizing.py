@@ -39,7 +39,8 @@ SCHEMA = {
     "limits": str,
     "power": {"limit_mw": float, "design_mw": float, "oscillation_rise": float},
     "frequency": {"centre_ghz": float, "low_ghz": float, "high_ghz": float,
-                  "margin_ghz": float, "span_ghz": float, "span_margin_ghz": float},
+                  "low_margin_ghz": float, "high_margin_ghz": float, "span_ghz": float,
+                  "span_margin_ghz": float},
     "loop_gain": {"alpha": float, "corner_margin": float, "varactor_margin": float},
     "amplitude": {"min_v": float, "margin": float},
     "noise": {"noise_factor": float, "offset_mhz": float},
@@ -55,16 +56,17 @@ SCHEMA = {
 }
 
 # Zero is allowed for these margins, every other number must be positive
-MAY_BE_ZERO = {"margin_ghz", "span_margin_ghz", "spiral_ff", "output_ff", "wiring_ff",
+MAY_BE_ZERO = {"low_margin_ghz", "high_margin_ghz", "span_margin_ghz", "spiral_ff", "output_ff", "wiring_ff",
                "headroom_v", "room_share"}
 
 
-def _check(value, kind, where):
+def _check(value, kind, where, zero=False):
     if kind is float:
         if isinstance(value, bool) or not isinstance(value, (int, float)) \
                 or not math.isfinite(value):
             raise DesignError(f"{where}: expected a number, got {value!r}")
-        if value < 0 or (value == 0 and where.rsplit(".", 1)[-1] not in MAY_BE_ZERO):
+        if value < 0 or (value == 0 and not zero
+                         and where.rsplit(".", 1)[-1] not in MAY_BE_ZERO):
             raise DesignError(f"{where}: must be positive, got {value!r}")
         return float(value)
     if kind is int:
@@ -114,7 +116,7 @@ def load_design(path):
     design["tank"]["quality"] = {
         str(name): _check(value, float, f"tank.quality.{name}")
         for name, value in design["tank"]["quality"].items()}
-    gates = [_check(value, float, f"varactor.gate_bias_v[{index}]")
+    gates = [_check(value, float, f"varactor.gate_bias_v[{index}]", zero=True)
              for index, value in enumerate(design["varactor"]["gate_bias_v"])]
     if not gates:
         raise DesignError("varactor.gate_bias_v: empty list")
@@ -123,8 +125,8 @@ def load_design(path):
     frequency = design["frequency"]
     if not frequency["low_ghz"] < frequency["centre_ghz"] < frequency["high_ghz"]:
         raise DesignError("frequency: low_ghz < centre_ghz < high_ghz is required")
-    if frequency["low_ghz"] - frequency["margin_ghz"] <= 0:
-        raise DesignError("frequency.margin_ghz: larger than the low end")
+    if frequency["low_ghz"] - frequency["low_margin_ghz"] <= 0:
+        raise DesignError("frequency.low_margin_ghz: larger than the low end")
     return design
 
 
@@ -175,8 +177,8 @@ class Flow:
                              for gate in varactor["gate_bias_v"]]
 
         frequency = design["frequency"]
-        self.f_low = (frequency["low_ghz"] - frequency["margin_ghz"]) * 1e9
-        self.f_high = (frequency["high_ghz"] + frequency["margin_ghz"]) * 1e9
+        self.f_low = (frequency["low_ghz"] - frequency["low_margin_ghz"]) * 1e9
+        self.f_high = (frequency["high_ghz"] + frequency["high_margin_ghz"]) * 1e9
         self.f_centre = frequency["centre_ghz"] * 1e9
         self.span_needed = (frequency["span_ghz"] + frequency["span_margin_ghz"]) * 1e9
         gain = design["loop_gain"]
@@ -288,12 +290,14 @@ class Flow:
             rest = self.node_capacitance_at(typical, trial, [0.0])[0] \
                 - 2 * typical.mim.capacitance(1.0, 1.0)
             fixed = (top - rest) / 2
-            if fixed <= typical.mim.capacitance(self.fixed_min_side, self.fixed_min_side):
+            smallest = typical.mim.capacitance(self.fixed_min_side, self.fixed_min_side)
+            if fixed <= smallest:
                 raise NoSolution("fixed capacitor",
                                  f"{fixed * 1e15:.2f} fF left for the fixed cap_cmim with "
                                  f"L {inductance * 1e9:.2f} nH and a {pair_width:.1f} um pair, "
                                  f"under the smallest cap_cmim of "
-                                 f"{self.fixed_min_side:.2f} um a side")
+                                 f"{self.fixed_min_side:.2f} um a side",
+                                 (smallest - fixed) / top)
             trial.fixed_side = float(typical.mim.square_side(fixed))
             return trial
 
@@ -381,19 +385,23 @@ class Flow:
 
         # centre the pair between start-up and the room left for the fixed cap
         width = narrowest + pair["room_share"] * (widest - narrowest)
+        best = 0.0
         for _ in range(SEARCH_STEPS):
             try:
                 sizes = self.rounded(inductance, width, bias)
             except NoSolution:
                 sizes = None
-            if sizes is not None and self.worst_alpha(sizes)[0] >= 1:
-                return sizes
+            if sizes is not None:
+                ratio = self.worst_alpha(sizes)[0]
+                if ratio >= 1:
+                    return sizes
+                best = max(best, ratio)
             width += step / pair["finger_multiple"] / 4
             if width > widest:
                 break
-        raise NoSolution("pair gm", f"alpha falls under {self.alpha_needed:.2f} once the "
-                         f"pair is rounded to whole fingers at L {inductance * 1e9:.2f} nH",
-                         0.0)
+        raise NoSolution("pair gm", f"alpha reaches {best * self.alpha_needed:.2f} once the "
+                         f"pair is rounded to whole fingers at L {inductance * 1e9:.2f} nH, "
+                         f"where {self.alpha_needed:.2f} is needed", 1 - best)
 
     def rounded(self, inductance, width, bias):
         """Design with whole fingers for the pair and the varactor sections."""
@@ -435,14 +443,20 @@ class Flow:
         for name, model in self.models.items():
             candidate.results[name] = model.evaluate(sizes, amplitude_at=tune_points)
 
+        # half of each window margin may go to rounding
         typical = candidate.results["tt"]
-        if typical.f_min > self.f_low + 0.5 * self.design["frequency"]["margin_ghz"] * 1e9 \
-                or typical.f_max < self.f_high - 0.5 * self.design["frequency"]["margin_ghz"] * 1e9:
+        frequency = self.design["frequency"]
+        lowest_allowed = self.f_low + 0.5 * frequency["low_margin_ghz"] * 1e9
+        highest_allowed = self.f_high - 0.5 * frequency["high_margin_ghz"] * 1e9
+        if typical.f_min > lowest_allowed or typical.f_max < highest_allowed:
+            miss = max(typical.f_min / lowest_allowed, highest_allowed / typical.f_max) - 1
             raise NoSolution("tuning window", f"tt covers {typical.f_min / 1e9:.3f} GHz to "
-                             f"{typical.f_max / 1e9:.3f} GHz after rounding to whole fingers")
+                             f"{typical.f_max / 1e9:.3f} GHz after rounding to whole fingers",
+                             miss)
         if self.fixed_min_side > sizes.fixed_side:
             raise NoSolution("fixed capacitor", f"{sizes.fixed_side:.2f} um a side after "
-                             f"rounding, under {self.fixed_min_side:.2f} um")
+                             f"rounding, under {self.fixed_min_side:.2f} um",
+                             1 - sizes.fixed_side / self.fixed_min_side)
         tail_ratio = self.design["tail"]["gm_over_id"]
         for name, result in candidate.results.items():
             floor = 2 / tail_ratio + self.design["tail"]["headroom_v"]
@@ -633,7 +647,8 @@ def run(arguments):
     text = report(chosen, candidates, extra, design, flow)
     data = sizes_json(chosen.sizes, design, extra["mirror"])
 
-    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    for path in (arguments.out, arguments.report):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(json.dumps(data, indent=2) + "\n")
     Path(arguments.report).write_text(text + "\n")
     print(text)

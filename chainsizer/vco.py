@@ -89,6 +89,12 @@ class Sizes:
                 raise DesignError(f"sizes: {name} must be positive, got {value}")
         if not sizes.sections:
             raise DesignError("sizes: no varactor section")
+        for index, section in enumerate(sizes.sections, start=1):
+            for name in ("width", "length", "coupling_side"):
+                value = getattr(section, name)
+                if not (math.isfinite(value) and value > 0):
+                    raise DesignError(f"sizes: varactor section {index} {name} must be "
+                                      f"positive, got {value}")
         return sizes
 
 
@@ -294,7 +300,12 @@ class CoreModel:
         span = np.where(excess_low != excess_high, excess_low - excess_high, 1.0)
         weight = np.clip(excess_low / span, 0.0, 1.0)
         one, two = at_low + weight * (at_high - at_low)
-        return 2 / DESCRIBING_POINTS * np.sum((two - one) / 2 * np.sin(phase), axis=-1)
+        fundamental = 2 / DESCRIBING_POINTS * np.sum((two - one) / 2 * np.sin(phase), axis=-1)
+
+        # Too much current with the source at the top of the swept VSB means the
+        # source belongs above the tables, so that swing is returned as nan.
+        beyond = (excess_high > 0).any(axis=-1)
+        return np.where(beyond, np.nan, fundamental)
 
     def amplitude_ceiling(self):
         top = self.nmos.limits()["vgs"][1]
@@ -306,9 +317,17 @@ class CoreModel:
 
         The search brackets the crossing on a coarse grid of swings, twice,
         and interpolates inside the last bracket. A swing beyond the reach of
-        the tables returns that reach, which is then a lower bound, and
-        amplitude_ceiling() tells it.
+        the tables returns the last swing inside them, which is then a lower
+        bound. That is amplitude_ceiling() unless the common source leaves
+        the swept VSB first.
+
+        Start-up follows eq. 6 with the table's gm and gds. Near zero swing
+        the slope of ids between grid points is up to 14 % off them.
         """
+        _, gm, gds, _ = self.pair_state(width, tail_current)
+        if conductance >= gm - gds:
+            return 0.0
+
         def excess(amplitudes):
             return 2 * self.differential_current(width, tail_current, amplitudes) \
                 / amplitudes - conductance
@@ -317,11 +336,14 @@ class CoreModel:
         for _ in range(AMPLITUDE_PASSES):
             grid = np.linspace(low, high, AMPLITUDE_POINTS)
             values = excess(grid)
+            outside = np.isnan(values)
+            if outside.any():
+                grid, values = grid[:np.argmax(outside)], values[:np.argmax(outside)]
             if values[0] <= 0:
                 return 0.0
             if values[-1] > 0:
-                # a drain below ground or a gate past the table
-                return float(high)
+                # a drain below ground, a gate past the table or a source above it
+                return float(grid[-1])
             index = int(np.argmax(values <= 0))
             low, high = grid[index - 1], grid[index]
             low_value, high_value = values[index - 1], values[index]

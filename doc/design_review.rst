@@ -86,7 +86,7 @@ given.
        open_gate fault needs only ``make layout`` because the sign-off
        extracts from the GDS it judges.
      - open_gate caught by lvs:vco_pair in the sign-off run named in the
-       README, section 5. The size faults
+       README, section 6. The size faults
        (chainsizer:fault:half_tail_amplitude and others).
    * - 9
      - Post scripts calling an installed ``chainsizer`` run the original

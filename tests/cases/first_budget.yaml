@@ -1,0 +1,69 @@
+# ============================================================================
+# first_budget.yaml : first budget of 1 nH, written by the project
+# ============================================================================
+# The first budget: a 1.0 nH spiral with 400 ohm differential Rp at ss_hot,
+# so Q = 400 / (2 pi 10 GHz 1.0 nH) = 6.366 there. Every other input is a
+# copy of design/vco.yaml. The flow finds no solution for it.
+
+kit:    ihp-sg13g2
+limits: signoff/vco.limits.toml
+
+power:
+  limit_mw:         1.8
+  design_mw:        1.63        # at rest, eq. 1 at the highest supply of the corners
+  oscillation_rise: 1.10        # supply current in oscillation over rest, ff_cold
+
+frequency:
+  centre_ghz:       10.0
+  low_ghz:          9.5
+  high_ghz:         10.5
+  low_margin_ghz:   0.15        # below the window at tt
+  high_margin_ghz:  0.35        # above it, where oscillation runs 1.8 % under eq. 5
+  span_ghz:         0.8
+  span_margin_ghz:  0.1
+
+loop_gain:
+  alpha:            2.0
+  corner_margin:    1.05
+  varactor_margin:  1.05        # channel resistance of a real varactor
+
+amplitude:
+  min_v:            0.4
+  margin:           1.2
+
+noise:
+  noise_factor:     2.0
+  offset_mhz:       1.0
+
+tank:
+  inductance_nh:    [1.0]
+  quality:          {tt: 12, ss_hot: 6.366, ff_cold: 20}
+  spiral_ff:        8           # per node
+
+load:
+  output_ff:        15          # LO buffer input with its wiring, each output
+  wiring_ff:        20          # per node
+
+pair:
+  length_um:        0.13
+  finger_width_um:  5.0
+  finger_multiple:  4           # two-finger units in common centroid
+  room_share:       0.5         # of the width between start-up and the fixed cap's room
+
+tail:
+  length_um:        0.5
+  mirror_ratio:     20
+  reference_fingers: 2
+  gm_over_id:       8.0         # S/A at tt, sets the tail width
+  headroom_v:       0.05        # above 2 / (gm/ID) at the tail node, every corner
+
+varactor:
+  length_um:        0.3
+  finger_width_um:  2.0
+  gate_bias_v:      [0.1, 0.3, 0.5]
+  coupling_ratio:   8           # coupling cap over the section's largest capacitance
+  bias_resistance_kohm: 20
+
+fixed_capacitor:
+  min_area_um2:     1.30        # MIM.f
+  min_side_um:      1.14        # MIM.a

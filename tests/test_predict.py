@@ -1,0 +1,238 @@
+# ============================================================================
+# test_predict.py : prediction command and the describing function
+# ============================================================================
+
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from chainsizer import equations
+from chainsizer.corners import corner_by_name, load_corners
+from chainsizer.sizing import Flow, load_design
+from chainsizer.vco import CoreModel, Sizes
+
+REPOSITORY      = Path(__file__).resolve().parents[1]
+DESIGN          = REPOSITORY / "design" / "vco.yaml"
+SIZES           = REPOSITORY / "design" / "vco_sizes.json"
+LIMITS          = REPOSITORY / "signoff" / "vco.limits.toml"
+CORNERS         = ("tt", "ss_hot", "ff_cold")
+COMMAND_TIMEOUT = 120       # s
+
+NAMES = ["f_min_ghz", "f_max_ghz", "f_centre_ghz", "span_ghz",
+         "alpha_tune0", "alpha_tune0.5", "alpha_tune1", "alpha", "alpha_min",
+         "vdiff_pk_v_tune0", "vdiff_pk_v_tune0.5", "vdiff_pk_v_tune1",
+         "tail_node_v", "gm_ms", "gds_ms"]
+LINE = re.compile(r"([a-z_]+[a-z0-9_.]*) = (\S+)")
+
+
+def predict(sizes, corner, tables):
+    command = [sys.executable, "-m", "chainsizer", "predict", str(sizes), "--corner", corner,
+               "--tables", str(tables)]
+    return subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True,
+                          timeout=COMMAND_TIMEOUT)
+
+
+def parse(text):
+    figures = {}
+    for line in text.splitlines():
+        match = LINE.fullmatch(line)
+        assert match, f"not a 'name = number' line: {line!r}"
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            pytest.fail(f"{name} is not a number: {value!r}")
+        assert math.isfinite(figures[name]), line
+    assert len(figures) == len(text.splitlines()), "a name is printed twice"
+    return figures
+
+
+@pytest.fixture(scope="module")
+def printed(swept_tables):
+    figures = {}
+    for corner in CORNERS:
+        result = predict(SIZES, corner, swept_tables)
+        assert result.returncode == 0, result.stderr
+        assert result.stderr == ""
+        figures[corner] = parse(result.stdout)
+    return figures
+
+
+@pytest.fixture(scope="module")
+def sizing_models(swept_tables):
+    design = load_design(DESIGN)
+    design["limits"] = str(LIMITS)
+    return Flow(design, swept_tables).models
+
+
+def committed_sizes():
+    return Sizes.from_json(json.loads(SIZES.read_text()))
+
+
+# ---------------------------------------------------------------------------
+# Committed sizes
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_prints_every_name_once(printed, corner):
+    assert list(printed[corner]) == NAMES
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_figures_are_the_sizing_model(printed, sizing_models, corner):
+    figures = printed[corner]
+    result = sizing_models[corner].evaluate(committed_sizes(), amplitude_at=(0.0, 0.5, 1.0))
+    expected = {
+        "f_min_ghz": result.f_min / 1e9, "f_max_ghz": result.f_max / 1e9,
+        "f_centre_ghz": result.centre / 1e9, "span_ghz": result.span / 1e9,
+        "alpha_tune0": result.alpha_at(0.0), "alpha_tune0.5": result.alpha_at(0.5),
+        "alpha_tune1": result.alpha_at(1.0), "alpha": result.alpha_at(0.5),
+        "alpha_min": float(result.alpha.min()),
+        "vdiff_pk_v_tune0": result.amplitude[0.0],
+        "vdiff_pk_v_tune0.5": result.amplitude[0.5],
+        "vdiff_pk_v_tune1": result.amplitude[1.0],
+        "tail_node_v": result.tail_node, "gm_ms": result.gm * 1e3,
+        "gds_ms": result.gds * 1e3}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-5), name
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_alpha_is_eq6_by_hand(printed, swept_tables, corner):
+    """alpha at tune 0.5 from the printed gm and gds and the half-circuit tank."""
+    figures = printed[corner]
+    sizes = committed_sizes()
+    model = CoreModel(swept_tables, corner_by_name(load_corners(LIMITS), corner),
+                      sizes.pair_length, [section.length for section in sizes.sections])
+
+    # half circuit: L/2 and Rs from Q at 10 GHz
+    half = sizes.inductance / 2
+    omega = 2 * math.pi * sizes.frequency
+    rs = omega * half / sizes.quality[corner]
+    assert half == pytest.approx(1.1e-9)
+
+    # node capacitance and varactor loss at Vtune = VDD / 2
+    pair_capacitance = model.pair_state(sizes.pair_width, sizes.tail_current)[3]
+    fixed = 2 * model.mim.capacitance(sizes.fixed_side, sizes.fixed_side)
+    varactor = model.varactor_admittance(sizes, np.array([0.5 * model.corner.vdd]), omega)[0]
+    capacitance = pair_capacitance + fixed + sizes.node_capacitance + varactor.imag / omega
+    tank = equations.HalfTank(half, capacitance, rs, sizes.frequency)
+    assert tank.quality == pytest.approx(sizes.quality[corner])
+
+    # eq. 6 at alpha 1 is the tank's own loss, rs C / (L/2)
+    loss = rs * capacitance / half + varactor.real
+    alpha = (figures["gm_ms"] - figures["gds_ms"]) * 1e-3 / loss
+    assert figures["alpha_tune0.5"] == pytest.approx(alpha, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Broken sizes files
+# ---------------------------------------------------------------------------
+
+def edited(change):
+    def write(path):
+        data = json.loads(SIZES.read_text())
+        change(data)
+        path.write_text(json.dumps(data, indent=2))
+    return write
+
+
+def garbled(path):
+    path.write_text(SIZES.read_text()[:200])
+
+
+def no_file(path):
+    pass
+
+
+def set_value(*keys, value):
+    def change(data):
+        for key in keys[:-1]:
+            data = data[key]
+        data[keys[-1]] = value
+    return change
+
+
+BROKEN = [
+    ("missing file",      no_file,                                       "tt",
+     "no such sizes file"),
+    ("garbled",           garbled,                                       "tt",
+     "not JSON"),
+    ("missing key",       edited(lambda data: data.pop("bias")),         "tt",
+     "sizes: missing or garbled entry .*'bias'"),
+    ("zero pair width",   edited(set_value("pair", "w_um", value=0)),    "tt",
+     "sizes: pair_width must be positive"),
+    ("negative tail",     edited(set_value("tail", "w_um", value=-70)),  "tt",
+     "sizes: tail_width must be positive"),
+    ("negative varactor", edited(set_value("varactor", 0, "w_um", value=-9.5)), "tt",
+     "sizes: varactor section 1 width must be positive"),
+    ("unknown corner",    edited(lambda data: None),                     "nokit",
+     "no corner 'nokit'; known: tt, ss_hot, ff_cold"),
+    ("missing limits",    edited(set_value("limits", value="signoff/absent.limits.toml")), "tt",
+     "signoff/absent.limits.toml: no such limits file"),
+]
+
+
+@pytest.mark.parametrize("write, corner, message", [case[1:] for case in BROKEN],
+                         ids=[case[0] for case in BROKEN])
+def test_broken_sizes_fail_with_one_line(swept_tables, tmp_path, write, corner, message):
+    path = tmp_path / "vco_sizes.json"
+    write(path)
+    result = predict(path, corner, swept_tables)
+    assert result.returncode == 1, result.stdout
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    assert re.match(rf"chainsizer predict: .*{message}", lines[0]), lines[0]
+
+
+# ---------------------------------------------------------------------------
+# Describing function against eq. 4
+# ---------------------------------------------------------------------------
+# With 1.176 mA in a 200 um pair the devices switch fully, and at Rp_half
+# 350 ohm eq. 4 gives (4/pi) 1.176 mA 350 ohm = 0.524 V. The describing
+# function gave 0.515 V at tt, 0.512 V at ss_hot and 0.517 V at ff_cold.
+
+TAIL_CURRENT = 1.176e-3     # A
+WIDE_PAIR    = 200.0        # um
+WIDEST_PAIR  = 400.0        # um, sources pass the swept VSB at ff_cold
+
+
+def corner_model(tables, corner):
+    return CoreModel(tables, corner_by_name(load_corners(LIMITS), corner), 0.13, [0.3])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_amplitude_approaches_eq4_from_below(swept_tables, corner):
+    model = corner_model(swept_tables, corner)
+    ratios = []
+    for rp_half in (250.0, 300.0, 350.0):
+        swing = equations.differential_swing(TAIL_CURRENT, rp_half)
+        ratios.append(model.amplitude(WIDE_PAIR, TAIL_CURRENT, 1 / rp_half) / swing)
+    assert swing == pytest.approx(0.524, abs=0.0005)
+    assert ratios == sorted(ratios)
+    assert 0.9 < ratios[-1] < 1.0, ratios
+    assert equations.differential_swing(TAIL_CURRENT, 350.0) < model.amplitude_ceiling()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("rp_half", [300.0, 350.0, 380.0])
+def test_amplitude_never_passes_eq4(swept_tables, corner, rp_half):
+    model = corner_model(swept_tables, corner)
+    swing = equations.differential_swing(TAIL_CURRENT, rp_half)
+    assert model.amplitude(WIDEST_PAIR, TAIL_CURRENT, 1 / rp_half) <= swing
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("width", [40.8, WIDE_PAIR])
+def test_no_amplitude_above_net_gm(swept_tables, corner, width):
+    model = corner_model(swept_tables, corner)
+    _, gm, gds, _ = model.pair_state(width, TAIL_CURRENT)
+    assert model.amplitude(width, TAIL_CURRENT, 1.01 * (gm - gds)) == 0.0
+    assert model.amplitude(width, TAIL_CURRENT, 0.5 * (gm - gds)) > 0.0

@@ -1,0 +1,483 @@
+# ============================================================================
+# test_sizing.py : sizing flow on the committed and broken designs
+# ============================================================================
+
+import copy
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+import yaml
+
+from chainsizer import equations
+from chainsizer.gmid import TableLookupError
+from chainsizer.sizing import Candidate, Flow, NoSolution, load_design, sizes_json
+from chainsizer.vco import DesignError, Sizes
+
+REPOSITORY      = Path(__file__).resolve().parents[1]
+DESIGN          = REPOSITORY / "design" / "vco.yaml"
+SIZES           = REPOSITORY / "design" / "vco_sizes.json"
+FIRST_BUDGET    = REPOSITORY / "tests" / "cases" / "first_budget.yaml"
+COMMAND_TIMEOUT = 120       # s
+
+# Thresholds move this far past or short of the design's own figure. It must
+# clear the 0.1 % allowance that check() gives alpha and span.
+STEP = 0.002
+
+
+def absolute(design):
+    """Design with its limits file named from the repository, so any cwd works."""
+    design["limits"] = str(REPOSITORY / design["limits"])
+    return design
+
+
+def committed_candidate():
+    sizes = Sizes.from_json(json.loads(SIZES.read_text()))
+    return Candidate(sizes.inductance, sizes=sizes)
+
+
+@pytest.fixture(scope="module")
+def flow(swept_tables):
+    return Flow(absolute(load_design(DESIGN)), swept_tables)
+
+
+@pytest.fixture(scope="module")
+def sized(flow):
+    return flow.run()
+
+
+@pytest.fixture(scope="module")
+def baseline(flow):
+    """The committed sizes checked against the flow's own thresholds."""
+    candidate = committed_candidate()
+    flow.check(candidate)
+    return candidate.results
+
+
+def moved(flow):
+    """Copy of the flow whose thresholds and inputs a test may change."""
+    other = copy.copy(flow)
+    other.design = copy.deepcopy(flow.design)
+    return other
+
+
+# ---------------------------------------------------------------------------
+# Committed design
+# ---------------------------------------------------------------------------
+
+def test_committed_design_meets_every_requirement(flow, sized):
+    chosen, candidates, _ = sized
+    design = flow.design
+    assert len(candidates) == len(design["tank"]["inductance_nh"])
+    assert chosen.failure is None
+
+    floor = 2 / design["tail"]["gm_over_id"] + design["tail"]["headroom_v"]
+    assert set(chosen.results) == {"tt", "ss_hot", "ff_cold"}
+    for name, result in chosen.results.items():
+        assert result.alpha.min() >= flow.alpha_needed, name
+        assert min(result.amplitude.values()) >= flow.amplitude_needed, name
+        assert sorted(result.amplitude) == [0.0, 0.5, 1.0], name
+        assert result.span >= flow.span_needed, name
+        assert result.tail_node >= floor, name
+
+    # tt window with half its margin
+    typical = chosen.results["tt"]
+    frequency = design["frequency"]
+    assert typical.f_min <= flow.f_low + 0.5 * frequency["low_margin_ghz"] * 1e9
+    assert typical.f_max >= flow.f_high - 0.5 * frequency["high_margin_ghz"] * 1e9
+    assert chosen.sizes.fixed_side >= flow.fixed_min_side
+    assert chosen.alpha_margin == max(candidate.alpha_margin for candidate in candidates
+                                      if candidate.failure is None)
+
+
+def test_committed_sizes_follow_the_inputs(flow, sized):
+    chosen, _, extra = sized
+    sizes = chosen.sizes
+    design = flow.design
+
+    # node capacitance holds the 15 fF load
+    load = design["load"]
+    assert load["output_ff"] == 15
+    assert sizes.node_capacitance == pytest.approx(
+        (load["output_ff"] + load["wiring_ff"] + design["tank"]["spiral_ff"]) * 1e-15)
+
+    # tail mirror
+    ratio = design["tail"]["mirror_ratio"]
+    assert sizes.tail_fingers == ratio * sizes.reference_fingers
+    assert sizes.reference_fingers == design["tail"]["reference_fingers"]
+    assert sizes.tail_width == pytest.approx(ratio * sizes.reference_width)
+    assert sizes.tail_current == pytest.approx(ratio * sizes.reference_current)
+
+    # pair fingers
+    pair = design["pair"]
+    assert sizes.pair_fingers % pair["finger_multiple"] == 0
+    assert sizes.pair_width / sizes.pair_fingers <= pair["finger_width_um"]
+    assert sizes.pair_length == pair["length_um"]
+
+    # eq. 1 at the highest supply, ff_cold at 1.32 V
+    assert extra["supply"] == 1.32
+    total = equations.bias_current(design["power"]["design_mw"] * 1e-3, 1.32)
+    assert sizes.tail_current + sizes.reference_current == pytest.approx(total)
+
+
+def test_committed_sizes_file_is_the_flow_output(flow, sized):
+    chosen, _, extra = sized
+    written = sizes_json(chosen.sizes, flow.design, extra["mirror"])
+    written["limits"] = "signoff/vco.limits.toml"
+    assert json.loads(json.dumps(written)) == json.loads(SIZES.read_text())
+
+
+# ---------------------------------------------------------------------------
+# First budget
+# ---------------------------------------------------------------------------
+
+def test_first_budget_inputs():
+    design = load_design(FIRST_BUDGET)
+    assert design["tank"]["inductance_nh"] == [1.0]
+    rp_half = equations.parallel_resistance(0.5e-9, design["tank"]["quality"]["ss_hot"],
+                                            10e9)
+    assert 2 * rp_half == pytest.approx(400, rel=1e-4)
+
+    committed = load_design(DESIGN)
+    for key in committed:
+        if key != "tank":
+            assert design[key] == committed[key], key
+    assert design["tank"]["spiral_ff"] == committed["tank"]["spiral_ff"]
+    for corner in ("tt", "ff_cold"):
+        assert design["tank"]["quality"][corner] == committed["tank"]["quality"][corner]
+
+
+def test_first_budget_has_no_solution(swept_tables):
+    flow = Flow(absolute(load_design(FIRST_BUDGET)), swept_tables)
+    with pytest.raises(NoSolution) as caught:
+        flow.run()
+    assert caught.value.quantity == "pair gm"
+    assert "at ss_hot with the widest pair" in str(caught.value)
+    assert 0 < caught.value.shortfall < 1
+
+
+def test_first_budget_command_writes_nothing(swept_tables, tmp_path):
+    out = tmp_path / "design" / "vco_sizes.json"
+    report = tmp_path / "vco_sizing.txt"
+    command = [sys.executable, "-m", "chainsizer", "size", str(FIRST_BUDGET),
+               "--tables", str(swept_tables), "--out", str(out), "--report", str(report)]
+    result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True,
+                            timeout=COMMAND_TIMEOUT)
+    assert result.returncode == 1, result.stderr
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("chainsizer size: no solution: pair gm: alpha reaches")
+    assert not out.exists() and not out.parent.exists()
+    assert not report.exists()
+
+
+# ---------------------------------------------------------------------------
+# Limits of the flow
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("direction", [1, -1], ids=["over", "under"])
+def test_power_limit(flow, direction):
+    other = moved(flow)
+    power = other.design["power"]
+    power["design_mw"] = power["limit_mw"] / power["oscillation_rise"] * (1 + direction * STEP)
+    if direction > 0:
+        with pytest.raises(NoSolution) as caught:
+            other.bias()
+        assert caught.value.quantity == "power"
+        assert caught.value.shortfall == pytest.approx(STEP)
+        return
+    tail, reference, supply = other.bias()
+    assert supply == 1.32
+    assert (tail + reference) * supply == pytest.approx(power["design_mw"] * 1e-3)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["file order", "reversed"])
+def test_supply_is_the_highest_corner(flow, reverse):
+    other = moved(flow)
+    other.corners = list(reversed(flow.corners)) if reverse else list(flow.corners)
+    assert other.bias()[2] == max(corner.vdd for corner in flow.corners) == 1.32
+
+
+# Each mover puts one threshold past the design's own figure for a positive
+# step and short of it for a negative one.
+
+def move_alpha(flow, results, step):
+    flow.alpha_needed = min(result.alpha.min() for result in results.values()) * (1 + step)
+
+
+def move_amplitude(flow, results, step):
+    lowest = min(min(result.amplitude.values()) for result in results.values())
+    flow.amplitude_needed = lowest * (1 + step)
+
+
+def move_span(flow, results, step):
+    flow.span_needed = min(result.span for result in results.values()) * (1 + step)
+
+
+def move_window_low(flow, results, step):
+    half_margin = 0.5 * flow.design["frequency"]["low_margin_ghz"] * 1e9
+    flow.f_low = results["tt"].f_min * (1 - step) - half_margin
+
+
+def move_window_high(flow, results, step):
+    half_margin = 0.5 * flow.design["frequency"]["high_margin_ghz"] * 1e9
+    flow.f_high = results["tt"].f_max * (1 + step) + half_margin
+
+
+def move_fixed_side(flow, results, step):
+    flow.fixed_min_side = committed_candidate().sizes.fixed_side * (1 + step)
+
+
+def move_headroom(flow, results, step):
+    tail = flow.design["tail"]
+    lowest = min(result.tail_node for result in results.values())
+    tail["headroom_v"] = lowest * (1 + step) - 2 / tail["gm_over_id"]
+    assert tail["headroom_v"] > 0
+
+
+MOVERS = [
+    ("pair gm",         move_alpha),
+    ("amplitude",       move_amplitude),
+    ("span",            move_span),
+    ("tuning window",   move_window_low),
+    ("tuning window",   move_window_high),
+    ("fixed capacitor", move_fixed_side),
+    ("tail headroom",   move_headroom),
+]
+
+
+@pytest.mark.parametrize("quantity, mover", MOVERS, ids=[mover.__name__ for _, mover in MOVERS])
+def test_check_just_past_limit(flow, baseline, quantity, mover):
+    other = moved(flow)
+    mover(other, baseline, STEP)
+    with pytest.raises(NoSolution) as caught:
+        other.check(committed_candidate())
+    assert caught.value.quantity == quantity
+    if math.isfinite(caught.value.shortfall):
+        assert 0 < caught.value.shortfall < 2 * STEP
+
+
+@pytest.mark.parametrize("quantity, mover", MOVERS, ids=[mover.__name__ for _, mover in MOVERS])
+def test_check_just_inside_limit(flow, baseline, quantity, mover):
+    other = moved(flow)
+    mover(other, baseline, -STEP)
+    candidate = committed_candidate()
+    other.check(candidate)
+    assert set(candidate.results) == {"tt", "ss_hot", "ff_cold"}
+    assert math.isfinite(candidate.phase_noise)
+
+
+# ---------------------------------------------------------------------------
+# Worst, least and greatest in both orders
+# ---------------------------------------------------------------------------
+
+class StubModel:
+    def __init__(self, alpha):
+        self.alpha = alpha
+
+    def evaluate(self, sizes, amplitude_at=()):
+        return SimpleNamespace(alpha=np.array([self.alpha + 1.0, self.alpha, self.alpha + 0.5]))
+
+
+@pytest.mark.parametrize("names", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_worst_alpha_either_order(names):
+    alphas = {"tt": 4.8, "ss_hot": 2.3}
+    flow = Flow.__new__(Flow)
+    flow.alpha_needed = 2.0
+    flow.models = {name: StubModel(alphas[name]) for name in names}
+    ratio, corner = flow.worst_alpha(sizes=None)
+    assert corner == "ss_hot"
+    assert ratio == pytest.approx(2.3 / 2.0)
+
+
+def stub_flow(inductances, design_for, margins, check_failures=()):
+    """Flow of stand-in steps, each design standing as its inductance in nH."""
+    flow = Flow.__new__(Flow)
+    flow.design = {"tank": {"inductance_nh": list(inductances)}}
+    flow.bias = lambda: (1.12e-3, 5.6e-5, 1.32)
+    flow.mirror = lambda reference_current: {"finger_width": 1.75}
+    flow.design_for = design_for
+    flow.worst_alpha = lambda sizes: (margins[sizes], "ss_hot")
+    flow.checked = []
+
+    def check(candidate, tune_points=(0.0, 0.5, 1.0)):
+        flow.checked.append(candidate.sizes)
+        if candidate.sizes in check_failures:
+            raise NoSolution("amplitude", "stub", check_failures[candidate.sizes])
+
+    flow.check = check
+    return flow
+
+
+def nanohenry(inductance):
+    return round(inductance * 1e9, 6)
+
+
+@pytest.mark.parametrize("order", [[2.0, 2.2], [2.2, 2.0]])
+def test_run_takes_most_alpha_margin(order):
+    margins = {2.0: 1.05, 2.2: 1.02}
+    flow = stub_flow(order, lambda inductance, bias: nanohenry(inductance), margins)
+    chosen, candidates, _ = flow.run()
+    assert nanohenry(chosen.inductance) == 2.0
+    assert flow.checked == [2.0]
+    assert [nanohenry(candidate.inductance) for candidate in candidates] == order
+
+
+@pytest.mark.parametrize("order", [[2.0, 2.1, 2.2], [2.2, 2.1, 2.0]])
+def test_run_falls_back_when_the_best_fails_its_check(order):
+    margins = {2.0: 1.05, 2.1: 1.01, 2.2: 1.02}
+    flow = stub_flow(order, lambda inductance, bias: nanohenry(inductance), margins,
+                     check_failures={2.0: 0.1})
+    chosen, _, _ = flow.run()
+    assert nanohenry(chosen.inductance) == 2.2
+    assert flow.checked == [2.0, 2.2]
+
+
+@pytest.mark.parametrize("order", [[2.0, 2.2], [2.2, 2.0]])
+def test_run_reports_the_closest_failure(order):
+    shortfalls = {2.0: 0.08, 2.2: 0.3}
+
+    def design_for(inductance, bias):
+        key = nanohenry(inductance)
+        raise NoSolution("pair gm", f"stub at {key} nH", shortfalls[key])
+
+    flow = stub_flow(order, design_for, {})
+    with pytest.raises(NoSolution, match="stub at 2.0 nH") as caught:
+        flow.run()
+    assert caught.value.shortfall == 0.08
+
+
+@pytest.mark.parametrize("order", [[2.0, 2.2], [2.2, 2.0]])
+def test_run_reports_the_closest_failure_of_a_check(order):
+    def design_for(inductance, bias):
+        if nanohenry(inductance) == 2.0:
+            raise NoSolution("pair gm", "stub at 2.0 nH", 0.3)
+        return nanohenry(inductance)
+
+    flow = stub_flow(order, design_for, {2.2: 1.1}, check_failures={2.2: 0.02})
+    with pytest.raises(NoSolution, match="amplitude") as caught:
+        flow.run()
+    assert caught.value.shortfall == 0.02
+
+
+# ---------------------------------------------------------------------------
+# Broken inputs
+# ---------------------------------------------------------------------------
+
+def committed_data():
+    return yaml.safe_load(DESIGN.read_text())
+
+
+def write(tmp_path, data):
+    path = tmp_path / "vco.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def drop(section, key):
+    def change(data):
+        del data[section][key]
+    return change
+
+
+def put(section, key, value):
+    def change(data):
+        data[section][key] = value
+    return change
+
+
+def put_kit(data):
+    data["kit"] = "nokit"
+
+
+BROKEN = [
+    ("missing key",      drop("tail", "headroom_v"),
+     "tail.headroom_v: missing"),
+    ("missing section",  lambda data: data.pop("noise"),
+     "noise: missing"),
+    ("unknown key",      put("pair", "finger_count", 4),
+     "pair: unknown key 'finger_count'"),
+    ("string",           put("power", "limit_mw", "1.8 mW"),
+     "power.limit_mw: expected a number"),
+    ("boolean",          put("amplitude", "margin", True),
+     "amplitude.margin: expected a number"),
+    ("zero",             put("pair", "length_um", 0),
+     "pair.length_um: must be positive"),
+    ("negative",         put("load", "wiring_ff", -20),
+     "load.wiring_ff: must be positive"),
+    ("negative in list", put("tank", "inductance_nh", [2.0, -2.2]),
+     r"tank.inductance_nh\[1\]: must be positive"),
+    ("zero whole",       put("tail", "mirror_ratio", 0),
+     "tail.mirror_ratio: expected a positive whole"),
+    ("fraction",         put("pair", "finger_multiple", 4.5),
+     "pair.finger_multiple: expected a positive whole"),
+    ("nan",              put("frequency", "span_ghz", float("nan")),
+     "frequency.span_ghz: expected a number, got nan"),
+    ("infinite",         put("power", "design_mw", float("inf")),
+     "power.design_mw: expected a number, got inf"),
+    ("kit",              put_kit,
+     "kit: 'nokit' is not supported"),
+    ("empty list",       put("tank", "inductance_nh", []),
+     "tank.inductance_nh: empty list"),
+    ("no gate bias",     put("varactor", "gate_bias_v", []),
+     "varactor.gate_bias_v: empty list"),
+    ("list for number",  put("tank", "spiral_ff", [8]),
+     "tank.spiral_ff: expected a number"),
+    ("low above centre", put("frequency", "low_ghz", 10.2),
+     "low_ghz < centre_ghz < high_ghz"),
+    ("margin past low",  put("frequency", "low_margin_ghz", 9.5),
+     "frequency.low_margin_ghz: larger than the low end"),
+]
+
+
+@pytest.mark.parametrize("change, message", [case[1:] for case in BROKEN],
+                         ids=[case[0] for case in BROKEN])
+def test_broken_design(tmp_path, change, message):
+    data = committed_data()
+    change(data)
+    with pytest.raises(DesignError, match=message):
+        load_design(write(tmp_path, data))
+
+
+def test_missing_design_file(tmp_path):
+    with pytest.raises(DesignError, match="no such design file"):
+        load_design(tmp_path / "absent.yaml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("kit: [ihp-sg13g2\npower: {limit_mw: 1.8\n", "not YAML"),
+    ("", "design: expected a mapping, got None"),
+    ("- kit\n- limits\n", "design: expected a mapping"),
+], ids=["garbled", "empty", "list"])
+def test_not_a_design(tmp_path, text, message):
+    path = tmp_path / "vco.yaml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match=message):
+        load_design(path)
+
+
+def test_corner_without_quality(tmp_path, swept_tables):
+    data = committed_data()
+    del data["tank"]["quality"]["ff_cold"]
+    design = absolute(load_design(write(tmp_path, data)))
+    with pytest.raises(DesignError, match="tank.quality: no Q for corner ff_cold"):
+        Flow(design, swept_tables)
+
+
+def test_missing_limits_file(tmp_path, swept_tables):
+    data = committed_data()
+    data["limits"] = str(tmp_path / "absent.limits.toml")
+    with pytest.raises(DesignError, match="no such limits file"):
+        Flow(load_design(write(tmp_path, data)), swept_tables)
+
+
+def test_tables_without_manifest(tmp_path):
+    design = absolute(load_design(DESIGN))
+    with pytest.raises(TableLookupError, match="manifest.json: no such manifest"):
+        Flow(design, tmp_path)

@@ -8,14 +8,17 @@ with an X-band VCO core on IHP SG13G2 with 1.2 V sg13_lv devices, drawn in
 xschem, laid out with klayout.db scripts and signed off after the kit's DRC,
 LVS and parasitic extraction. The LO buffer beside the VCO follows.
 
-The first central cells of the VCO core are built so far. Their sizes are the
-first-pass budget of the plan until the sizing tool writes them.
+The sizing tool and the first central cells of the VCO core are built so far.
+The tool writes design/vco_sizes.json from design/vco.yaml. The cells still
+carry the first-pass budget of the plan until the schematic step reads those
+sizes.
 
 ## 1. Set-up
 
-The main job builds every netlist and layout from source into build/:
+The main job sweeps the device tables, sizes the core and builds every
+netlist and layout from source into build/:
 
-    make
+    make JOBS=4
 
 The test command runs the unit tests and then the sign-off whole:
 
@@ -41,13 +44,33 @@ flow was run with.
 | ngspice               | 45       | studies and benches                    |
 | signoff               | 1.6c     | sign-off                               |
 | IHP SG13G2 PDK        | 0.3.0    | kit under PDK_ROOT                     |
-| Python                | 3.11.7   | layout scripts, tests                  |
+| Python                | 3.11.7   | sizing tool, layout scripts, tests     |
+| numpy                 | 2.4.6    | sizing tool                            |
+| scipy                 | 1.17.1   | table interpolation                    |
+| spicelib              | 1.6.4    | ngspice runs of the sweep              |
+| PyYAML                | 6.0.3    | design inputs                          |
 | pytest                | 9.2.0    | unit tests                             |
 
-numpy, scipy and spicelib are named by the requirements for the sizing code.
-Nothing built so far imports them, so they are not yet installed by CI.
+CI installs the Python packages from PyPI with `pip install -e '.[test]'`.
 
-## 3. Cells
+## 3. Sizing tool
+
+The tool is run from the project's root as `python3 -m chainsizer`. Its
+commands are listed below, and the flow, its inputs and its figures are
+described in doc/sizing.md.
+
+| Command                                  | Result                                                  |
+|------------------------------------------|---------------------------------------------------------|
+| `sweep [--jobs N]`                       | gm/ID, varactor and cap_cmim tables in build/tables/    |
+| `size design/vco.yaml`                   | design/vco_sizes.json and the report vco_sizing.txt     |
+| `predict design/vco_sizes.json --corner tt` | centre frequency, alpha and amplitude at a corner    |
+| `paper`                                  | the X-band paper's FOM and FOM_T, the ISM-band example  |
+
+`make size` writes the sizes and the report under build/design/, and the
+sign-off compares them with the committed copies. `make design` replaces the
+committed copies after a change of inputs or code.
+
+## 4. Cells
 
 Each cell has an xschem schematic with the kit's symbols and a symbol of its
 own under xschem/, and a layout script under layout/ that draws it from own
@@ -68,10 +91,10 @@ mode: the gate VG is AC-coupled to the tank, source and drain are driven by
 VTUNE, and the n-well is held at VDD by its own tie ring inside an outer
 substrate ring.
 
-## 4. Sign-off figures
+## 5. Sign-off figures
 
 The following figures were reported by `signoff run signoff/vco.toml`
-(signoff 1.6c) in the run recorded in section 5. Area is the layout's, matched
+(signoff 1.6c) in the run recorded in section 6. Area is the layout's, matched
 devices are counted by LVS after parallel fingers are merged, and wiring
 capacitance is the extracted total.
 
@@ -81,9 +104,9 @@ capacitance is the extracted total.
 | vco_tail     | 203.79     | 4               | 44            | 26.38       |
 | vco_varactor | 165.26     | 1               | 20            | 9.70        |
 
-## 5. Runs
+## 6. Runs
 
-The figures of section 4 come from the `signoff run signoff/vco.toml` that
+The figures of section 5 come from the `signoff run signoff/vco.toml` that
 .ci/run started on a clean clone of commit f4bb020 on 2026-12-25. It ended in
 SIGNOFF OPEN, with drc, lvs, pex and the open_gate fault passing and every
 spec row open for want of its bench, as signoff/pending lists.

@@ -70,6 +70,17 @@ def _length_index(path, data, length):
     return lengths.index(round(float(length), 4))
 
 
+def _slice(path, data, key, shape, index, length):
+    """One length of a swept quantity, checked for shape and finite values."""
+    values = data[key]
+    if values.shape != shape or not np.issubdtype(values.dtype, np.number):
+        raise TableLookupError(f"{path}: {key} has shape {values.shape}, expected {shape}")
+    values = np.asarray(values[index], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise TableLookupError(f"{path}: {key} at l {length} um is not finite everywhere")
+    return values
+
+
 def _check_folder(folder, corner):
     """The folder's manifest names this kit and the corner."""
     manifest = read_manifest(folder)
@@ -142,14 +153,7 @@ class DeviceTable:
         shape = (data["length_um"].size,) + tuple(axis.size for axis in self.axes)
         self._grids = {}
         for quantity in OPERATING_POINT:
-            values = data[quantity]
-            if values.shape != shape or not np.issubdtype(values.dtype, np.number):
-                raise TableLookupError(f"{path}: {quantity} has shape {values.shape}, "
-                                       f"expected {shape}")
-            values = np.asarray(values[index], dtype=float)
-            if not np.all(np.isfinite(values)):
-                raise TableLookupError(f"{path}: {quantity} at l {length} um is not finite "
-                                       f"everywhere")
+            values = _slice(path, data, quantity, shape, index, length)
             if quantity in ("ids", "gm", "gds"):
                 values = np.abs(values)
             scale = 1.0 if quantity == "vth" else 1.0 / self.width
@@ -169,13 +173,16 @@ class DeviceTable:
         """Per-micron value (A, S or F per um; vth in V) at the given voltages."""
         if quantity not in self._grids:
             raise TableLookupError(f"no quantity {quantity!r} in {self.path}")
+        return self._interpolate(self._grids[quantity], vgs, vds, vsb)
+
+    def _interpolate(self, grid, vgs, vds, vsb):
         vgs, vds, vsb = _voltages(self.path, vgs=vgs, vds=vds, vsb=vsb)
         points = np.stack([vsb, vgs, vds], axis=-1)
         for column, (name, (low, high)) in enumerate(self.limits().items()):
             _inside(self.path, name, points[..., column], low, high)
         points = np.clip(points, [axis[0] for axis in self.axes],
                          [axis[-1] for axis in self.axes])
-        result = self._grids[quantity](points.reshape(-1, 3)).reshape(vgs.shape)
+        result = grid(points.reshape(-1, 3)).reshape(vgs.shape)
         return float(result) if result.ndim == 0 else result
 
     def gm_over_id(self, vgs, vds, vsb=0.0):
@@ -189,14 +196,7 @@ class DeviceTable:
         intrinsic charge model, four gate-drain overlaps, one gate-source
         overlap and the drain junction.
         """
-        vgs, vds, vsb = _voltages(self.path, vgs=vgs, vds=vds, vsb=vsb)
-        points = np.stack([vsb, vgs, vds], axis=-1)
-        for column, (name, (low, high)) in enumerate(self.limits().items()):
-            _inside(self.path, name, points[..., column], low, high)
-        points = np.clip(points, [axis[0] for axis in self.axes],
-                         [axis[-1] for axis in self.axes])
-        result = self._node(points.reshape(-1, 3)).reshape(vgs.shape)
-        return float(result) if result.ndim == 0 else result
+        return self._interpolate(self._node, vgs, vds, vsb)
 
     def gate_source_for_current(self, current_per_um, vds, vsb=0.0):
         """VGS that gives the per-micron current, by bisection on the grid."""
@@ -234,14 +234,7 @@ class VaractorTable:
         shape = (data["length_um"].size, self.vgate.size, self.vtune.size)
         self._grids = {}
         for key in ("capacitance", "conductance"):
-            values = data[key]
-            if values.shape != shape or not np.issubdtype(values.dtype, np.number):
-                raise TableLookupError(f"{path}: {key} has shape {values.shape}, "
-                                       f"expected {shape}")
-            values = np.asarray(values[index], dtype=float)
-            if not np.all(np.isfinite(values)):
-                raise TableLookupError(f"{path}: {key} at l {length} um is not finite "
-                                       f"everywhere")
+            values = _slice(path, data, key, shape, index, length)
             if key == "capacitance" and np.any(values <= 0):
                 raise TableLookupError(f"{path}: capacitance not positive")
             self._grids[key] = RegularGridInterpolator((self.vgate, self.vtune),

@@ -31,21 +31,23 @@ given.
        are solved together, and the flow stops with "no solution" when the
        fixed capacitor falls below the smallest cap_cmim. The first-pass pair
        here is 40 um a device.
-     - Sizing unit case for the first budget (chainsizer:sizing). tuning and
+     - tests/test_sizing.py, where the first budget
+       (tests/cases/first_budget.yaml) ends in "no solution". tuning and
        negr benches (vco:spec:alpha, vco:spec:f_low, vco:spec:f_high).
    * - 2
      - Eq. 4 and eq. 6 used with differential values give twice the swing
        (0.85 V in place of 0.441 V) and half the gm.
      - high
      - Every function of eqs. 2 to 6 uses the half circuit and states it.
-     - Eq. 4 against an ideal-switch transient within 2 %, and the ss_hot gm
-       against the negr bench (chainsizer:sizing).
+     - tests/test_eq4_switch.py (eq. 4 against an ideal-switch transient,
+       within 2 %). The ss_hot gm against the negr bench
+       (vco:spec:alpha_prediction).
    * - 3
      - The pair's gds is left out of eq. 6, so alpha reads 1.97 where the
        bench gives 1.76 at ss_hot.
      - medium
-     - gds is counted as tank loss in sizing and prediction, with a stated
-       corner margin on alpha.
+     - gds is counted against gm in sizing and prediction, with a stated
+       corner margin on alpha (1.05, doc/sizing.md section 3).
      - negr bench at ss_hot and the alpha_prediction row
        (vco:spec:alpha_prediction).
    * - 4
@@ -54,15 +56,17 @@ given.
      - high
      - Amplitude is predicted from the large-signal pair current in the
        tables, net of gds, and sized at ss_hot with margin.
-     - startup bench at ss_hot (vco:spec:amplitude) and the amplitude
-       comparison of the sizing tests (chainsizer:prediction).
+     - startup bench at ss_hot (vco:spec:amplitude). tests/test_predict.py
+       compares the describing function with eq. 4, and
+       tests/test_prediction_sim.py with a transient of the sized core.
    * - 5
      - The kit's varactor model has Q of 1,500 to 5,300 at 10 GHz, so a tool
        assuming Q 30 mispredicts alpha by up to 49 %.
      - high
      - The tool uses the loss of the simulated model and keeps the channel
        resistance of a real varactor as a stated margin.
-     - Tank Q against an AC run within 10 % (chainsizer:prediction).
+     - tests/test_prediction_sim.py compares alpha, with the tank's loss,
+       against an AC run of the sized core within 10 %.
    * - 6
      - A varactor tied directly to the tank sees up to 1.97 V across its oxide
        at ff_cold.
@@ -140,9 +144,12 @@ shortest run that shows it, where a run was possible.
        10.5 GHz, and a buffer input with wiring is 15 fF per node.
      - high
      - Every VCO bench and the tool's capacitance budget carry 15 fF on each
-       output, the LO buffer's largest input capacitance. Not built yet.
-     - tuning bench rows (vco:spec:f_high, vco:spec:f_low, vco:spec:span)
-       and the sizing budget (chainsizer:sizing).
+       output, the LO buffer's largest input capacitance. The sizing budget
+       holds it (output_ff in design/vco.yaml). The benches are not built
+       yet.
+     - tuning bench rows (vco:spec:f_high, vco:spec:f_low, vco:spec:span).
+       tests/test_sizing.py checks that the load is in the committed node
+       capacitance.
    * - 2
      - With source, drain and well near 0.6 V and the gate on VTUNE, the
        capacitance falls to a minimum inside the control range and rises
@@ -231,20 +238,22 @@ The faults are listed in the following table.
      - The sizing step closes eq. 6 at the lowest small-signal resonance of
        each corner, not at f0. Power at ff_cold caps the tail near 1.2 mA, so
        the margin comes from spiral Q and pair width.
-     - negr bench at ss_hot, tune 1 (vco:spec:alpha), and a sizing unit case
-       at that point (chainsizer:sizing).
+     - negr bench at ss_hot, tune 1 (vco:spec:alpha). tests/test_sizing.py
+       holds the committed design to alpha 2.21 at the lowest resonance of
+       every corner (2.24 at ss_hot in design/vco_sizing.txt).
    * - 2
      - The first-pass varactor with 1 pF coupling tunes 9.476 GHz to
        10.530 GHz at tt, only 24 MHz and 30 MHz outside the window, and with
        0.5 pF it misses the window (9.373 GHz to 10.274 GHz).
      - high
-     - The varactor width, the coupling capacitor (1 pF or more) and the
-       fixed capacitor are solved together by the sizing tool with the
-       15 fF load and the extracted wiring. The cell keeps its first-pass
-       size until then, because a larger varactor alone drives the fixed
-       capacitor towards the smallest cap_cmim.
-     - tuning bench at tt (vco:spec:f_low, vco:spec:f_high) and the
-       infeasible-capacitor case of the sizing tests (chainsizer:sizing).
+     - The varactor width, the coupling capacitors and the fixed capacitor
+       are solved together by the sizing tool with the 15 fF load and a
+       wiring estimate of 20 fF per node. The coupling capacitors come out
+       near 300 fF in three staggered sections. The cell keeps its
+       first-pass size until the schematic step reads the tool's sizes.
+     - tuning bench at tt (vco:spec:f_low, vco:spec:f_high).
+       tests/test_sizing.py has the fixed-capacitor limit just past and just
+       short of the design's own side.
    * - 3
      - The bypass filters only the divider. The series rppd resistor to each
        gate has its pole with the coupling and varactor capacitance near
@@ -280,4 +289,4 @@ The faults are listed in the following table.
      - low
      - The sizing tool derives inductance and capacitance itself, so the
        plan's budget table is not used as input.
-     - Sizing report (chainsizer:sizing).
+     - design/vco_sizing.txt, whose candidates run from 1.8 nH to 2.2 nH.

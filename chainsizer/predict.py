@@ -18,7 +18,7 @@ def load_sizes(path):
         raise DesignError(f"{path}: no such sizes file")
     try:
         data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not JSON ({error})") from None
     if not isinstance(data, dict):
         raise DesignError(f"{path}: expected an object")

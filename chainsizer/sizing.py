@@ -102,7 +102,7 @@ def load_design(path):
         raise DesignError(f"{path}: no such design file")
     try:
         data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
+    except (yaml.YAMLError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not YAML ({error})") from None
     design = _validate(data, SCHEMA, "")
 
@@ -215,13 +215,15 @@ class Flow:
         target = tail["gm_over_id"]
         gates = np.linspace(0.2, 1.2, 201)
         ratio = table.gm_over_id(gates, gates, 0.0)
+
+        # above its peak gm/ID falls steadily with VGS
+        peak = int(np.argmax(ratio))
+        gates, ratio = gates[peak:], ratio[peak:]
         if not ratio.min() <= target <= ratio.max():
             raise NoSolution("tail", f"gm/ID {target} S/A is outside "
                              f"{ratio.min():.1f} to {ratio.max():.1f} S/A at "
                              f"l {tail['length_um']} um")
-        # gm/ID falls with VGS above threshold
-        order = np.argsort(ratio)
-        gate = float(np.interp(target, ratio[order], gates[order]))
+        gate = float(np.interp(target, ratio[::-1], gates[::-1]))
         density = table("ids", gate, gate, 0.0)
         fingers = tail["reference_fingers"]
         finger = math.ceil(reference_current / density / fingers / 0.05) * 0.05

@@ -116,7 +116,6 @@ class CornerResult:
     varactor_loss: np.ndarray   # S per node over tune
     frequency: np.ndarray       # Hz over tune
     alpha: np.ndarray
-    tank: equations.HalfTank = None
     amplitude: dict = field(default_factory=dict)
 
     @property
@@ -321,8 +320,8 @@ class CoreModel:
         bound. That is amplitude_ceiling() unless the common source leaves
         the swept VSB first.
 
-        Start-up follows eq. 6 with the table's gm and gds. Near zero swing
-        the slope of ids between grid points is up to 14 % off them.
+        Start-up follows eq. 6 with the table's gm and gds, because near zero
+        swing the slope of ids between grid points departs from them.
         """
         _, gm, gds, _ = self.pair_state(width, tail_current)
         if conductance >= gm - gds:

@@ -462,6 +462,13 @@ def test_not_a_design(tmp_path, text, message):
         load_design(path)
 
 
+def test_binary_design_file(tmp_path):
+    path = tmp_path / "vco.yaml"
+    path.write_bytes(b"\xff\xfe\x00kit")
+    with pytest.raises(DesignError, match="not YAML"):
+        load_design(path)
+
+
 def test_corner_without_quality(tmp_path, swept_tables):
     data = committed_data()
     del data["tank"]["quality"]["ff_cold"]

@@ -264,13 +264,15 @@ class Flow:
             bias_resistance=varactor["bias_resistance_kohm"] * 1e3, sections=sections)
 
     def node_capacitance_at(self, model, sizes, tune):
-        """Tank node capacitance at the ends of the tuning range, F."""
-        vdd = model.corner.vdd
-        pair = model.pair_state(sizes.pair_width, sizes.tail_current)[3]
-        omega = 2 * math.pi * sizes.frequency
-        varactor = model.varactor_admittance(sizes, np.asarray(tune) * vdd, omega).imag / omega
-        fixed = 2 * model.mim.capacitance(sizes.fixed_side, sizes.fixed_side)
-        return pair + sizes.node_capacitance + fixed + varactor
+        """Tank node capacitance at the given tuning points, F."""
+        return model.node_capacitance(sizes, tune)[0]
+
+    def fixed_for_top(self, sizes, top):
+        """Fixed cap_cmim value that puts the tt node capacitance at top with tune 0."""
+        typical = self.models["tt"]
+        present = 2 * typical.mim.capacitance(sizes.fixed_side, sizes.fixed_side)
+        rest = self.node_capacitance_at(typical, sizes, [0.0])[0] - present
+        return (top - rest) / 2
 
     def tune_tank(self, inductance, pair_width, bias):
         """Varactor width and fixed capacitor that place the tt window, eq. 5.
@@ -289,9 +291,7 @@ class Flow:
         def placed(section_width):
             trial = self.sizes(inductance, pair_width, section_width, 1.0, tail_current,
                                reference_current, mirror)
-            rest = self.node_capacitance_at(typical, trial, [0.0])[0] \
-                - 2 * typical.mim.capacitance(1.0, 1.0)
-            fixed = (top - rest) / 2
+            fixed = self.fixed_for_top(trial, top)
             smallest = typical.mim.capacitance(self.fixed_min_side, self.fixed_min_side)
             if fixed <= smallest:
                 raise NoSolution("fixed capacitor",
@@ -431,9 +431,7 @@ class Flow:
         half = sizes.inductance / 2
         rs = equations.series_resistance(half, sizes.quality["tt"], sizes.frequency)
         top = equations.resonance_capacitance(half, self.f_high, rs)
-        present = 2 * typical.mim.capacitance(sizes.fixed_side, sizes.fixed_side)
-        rest = self.node_capacitance_at(typical, sizes, [0.0])[0] - present
-        return round(float(typical.mim.square_side((top - rest) / 2)), 2)
+        return round(float(typical.mim.square_side(self.fixed_for_top(sizes, top))), 2)
 
     # -----------------------------------------------------------------------
     # Checks of a finished design

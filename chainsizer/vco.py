@@ -216,6 +216,16 @@ class CoreModel:
             total += coupling * gate / (coupling + gate)
         return total
 
+    def node_capacitance(self, sizes, tune):
+        """Capacitance of a tank node over tune (fractions of VDD) and the
+        varactor loss beside it: pair, fixed cap_cmim, varactor sections and
+        the lumped load, wiring and spiral."""
+        omega = 2 * math.pi * sizes.frequency
+        pair = self.pair_state(sizes.pair_width, sizes.tail_current)[3]
+        fixed = 2 * self.mim.capacitance(sizes.fixed_side, sizes.fixed_side)
+        varactor = self.varactor_admittance(sizes, np.asarray(tune) * self.corner.vdd, omega)
+        return pair + fixed + sizes.node_capacitance + varactor.imag / omega, varactor.real
+
     def evaluate(self, sizes, amplitude_at=()):
         corner = self.corner
         if corner.name not in sizes.quality:
@@ -229,13 +239,7 @@ class CoreModel:
         half_inductance = sizes.inductance / 2
         rs = equations.series_resistance(half_inductance, sizes.quality[corner.name],
                                          sizes.frequency)
-        fixed = 2 * self.mim.capacitance(sizes.fixed_side, sizes.fixed_side)
-        omega = 2 * math.pi * sizes.frequency
-        vtune = TUNE_POINTS * vdd
-        varactor = self.varactor_admittance(sizes, vtune, omega)
-        capacitance = (pair_capacitance + fixed + sizes.node_capacitance
-                       + varactor.imag / omega)
-        loss = varactor.real
+        capacitance, loss = self.node_capacitance(sizes, TUNE_POINTS)
 
         frequency = np.array([equations.resonance_frequency(half_inductance, c, rs)
                               for c in capacitance])

@@ -4,14 +4,17 @@
 
 PYTHON ?= python3
 JOBS   ?= 2
-CELLS  := vco_pair vco_tail vco_varactor
+CELLS    := vco_pair vco_tail vco_varactor vco_bias vco_core
+BENCHES  := tb_startup tb_tuning tb_negr
+DRAWN    := vco_pair vco_tail vco_varactor
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
+LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all tables size design models netlists layout test signoff check clean varactor-cv
+.PHONY: all tables size design models schematic netlists layout test signoff check clean \
+        varactor-cv
 
-all: size models netlists layout
+all: size models schematic netlists layout
 
 # ---------------------------------------------------------------------------
 # Tables and sizing
@@ -42,6 +45,7 @@ $(SIZES): $(TABLES) design/vco.yaml chainsizer/*.py $(ITF)
 design: $(SIZES) $(MODEL)
 	cp $(SIZES) build/design/vco_sizing.txt design/
 	cp $(MODEL) models/
+	$(PYTHON) -m chainsizer schematic $(SIZES) --out xschem
 
 # ---------------------------------------------------------------------------
 # Spiral model
@@ -55,20 +59,39 @@ $(MODEL): chainsizer/spiral.py $(ITF)
 	$(PYTHON) -m chainsizer inductor --spice $@
 
 # ---------------------------------------------------------------------------
-# Netlists
+# Schematics and netlists
 # ---------------------------------------------------------------------------
+# The schematics are written from the committed sizes into build/xschem/,
+# which the netlists are made from. xschem/ holds the committed copy for the
+# sign-off's rebuilt check, and `make design` renews it.
 # xschem needs a writable .xschem folder in HOME and in-memory undo when
 # several runs start together, so each run gets a private HOME under build/.
 
+XSCHEM := build/xschem/stamp
+
+schematic: $(XSCHEM)
+
+$(XSCHEM): design/vco_sizes.json chainsizer/schematic.py chainsizer/predict.py xschem/xschemrc
+	$(PYTHON) -m chainsizer schematic design/vco_sizes.json --out build/xschem > /dev/null
+	cp xschem/xschemrc build/xschem/
+	@touch $@
+
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+XSCHEM_RUN = cd build/netlist && HOME=$(abspath build/home) PDK=ihp-sg13g2 xschem -n -s -q -x \
+    --rcfile ../xschem/xschemrc
+
+build/netlist/tb_%.spice: $(XSCHEM)
 	@mkdir -p build/netlist build/home/.xschem
-	cd build/netlist && HOME=$(abspath build/home) xschem -n -s -q -x \
-	    --rcfile ../../xschem/xschemrc \
-	    --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o . -N $*.spice ../../xschem/$*.sch
+	$(XSCHEM_RUN) --tcl 'set undo_type memory' -o . -N tb_$*.spice ../xschem/tb_$*.sch
+	@grep -q '^xdut ' $@ || { echo "xschem wrote no core instance in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for a cell of $@"; rm -f $@; exit 1; }
+
+build/netlist/%.spice: $(XSCHEM)
+	@mkdir -p build/netlist build/home/.xschem
+	$(XSCHEM_RUN) --tcl 'set top_is_subckt 1; set undo_type memory' -o . -N $*.spice ../xschem/$*.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for a cell of $@"; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -76,7 +99,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/*.py
+$(LAYOUTS) &: layout/*.py design/vco_sizes.json
 	$(PYTHON) layout/build.py build/gds
 
 # ---------------------------------------------------------------------------
@@ -86,7 +109,7 @@ $(LAYOUTS) &: layout/*.py
 test: $(TABLES)
 	CHAINSIZER_TABLES=$(abspath build/tables) $(PYTHON) -m pytest -q tests
 
-signoff: size models netlists layout
+signoff: size models schematic netlists layout
 	signoff run signoff/vco.toml
 
 check: test signoff

@@ -45,6 +45,17 @@ def main(argv=None):
 
     commands.add_parser("paper", help="the X-band paper's figures from its own inputs")
 
+    schematic = commands.add_parser("schematic", help="write the sizes into the xschem views")
+    schematic.add_argument("sizes", nargs="?", default="design/vco_sizes.json")
+    schematic.add_argument("--out", default="xschem")
+
+    measure = commands.add_parser("measure", help="figures of a VCO bench run")
+    measure.add_argument("bench", choices=("startup", "tuning", "negr"))
+    measure.add_argument("--dir", help="run folder, default $SIGNOFF_DIR")
+    measure.add_argument("--corner", help="corner for the prediction, default $SIGNOFF_CORNER")
+    measure.add_argument("--sizes", default="design/vco_sizes.json")
+    measure.add_argument("--tables", default="build/tables")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "sweep":
@@ -55,6 +66,10 @@ def main(argv=None):
             from chainsizer import predict as module
         elif arguments.command == "inductor":
             from chainsizer import spiral as module
+        elif arguments.command == "schematic":
+            from chainsizer import schematic as module
+        elif arguments.command == "measure":
+            from chainsizer import measure as module
         else:
             from chainsizer import paper as module
         return module.run(arguments)

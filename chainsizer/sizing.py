@@ -4,7 +4,7 @@
 
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -53,8 +53,18 @@ SCHEMA = {
              "gm_over_id": float, "headroom_v": float},
     "varactor": {"length_um": float, "finger_width_um": float, "gate_bias_v": list,
                  "coupling_ratio": float, "bias_resistance_kohm": float},
+    "gate_bias": {"current_ua": float, "length_um": float, "finger_width_um": float,
+                  "pmos_ratio": int, "resistor_width_um": float, "pole_khz": float,
+                  "bypass_side_um": float},
     "fixed_capacitor": {"min_area_um2": float, "min_side_um": float},
 }
+
+# rppd body and head resistance of the kit's nominal expression, ohm per square
+# and ohm um
+RPPD_SHEET   = 260.0
+RPPD_HEAD    = 70.0
+RPPD_NARROW  = 0.006        # um added to the drawn width
+DRAWN_GRID   = 0.01         # um
 
 # Zero is allowed for these margins, every other number must be positive
 MAY_BE_ZERO = {"low_margin_ghz", "high_margin_ghz", "span_margin_ghz", "output_ff", "wiring_ff",
@@ -164,6 +174,7 @@ class Candidate:
     fom: float = math.nan
     fom_tuning: float = math.nan
     loaded_q: float = math.nan
+    schematic: object = None    # tt result without the wiring estimate
 
 
 class Flow:
@@ -171,6 +182,7 @@ class Flow:
 
     def __init__(self, design, tables):
         self.design = design
+        self.tables = tables
         read_manifest(tables)
         try:
             self.corners = load_corners(design["limits"])
@@ -208,6 +220,7 @@ class Flow:
         self.amplitude_needed = design["amplitude"]["min_v"] * design["amplitude"]["margin"]
         self.load_capacitance = (design["load"]["output_ff"]
                                  + design["load"]["wiring_ff"]) * 1e-15
+        self.wiring = design["load"]["wiring_ff"] * 1e-15
         fixed = design["fixed_capacitor"]
         self.fixed_min_side = max(fixed["min_side_um"], math.sqrt(fixed["min_area_um2"]))
 
@@ -226,7 +239,9 @@ class Flow:
                              f"{power['limit_mw']:.4g} mW limit",
                              worst / power["limit_mw"] - 1)
         supply = max(corner.vdd for corner in self.corners)
-        total = equations.bias_current(power["design_mw"] * 1e-3, supply)
+        gate_bias = self.design["gate_bias"]
+        branches = gate_bias["current_ua"] * (1 + gate_bias["pmos_ratio"]) * 1e-6
+        total = equations.bias_current(power["design_mw"] * 1e-3, supply) - branches
         ratio = self.design["tail"]["mirror_ratio"]
         return total * ratio / (ratio + 1), total / (ratio + 1), supply
 
@@ -252,6 +267,75 @@ class Flow:
         return {"finger_width": round(finger, 2), "reference_fingers": fingers,
                 "tail_fingers": fingers * tail["mirror_ratio"], "gate": gate,
                 "density": density}
+
+    def gate_bias_network(self, mirror):
+        """Tap string, its current mirror and bypass for the varactor gates.
+
+        The reference current is copied by an NMOS at the mirror gate voltage
+        into a PMOS mirror, whose output feeds a string of equal rppd units to
+        VSS. Each section's gate bias is a tap of the string, so the bias follows
+        IBIAS and the resistors, not VDD. Each tap is bypassed to VSS by
+        cap_cmim for a pole at pole_khz with the resistance below it.
+        """
+        network = self.design["gate_bias"]
+        gates = self.design["varactor"]["gate_bias_v"]
+        millivolts = [round(gate * 1000) for gate in gates]
+        if any(abs(gate * 1000 - volts) > 1e-6 for gate, volts in zip(gates, millivolts)):
+            raise DesignError("varactor.gate_bias_v: taps need whole millivolts")
+        unit = math.gcd(*millivolts) if any(millivolts) else 0
+        if unit == 0:
+            raise DesignError("varactor.gate_bias_v: no tap above VSS")
+        taps = [volts // unit for volts in millivolts]
+        if len(set(taps)) != len(taps):
+            raise DesignError("varactor.gate_bias_v: two sections on one tap")
+
+        current = network["current_ua"] * 1e-6
+        unit_ohm = unit * 1e-3 / current
+        width = network["resistor_width_um"]
+        length = (unit_ohm - RPPD_HEAD / width) * (width + RPPD_NARROW) / RPPD_SHEET
+        length = round(round(length / DRAWN_GRID) * DRAWN_GRID, 2)
+        if length < width:
+            raise NoSolution("gate bias", f"a {unit_ohm / 1e3:.3g} kohm rppd unit is "
+                             f"shorter than its {width} um width")
+
+        # NMOS copy at the reference's gate voltage, VDS near mid-supply
+        table = DeviceTable(self.tables, "tt", "nmos", network["length_um"])
+        density = table("ids", mirror["gate"], self.typical.vdd / 2, 0.0)
+        copied = current * network["pmos_ratio"]
+        nmos_width = math.ceil(copied / density / DRAWN_GRID) * DRAWN_GRID
+        if nmos_width < 0.15:
+            raise NoSolution("gate bias", f"the NMOS copy of {copied * 1e6:.3g} uA would "
+                             f"be {nmos_width:.3g} um wide, under the 0.15 um minimum")
+
+        # bypass, split into equal squares no wider than bypass_side_um
+        typical_mim = self.mim["tt"]
+        largest = typical_mim.capacitance(network["bypass_side_um"], network["bypass_side_um"])
+        bypass = []
+        for tap in taps:
+            below = tap * unit_ohm if tap else 0.0
+            if below == 0:
+                bypass.append({"side_um": 0.0, "count": 0})
+                continue
+            needed = 1 / (2 * math.pi * network["pole_khz"] * 1e3 * below)
+            count = math.ceil(needed / largest)
+            side = math.ceil(float(typical_mim.square_side(needed / count)) / DRAWN_GRID) \
+                * DRAWN_GRID
+            bypass.append({"side_um": round(side, 2), "count": count})
+
+        finger = network["finger_width_um"]
+        return {
+            "current_ua": network["current_ua"],
+            "unit_v": unit / 1000,
+            "taps": taps,
+            "nmos": {"w_um": round(nmos_width, 2), "ng": 1, "l_um": network["length_um"]},
+            "pmos_diode": {"w_um": round(finger * network["pmos_ratio"], 2),
+                           "ng": network["pmos_ratio"], "l_um": network["length_um"]},
+            "pmos_output": {"w_um": finger, "ng": 1, "l_um": network["length_um"]},
+            "unit_resistor": {"w_um": width, "l_um": length,
+                              "ohm": round(unit_ohm, 1)},
+            "bypass": bypass,
+            "pole_khz": network["pole_khz"],
+        }
 
     # -----------------------------------------------------------------------
     # Spiral (eqs. 2 and 3 take L and Q from its model)
@@ -323,6 +407,9 @@ class Flow:
 
         The varactor grows until every corner spans the required range, and
         the fixed capacitor keeps the top of the tt range where it belongs.
+        The window must hold with and without the wiring estimate, because the
+        schematic carries none. The top is set with it and the bottom reached
+        without it.
         """
         tail_current, reference_current, mirror = bias
         inductance = tank.inductance
@@ -351,15 +438,15 @@ class Flow:
         for _ in range(4):
             trial = placed(width)
             low, high = self.node_capacitance_at(typical, trial, [0.0, 1.0])
-            width *= (bottom - top) / (high - low)
+            width *= (bottom + self.wiring - top) / (high - low)
         for _ in range(TUNING_STEPS):
             trial = placed(width)
             shortest = min(self.span(model, trial) / self.span_needed
                            for model in self.models.values())
             low, high = self.node_capacitance_at(typical, trial, [0.0, 1.0])
-            if shortest >= 1 and high >= bottom * 0.999:
+            if shortest >= 1 and high - self.wiring >= bottom * 0.999:
                 return trial
-            width *= max(1.02, min(1.5, 1 / min(shortest, 1)), bottom / high)
+            width *= max(1.02, min(1.5, 1 / min(shortest, 1)), bottom / (high - self.wiring))
         raise NoSolution("span", f"no varactor width gives {self.span_needed / 1e9:.2f} GHz "
                          f"at every corner with L {inductance * 1e9:.2f} nH")
 
@@ -488,16 +575,20 @@ class Flow:
         for name, model in self.models.items():
             candidate.results[name] = model.evaluate(sizes, amplitude_at=tune_points)
 
-        # half of each window margin may go to rounding
+        # half of each window margin may go to rounding, the bottom is held
+        # without the wiring estimate
         typical = candidate.results["tt"]
+        bare = replace(sizes, node_capacitance=sizes.node_capacitance - self.wiring)
+        candidate.schematic = self.models["tt"].evaluate(bare)
         frequency = self.design["frequency"]
         lowest_allowed = self.f_low + 0.5 * frequency["low_margin_ghz"] * 1e9
         highest_allowed = self.f_high - 0.5 * frequency["high_margin_ghz"] * 1e9
-        if typical.f_min > lowest_allowed or typical.f_max < highest_allowed:
-            miss = max(typical.f_min / lowest_allowed, highest_allowed / typical.f_max) - 1
-            raise NoSolution("tuning window", f"tt covers {typical.f_min / 1e9:.3f} GHz to "
-                             f"{typical.f_max / 1e9:.3f} GHz after rounding to whole fingers",
-                             miss)
+        lowest = candidate.schematic.f_min
+        if lowest > lowest_allowed or typical.f_max < highest_allowed:
+            miss = max(lowest / lowest_allowed, highest_allowed / typical.f_max) - 1
+            raise NoSolution("tuning window", f"tt covers {lowest / 1e9:.3f} GHz without "
+                             f"wiring to {typical.f_max / 1e9:.3f} GHz with it, after "
+                             f"rounding to whole fingers", miss)
         if self.fixed_min_side > sizes.fixed_side:
             raise NoSolution("fixed capacitor", f"{sizes.fixed_side:.2f} um a side after "
                              f"rounding, under {self.fixed_min_side:.2f} um",
@@ -550,6 +641,7 @@ class Flow:
     def run(self):
         tail_current, reference_current, supply = self.bias()
         mirror = self.mirror(reference_current)
+        gate_bias = self.gate_bias_network(mirror)
         bias = (tail_current, reference_current, mirror)
         candidates = []
         for geometry in self.design["tank"]["spirals"]:
@@ -576,14 +668,14 @@ class Flow:
         if chosen is None:
             closest = min(candidates, key=lambda candidate: candidate.failure.shortfall)
             raise closest.failure
-        return chosen, candidates, {"supply": supply, "mirror": mirror}
+        return chosen, candidates, {"supply": supply, "mirror": mirror, "gate_bias": gate_bias}
 
 
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
 
-def sizes_json(sizes, design, mirror):
+def sizes_json(sizes, design, mirror, gate_bias):
     return {
         "generator": GENERATOR,
         "kit": KIT,
@@ -608,6 +700,7 @@ def sizes_json(sizes, design, mirror):
                       "coupling_side_um": section.coupling_side}
                      for section in sizes.sections],
         "varactor_bias": {"resistance_kohm": sizes.bias_resistance / 1e3},
+        "gate_bias": gate_bias,
         "fixed_capacitor": {"side_um": sizes.fixed_side},
     }
 
@@ -632,6 +725,21 @@ def report(chosen, candidates, extra, design, flow):
         ["reference_current_ua", f"{sizes.reference_current * 1e6:.2f}"],
         ["tail_gm_over_id", f"{design['tail']['gm_over_id']:.1f}"],
         ["tail_vgs_v", f"{mirror['gate']:.3f}"]])
+
+    network = extra["gate_bias"]
+    unit = network["unit_resistor"]
+    rows = [["current_ua", f"{network['current_ua']:g}"],
+            ["unit_v", f"{network['unit_v']:g}"],
+            ["taps", " ".join(str(tap) for tap in network["taps"])],
+            ["nmos_w_um", f"{network['nmos']['w_um']:g}"],
+            ["pmos_diode_w_um", f"{network['pmos_diode']['w_um']:g}"],
+            ["pmos_output_w_um", f"{network['pmos_output']['w_um']:g}"],
+            ["unit_rppd_kohm", f"{unit['ohm'] / 1e3:.2f}"],
+            ["unit_rppd_l_um", f"{unit['l_um']:g}"]]
+    rows += [[f"bypass{index}", f"{entry['count']} x {entry['side_um']:g} um"]
+             for index, entry in enumerate(network["bypass"], start=1)]
+    table(f"Gate bias (rppd string from IBIAS, bypass pole {network['pole_khz']:g} kHz)",
+          ["quantity", "value"], rows)
 
     table("Candidates (inductor3 spirals; alpha margin is the worst alpha over its "
           "requirement)", ["w_um", "s_um", "d_um", "turns", "L_nH", "Q_tt", "pair_um",
@@ -689,6 +797,12 @@ def report(chosen, candidates, extra, design, flow):
           f"{flow.amplitude_needed:.3f} V, span needed {flow.span_needed / 1e9:.2f} GHz)",
           header, rows)
 
+    bare = chosen.schematic
+    table(f"Window at tt without the {flow.wiring * 1e15:g} fF wiring estimate, as on the "
+          f"schematic", ["quantity", "value"], [
+        ["f_min_ghz", f"{bare.f_min / 1e9:.3f}"], ["f_max_ghz", f"{bare.f_max / 1e9:.3f}"],
+        ["centre_ghz", f"{bare.centre / 1e9:.3f}"]])
+
     table("Noise at tt, mid tuning (eq. 8 to 10, noise factor "
           f"{design['noise']['noise_factor']:g})", ["quantity", "value"], [
         ["loaded_q", f"{chosen.loaded_q:.2f}"],
@@ -703,7 +817,7 @@ def run(arguments):
     flow = Flow(design, arguments.tables)
     chosen, candidates, extra = flow.run()
     text = report(chosen, candidates, extra, design, flow)
-    data = sizes_json(chosen.sizes, design, extra["mirror"])
+    data = sizes_json(chosen.sizes, design, extra["mirror"], extra["gate_bias"])
 
     for path in (arguments.out, arguments.report):
         Path(path).parent.mkdir(parents=True, exist_ok=True)

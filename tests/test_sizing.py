@@ -147,7 +147,7 @@ def test_committed_sizes_follow_the_inputs(flow, sized):
 
 def test_committed_sizes_file_is_the_flow_output(flow, sized):
     chosen, _, extra = sized
-    written = sizes_json(chosen.sizes, flow.design, extra["mirror"])
+    written = sizes_json(chosen.sizes, flow.design, extra["mirror"], extra["gate_bias"])
     written["limits"] = "signoff/vco.limits.toml"
     assert json.loads(json.dumps(written)) == json.loads(SIZES.read_text())
 

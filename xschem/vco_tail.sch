@@ -1,18 +1,19 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* written by python3 -m chainsizer schematic from design/vco_sizes.json, not to be edited
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {vco_tail: tail current mirror, ratio 20} -160 -260 0 0 0.5 0.5 {}
-T {Sizes are the first-pass budget until the sizing tool writes them.
-M2 is the diode-connected reference in the middle of the row, MD1 and MD2 the shorted end dummies.} -160 -220 0 0 0.3 0.3 {}
-C {iopin.sym} -140 -120 0 0 {name=p1 lab=TAIL}
-C {iopin.sym} -140 -90 0 0 {name=p2 lab=IBIAS}
-C {iopin.sym} -140 -60 0 0 {name=p3 lab=VSS}
+T {vco_tail: tail current mirror, ratio 20} -160 -360 0 0 0.5 0.5 {}
+T {M2 is the diode-connected reference in the middle of the row, MD1 and MD2 the shorted end dummies.} -160 -320 0 0 0.3 0.3 {}
+C {iopin.sym} -140 -200 0 0 {name=p1 lab=TAIL}
+C {iopin.sym} -140 -170 0 0 {name=p2 lab=IBIAS}
+C {iopin.sym} -140 -140 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 0 0 0 {name=M1
 l=0.5u
-w=60u
+w=68u
 ng=40
 m=1
 model=sg13_lv_nmos
@@ -24,7 +25,7 @@ C {lab_pin.sym} 100 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=M2
 l=0.5u
-w=3u
+w=3.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -36,7 +37,7 @@ C {lab_pin.sym} 300 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 160 0 0 {name=MD1
 l=0.5u
-w=1.5u
+w=1.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -48,7 +49,7 @@ C {lab_pin.sym} 100 190 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 160 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 160 0 0 {name=MD2
 l=0.5u
-w=1.5u
+w=1.7u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -64,6 +64,15 @@ varactor:
   coupling_ratio:   8           # coupling cap over the section's largest capacitance
   bias_resistance_kohm: 20
 
+gate_bias:
+  current_ua:       1.0
+  length_um:        1.0
+  finger_width_um:  1.0
+  pmos_ratio:       2
+  resistor_width_um: 0.5
+  pole_khz:         100
+  bypass_side_um:   60
+
 fixed_capacitor:
   min_area_um2:     1.30        # MIM.f
   min_side_um:      1.14        # MIM.a

@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2
+* written by python3 -m chainsizer schematic from design/vco_sizes.json, not to be edited
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 80 -60 80 -60 -20 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=IBIAS dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=VG1 dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=VG2 dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=VG3 dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=VDD dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}
+L 7 -80 0 -60 0 {}
+T {IBIAS} -55 -6 0 0 0.2 0.2 {}
+L 7 -80 20 -60 20 {}
+T {VG1} -55 14 0 0 0.2 0.2 {}
+L 7 -80 40 -60 40 {}
+T {VG2} -55 34 0 0 0.2 0.2 {}
+L 7 -80 60 -60 60 {}
+T {VG3} -55 54 0 0 0.2 0.2 {}
+L 7 80 0 60 0 {}
+T {VDD} 55 -6 0 1 0.2 0.2 {}
+L 7 80 20 60 20 {}
+T {VSS} 55 14 0 1 0.2 0.2 {}
+T {@symname} -60 85 0 0 0.25 0.25 {}
+T {@name} -60 -38 0 0 0.25 0.25 {}

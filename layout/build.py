@@ -2,6 +2,8 @@
 # build.py : write every VCO core layout as GDS
 # ============================================================================
 
+import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -10,19 +12,46 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vco_pair
 import vco_tail
 import vco_varactor
+from primitives import LayoutError
 
 CELLS = {"vco_pair": vco_pair, "vco_tail": vco_tail, "vco_varactor": vco_varactor}
+SIZES = Path("design/vco_sizes.json")
+
+
+def read_sizes(path):
+    try:
+        sizes = json.loads(path.read_text())
+    except OSError as error:
+        sys.exit(f"build.py: cannot read the sizes {path}: {error.strerror}")
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        sys.exit(f"build.py: the sizes {path} are not valid JSON: {error}")
+    if not isinstance(sizes, dict):
+        sys.exit(f"build.py: the sizes {path} hold no table of devices")
+    return sizes
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: build.py OUTDIR")
-    outdir = Path(argv[1])
-    outdir.mkdir(parents=True, exist_ok=True)
+    parser = argparse.ArgumentParser(prog="build.py",
+                                     description="Write the VCO core cell layouts as GDS.")
+    parser.add_argument("outdir", type=Path)
+    parser.add_argument("sizes", type=Path, nargs="?", default=SIZES,
+                        help=f"sizing tool output (default {SIZES})")
+    args = parser.parse_args(argv[1:])
+    sizes = read_sizes(args.sizes)
+
+    # Every cell is drawn before any is written, so a bad entry leaves no
+    # mixture of old and new GDS behind.
+    canvases = {}
     for name, module in CELLS.items():
-        canvas = module.build()
-        canvas.write(outdir / f"{name}.gds")
-        print(f"layout {name}: {outdir / name}.gds")
+        try:
+            canvases[name] = module.build(sizes)
+        except LayoutError as error:
+            sys.exit(f"build.py: {name} from {args.sizes}: {error}")
+
+    args.outdir.mkdir(parents=True, exist_ok=True)
+    for name, canvas in canvases.items():
+        canvas.write(args.outdir / f"{name}.gds")
+        print(f"layout {name}: {args.outdir / name}.gds")
 
 
 if __name__ == "__main__":

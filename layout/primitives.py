@@ -115,6 +115,26 @@ def to_count(name, value, minimum=1):
     return value
 
 
+def split_fingers(w, l, ng, names=("w", "l", "ng")):
+    """Finger width and length in nm and the finger count of a device in um."""
+    fingers = to_count(names[2], ng)
+    width = to_nm(names[0], w)
+    length = to_nm(names[1], l, RULE["Gat.a"], "Gat.a")
+    if width % fingers or (width // fingers) % GRID:
+        raise LayoutError(f"{names[0]} = {w} um does not split into {fingers} fingers "
+                          f"on the {GRID} nm grid")
+    return width // fingers, length, fingers
+
+
+def device_size(sizes, key):
+    """Finger width, length and finger count of one device in the sizes file."""
+    entry = sizes.get(key) if isinstance(sizes, dict) else None
+    if not isinstance(entry, dict):
+        raise LayoutError(f"the sizes have no {key} device")
+    return split_fingers(entry.get("w_um"), entry.get("l_um"), entry.get("ng"),
+                         (f"{key} w_um", f"{key} l_um", f"{key} ng"))
+
+
 def fit_count(span, size, space):
     """Number of cuts of one size that fit in a span at the given space."""
     return max(0, (span + space) // (size + space))
@@ -288,10 +308,11 @@ def mos_row(canvas, kind, x, y, finger_width, length, fingers):
     return row
 
 
-def gate_strap(canvas, row, first, last, side):
+def gate_strap(canvas, row, first, last, side, level=None):
     """Join gates first..last with a contacted poly strap above or below.
 
-    Returns the Metal1 bar over the strap.
+    The strap keeps STRAP_GAP from the row edge, or from level when rows of
+    different widths share one strap height. Returns the Metal1 bar.
     """
     if side not in ("top", "bottom"):
         raise LayoutError(f"strap side must be top or bottom, got {side!r}")
@@ -301,11 +322,17 @@ def gate_strap(canvas, row, first, last, side):
     right = row.gates[last][1]
     height = BAR_HEIGHT + 2 * RULE["M1.c1"]
     if side == "top":
-        low = row.top + STRAP_GAP
+        edge = row.top if level is None else level
+        if edge < row.top:
+            raise LayoutError(f"strap level {edge} is inside the row")
+        low = edge + STRAP_GAP
         high = low + height
         stub = (row.top, low)
     else:
-        high = row.bottom - STRAP_GAP
+        edge = row.bottom if level is None else level
+        if edge > row.bottom:
+            raise LayoutError(f"strap level {edge} is inside the row")
+        high = edge - STRAP_GAP
         low = high - height
         stub = (high, row.bottom)
 
@@ -409,13 +436,7 @@ def mos_device(name, kind, w, l, ng):
 
     w is the total drawn width and l the gate length, both in um.
     """
-    fingers = to_count("ng", ng)
-    width = to_nm("w", w)
-    length = to_nm("l", l, RULE["Gat.a"], "Gat.a")
-    if width % fingers or (width // fingers) % GRID:
-        raise LayoutError(f"w = {w} um does not split into {fingers} fingers on the "
-                          f"{GRID} nm grid")
-    finger_width = width // fingers
+    finger_width, length, fingers = split_fingers(w, l, ng)
     canvas = Canvas(name)
     row = mos_row(canvas, kind, 0, 0, finger_width, length, fingers)
     gate_strap(canvas, row, 0, fingers - 1, "top")

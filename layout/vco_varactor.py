@@ -4,28 +4,35 @@
 
 import klayout.db as db
 
-from primitives import (Canvas, extend_stripe, gate_strap, mos_row, nwell_ring,
-                        substrate_ring)
+from primitives import (Canvas, LayoutError, device_size, extend_stripe, gate_strap,
+                        mos_row, nwell_ring, substrate_ring)
 
-# ---------------------------------------------------------------------------
-# First-pass budget sizes
-# ---------------------------------------------------------------------------
-# w 40 um in 20 fingers of 2 um at l 0.3 um. Gate on VG, source and drain
-# on VTUNE, n-well on VDD through its own tie ring.
-
-FINGER_WIDTH = 2000
-LENGTH = 300
-FINGERS = 20
 BUS = (-500, -200)
 
 
-def build():
+def section_size(sizes):
+    """Finger width, length and finger count shared by every varactor section."""
+    sections = sizes.get("varactor") if isinstance(sizes, dict) else None
+    if not isinstance(sections, list) or not sections:
+        raise LayoutError("the sizes have no varactor sections")
+    if not all(isinstance(section, dict) for section in sections):
+        raise LayoutError("every varactor section must be a table of w_um, ng and l_um")
+    shapes = {(section.get("w_um"), section.get("ng"), section.get("l_um"))
+              for section in sections}
+    if len(shapes) != 1:
+        raise LayoutError("the varactor sections differ in w_um, ng or l_um "
+                          f"({sorted(shapes, key=str)}), and vco_varactor draws one size")
+    return device_size({"varactor": sections[0]}, "varactor")
+
+
+def build(sizes):
+    finger_width, length, fingers = section_size(sizes)
     canvas = Canvas("vco_varactor")
-    row = mos_row(canvas, "pmos", 0, 0, FINGER_WIDTH, LENGTH, FINGERS)
+    row = mos_row(canvas, "pmos", 0, 0, finger_width, length, fingers)
 
     # gate strap and tuning bus
-    bar = gate_strap(canvas, row, 0, FINGERS - 1, "top")
-    for region in range(FINGERS + 1):
+    bar = gate_strap(canvas, row, 0, fingers - 1, "top")
+    for region in range(fingers + 1):
         extend_stripe(canvas, row, region, BUS[1])
     bus = canvas.box("metal1", row.stripes[0].left, BUS[0], row.stripes[-1].right, BUS[1])
 

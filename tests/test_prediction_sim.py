@@ -1,8 +1,7 @@
 # ============================================================================
-# test_prediction_sim.py : predicted core figures against a transistor-level run
+# test_prediction_sim.py : predicted core figures against the netlisted core
 # ============================================================================
 
-import json
 import math
 import os
 import re
@@ -13,24 +12,35 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chainsizer.predict import predict
+from chainsizer import equations
+from chainsizer.measure import NEGR_COLUMNS, MeasureError, negr_figures, read_record
+from chainsizer.predict import load_sizes, predict
+from chainsizer.sizing import load_design
 
-ROOT  = Path(__file__).resolve().parents[1]
-SIZES = ROOT / "design" / "vco_sizes.json"
-MODEL = ROOT / "models" / "inductor3.spice"
-KIT   = "ihp-sg13g2"
+ROOT   = Path(__file__).resolve().parents[1]
+SIZES  = ROOT / "design" / "vco_sizes.json"
+DESIGN = ROOT / "design" / "vco.yaml"
+MODEL  = ROOT / "models" / "inductor3.spice"
+CORE   = ROOT / "build" / "netlist" / "vco_core.spice"
+KIT    = "ihp-sg13g2"
 
 CORNER      = "tt"
 TEMPERATURE = 27
+TM2_SCALE   = 1.0
 RUN_TIMEOUT = 60           # s per ngspice run
 
-# transient
-STEP       = "2p"
-STOP       = "30n"
-SETTLED    = "20n"         # first crossing counted
-PERIODS    = 60
-PEAK_FROM  = "25n"
-KICK       = 0.05          # V either side of VDD at time zero
+# transient, kicked as the startup bench does
+STEP      = "2p"
+STOP      = "30n"
+SETTLED   = "20n"          # first crossing counted
+PERIODS   = 60
+PEAK_FROM = "25n"
+KICK      = "pulse(0 20u 0.1n 10p 10p 100p 1)"
+
+# admittance sweep of the negr bench
+AC_POINTS = 401
+AC_START  = 6e9            # Hz
+AC_STOP   = 14e9
 
 # The sizing keeps its tt band edges 1.6 % (f_min) and 3.3 % (f_max) outside
 # the 9.5 to 10.5 GHz limits, so a frequency error past 1 % eats much of that
@@ -38,76 +48,55 @@ KICK       = 0.05          # V either side of VDD at time zero
 # capacitance about 30 %.
 FREQUENCY_TOLERANCE = 0.01
 
-# A factor of 2 in gm, tail current or tank loss is far outside 10 %.
+# A factor of 2 in gm, tail current, spiral Q or tank loss is far outside 10 %.
 AMPLITUDE_TOLERANCE = 0.10
 ALPHA_TOLERANCE     = 0.10
+QUALITY_TOLERANCE   = 0.10
+
+# A slip of 2 in the Q formula is off by 50 % or more, far outside 1 %.
+SYNTHETIC_TOLERANCE = 0.01
 
 
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
 
-def core_deck(title, sizes, vdd, tune, bench, control):
-    """Sized core at tt on the spiral's subcircuit, then the bench and control lines."""
-    tank, pair = sizes["tank"], sizes["pair"]
-    tail, reference = sizes["tail"], sizes["reference"]
-    spiral = tank["spiral"]
-    # the subcircuit draws the spiral's own share of the node
-    node = tank["node_capacitance_ff"] - tank["spiral_node_ff"]
-    fixed = sizes["fixed_capacitor"]["side_um"]
-    mirror_length = tail["l_um"]
-
+def core_deck(title, core, vdd, tune, reference, load, bench, control):
+    """Kit models, the spiral, the netlisted core at tt with its supplies and
+    loads, then the bench and control lines."""
     lines = [
         f"* {title}",
         f".lib cornerMOSlv.lib mos_{CORNER}",
         ".lib cornerCAP.lib cap_typ",
         ".lib cornerRES.lib res_typ",
         f".include {MODEL}",
-        ".param tm2_scale=1.0",
+        f".param tm2_scale={TM2_SCALE:g}",
+        f".param vdd={vdd:g}",
+        f".param tune={tune:g}",
         f".temp {TEMPERATURE}",
+        f".include {core}",
         "",
-        "* varactor section",
-        ".subckt section node tune vdd bias side=10u w=10u l=0.3u ng=1",
-        "xc node gate cap_cmim w={side} l={side}",
-        "xm tune gate tune vdd sg13_lv_pmos w={w} l={l} ng={ng}",
-        f"rb gate bias {sizes['varactor_bias']['resistance_kohm']:g}k",
-        ".ends",
+        "* core and supplies",
+        "xdut vdd 0 outp outn vtune ibias vco_core",
+        "vsupply vdd 0 {vdd}",
+        "vtune vtune 0 {tune*vdd}",
+        f"ibias vdd ibias {reference * 1e6:g}u",
         "",
-        "* tank on the inductor3 subcircuit",
-        ".subckt tank p n vdd tune",
-        f"xl p vdd n 0 inductor3 w={spiral['w_um']:g}u s={spiral['s_um']:g}u "
-        f"d={spiral['d_um']:g}u nr_r={spiral['turns']}",
-        f"cp p 0 {node:g}f",
-        f"cn n 0 {node:g}f",
-        f"xf p n cap_cmim w={fixed:g}u l={fixed:g}u"]
-    for index, section in enumerate(sizes["varactor"], 1):
-        values = (f"side={section['coupling_side_um']:g}u w={section['w_um']:g}u "
-                  f"l={section['l_um']:g}u ng={section['ng']}")
-        lines += [f"vb{index} b{index} 0 {section['gate_bias_v']:g}",
-                  f"x{index}p p tune vdd b{index} section {values}",
-                  f"x{index}n n tune vdd b{index} section {values}"]
-    lines += [
-        ".ends",
+        "* LO buffer load",
+        f"clp outp 0 {load['output_ff']:g}f",
+        f"cln outn 0 {load['output_ff']:g}f",
         "",
-        "* pair and tail mirror",
-        ".subckt pair p n vdd",
-        f"xm1 p n tail 0 sg13_lv_nmos w={pair['w_um']:g}u l={pair['l_um']:g}u ng={pair['ng']}",
-        f"xm2 n p tail 0 sg13_lv_nmos w={pair['w_um']:g}u l={pair['l_um']:g}u ng={pair['ng']}",
-        f"xmt tail ref 0 0 sg13_lv_nmos w={tail['w_um']:g}u l={mirror_length:g}u "
-        f"ng={tail['ng']}",
-        f"xmr ref ref 0 0 sg13_lv_nmos w={reference['w_um']:g}u l={mirror_length:g}u "
-        f"ng={reference['ng']}",
-        f"ibias vdd ref {sizes['bias']['reference_current_ua']:g}u",
-        ".ends",
-        "",
-        "* supplies",
-        f"vdd vdd 0 {vdd:g}",
-        f"vtune tune 0 {tune * vdd:g}",
+        "* The prediction counts this wiring in each node's capacitance, and the",
+        "* schematic does not draw it.",
+        f"cwp outp 0 {load['wiring_ff']:g}f",
+        f"cwn outn 0 {load['wiring_ff']:g}f",
         "",
         *bench,
         "",
         ".control",
         "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
         *control,
         "quit",
         ".endc",
@@ -116,16 +105,12 @@ def core_deck(title, sizes, vdd, tune, bench, control):
     return "\n".join(lines)
 
 
-def oscillator_bench(vdd):
-    return ["xtank p n vdd tune tank",
-            "xpair p n vdd pair",
-            f".ic v(p)={vdd + KICK:g} v(n)={vdd - KICK:g}"]
-
+OSCILLATOR_BENCH = [f"ikick outp outn {KICK}"]
 
 # Crossings are counted from SETTLED on, to keep the start-up out of the period.
 OSCILLATOR_CONTROL = [
     f"tran {STEP} {STOP}",
-    "let vd = v(p) - v(n)",
+    "let vd = v(outp) - v(outn)",
     f"meas tran t_first when vd=0 rise=1 td={SETTLED}",
     f"meas tran t_last when vd=0 rise={PERIODS + 1} td={SETTLED}",
     f"meas tran vd_high max vd from={PEAK_FROM} to={STOP}",
@@ -135,26 +120,23 @@ OSCILLATOR_CONTROL = [
     "echo \"f_ghz = $&f_ghz\"",
     "echo \"vdiff_pk_v = $&vdiff_pk_v\""]
 
-
-# The pair and the tank sit apart, each driven differentially about VDD, so the
-# current of each positive source over its node voltage is the admittance per node.
-def admittance_bench(vdd):
-    return [f"vpairp pair_p 0 dc {vdd:g} ac 0.5",
-            f"vpairn pair_n 0 dc {vdd:g} ac 0.5 180",
-            "xpair pair_p pair_n vdd pair",
-            f"vtankp tank_p 0 dc {vdd:g} ac 0.5",
-            f"vtankn tank_n 0 dc {vdd:g} ac 0.5 180",
-            "xtank tank_p tank_n vdd tune tank"]
+# Both outputs are driven differentially about VDD, so the current of the
+# positive source over its node voltage is the admittance of one node.
+ADMITTANCE_BENCH = ["vdrivep outp 0 dc {vdd} ac 0.5",
+                    "vdriven outn 0 dc {vdd} ac 0.5 180"]
 
 
-def admittance_control(frequency):
-    return [f"ac lin 1 {frequency:.6g} {frequency:.6g}",
-            "let g_pair_ms = 1e3 * real(-i(vpairp) / v(pair_p))",
-            "let g_tank_ms = 1e3 * real(-i(vtankp) / v(tank_p))",
-            "let alpha = -g_pair_ms / g_tank_ms",
-            "echo \"g_pair_ms = $&g_pair_ms\"",
-            "echo \"g_tank_ms = $&g_tank_ms\"",
-            "echo \"alpha = $&alpha\""]
+def admittance_run(name):
+    return [f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+            "let y = -i(vdrivep) / v(outp)",
+            "let g = real(y)",
+            "let b = imag(y)",
+            f"wrdata {name} g b"]
+
+
+ADMITTANCE_CONTROL = [*admittance_run("negr_on.txt"),
+                      "alter ibias dc = 0",
+                      *admittance_run("negr_off.txt")]
 
 
 # ---------------------------------------------------------------------------
@@ -206,6 +188,33 @@ def read_figure(text, name):
     return value
 
 
+def read_admittance(path):
+    try:
+        return read_record(path, NEGR_COLUMNS, "frequency")
+    except MeasureError as error:
+        pytest.fail(str(error))
+
+
+def tank_quality(record, source):
+    """Resonance in Hz and Q of a node admittance g + jb, where b rises
+    through zero. A parallel RLC has db/domega = 2C there, so
+    Q = omega0 C / G = (omega0 / 2g) db/domega."""
+    frequency, g, b = record["frequency"], record["g"], record["b"]
+    index = np.flatnonzero((b[:-1] < 0) & (b[1:] >= 0))
+    if index.size != 1:
+        pytest.fail(f"{source}: b rises through zero {index.size} times, "
+                    f"expected one resonance")
+    low = int(index[0])
+    share = -b[low] / (b[low + 1] - b[low])
+    resonance = frequency[low] + share * (frequency[low + 1] - frequency[low])
+    conductance = g[low] + share * (g[low + 1] - g[low])
+    if conductance <= 0:
+        pytest.fail(f"{source}: conductance {conductance * 1e3:.4g} mS at "
+                    f"{resonance / 1e9:.4f} GHz, expected positive")
+    slope = (b[low + 1] - b[low]) / (2 * math.pi * (frequency[low + 1] - frequency[low]))
+    return float(resonance), float(2 * math.pi * resonance * slope / (2 * conductance))
+
+
 @pytest.mark.parametrize("text", [
     "",
     "ngspice-45 done\n",
@@ -219,13 +228,58 @@ def test_garbled_figure_fails(text):
         read_figure(text, "f_ghz")
 
 
+# Half circuit near mid tuning, on the grid of the admittance runs. The series
+# case is the spiral's own loss, and its Q is taken as the prediction takes it.
+@pytest.mark.parametrize("quality", [15.0, 30.0])
+@pytest.mark.parametrize("loss", ["parallel", "series"])
+def test_quality_of_synthetic_tank(loss, quality):
+    inductance, capacitance = 0.89e-9, 266e-15
+    centre = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    frequency = np.linspace(AC_START, AC_STOP, AC_POINTS)
+    omega = 2 * math.pi * frequency
+
+    if loss == "parallel":
+        conductance = 2 * math.pi * centre * capacitance / quality
+        admittance = conductance + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+        expected = quality
+    else:
+        rs = equations.series_resistance(inductance, quality, centre)
+        admittance = 1j * omega * capacitance + 1 / (rs + 1j * omega * inductance)
+        tank = equations.HalfTank(inductance, capacitance, rs, centre)
+        resonance = equations.resonance_frequency(inductance, capacitance, rs)
+        expected = (2 * math.pi * resonance * capacitance
+                    / equations.startup_transconductance(1.0, tank))
+
+    record = {"frequency": frequency, "g": admittance.real, "b": admittance.imag}
+    _, measured = tank_quality(record, f"{loss} tank")
+    assert measured == pytest.approx(expected, rel=SYNTHETIC_TOLERANCE), (
+        f"{loss} tank: measured Q {measured:.3f}, expected {expected:.3f}")
+
+
 # ---------------------------------------------------------------------------
 # Prediction and runs
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
+def core():
+    """The core netlisted from the schematic, which every deck includes."""
+    if not CORE.is_file():
+        pytest.fail(f"no {CORE}, run `make schematic netlists` first")
+    if not re.search(r"^\.subckt\s+vco_core\s+VDD\s+VSS\s+OUTP\s+OUTN\s+VTUNE\s+IBIAS\s*$",
+                     CORE.read_text(), re.MULTILINE | re.IGNORECASE):
+        pytest.fail(f"{CORE} holds no .subckt vco_core VDD VSS OUTP OUTN VTUNE IBIAS, "
+                    f"run `make schematic netlists` again")
+    return CORE
+
+
+@pytest.fixture(scope="module")
 def sizes():
-    return json.loads(SIZES.read_text())
+    return load_sizes(SIZES)[1]
+
+
+@pytest.fixture(scope="module")
+def load():
+    return load_design(DESIGN)["load"]
 
 
 @pytest.fixture(scope="module")
@@ -240,17 +294,39 @@ def predicted_frequency(result, tune):
     return float(np.interp(tune, result.tune, result.frequency))
 
 
+def tune_index(result, tune):
+    index = np.flatnonzero(np.isclose(result.tune, tune))
+    if index.size != 1:
+        pytest.fail(f"the prediction holds no point at tune {tune:g}")
+    return int(index[0])
+
+
 @pytest.fixture(scope="module")
-def oscillation(sizes, prediction, tmp_path_factory):
-    """f_ghz and vdiff_pk_v of a transient run at tune 0 and tune 1."""
+def oscillation(core, sizes, load, prediction, tmp_path_factory):
+    """f_ghz and vdiff_pk_v of a kicked transient at tune 0 and tune 1."""
     figures = {}
     for tune in (0.0, 1.0):
-        deck = core_deck(f"chainsizer core in oscillation, {CORNER}, tune {tune:g}", sizes,
-                         prediction.vdd, tune, oscillator_bench(prediction.vdd),
-                         OSCILLATOR_CONTROL)
+        deck = core_deck(f"vco_core in oscillation, {CORNER}, tune {tune:g}", core,
+                         prediction.vdd, tune, sizes.reference_current, load,
+                         OSCILLATOR_BENCH, OSCILLATOR_CONTROL)
         output = run_deck(tmp_path_factory.mktemp(f"oscillation_tune{tune:g}"), deck)
         figures[tune] = {name: read_figure(output, name) for name in ("f_ghz", "vdiff_pk_v")}
     return figures
+
+
+# With IBIAS off the gate-bias string is off as well, so the varactor gates
+# sit at 0 V in the off run. Its tank therefore resonates well away from the
+# on run (9.37 against 10.20 GHz at tune 0.5 when last run).
+@pytest.fixture(scope="module")
+def admittance(core, sizes, load, prediction, tmp_path_factory):
+    """Node admittance at tune 0.5 with the bias current on and off."""
+    tune = 0.5
+    folder = tmp_path_factory.mktemp(f"admittance_tune{tune:g}")
+    deck = core_deck(f"vco_core node admittance, {CORNER}, tune {tune:g}", core,
+                     prediction.vdd, tune, sizes.reference_current, load,
+                     ADMITTANCE_BENCH, ADMITTANCE_CONTROL)
+    run_deck(folder, deck)
+    return tune, read_admittance(folder / "negr_on.txt"), read_admittance(folder / "negr_off.txt")
 
 
 # ---------------------------------------------------------------------------
@@ -260,10 +336,10 @@ def oscillation(sizes, prediction, tmp_path_factory):
 @pytest.mark.parametrize("tune", [
     pytest.param(0.0, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="at tune 0 the core oscillates at 10.672 GHz against the predicted "
-               "10.851 GHz (-1.7 %). The small-signal eq. 5 does not see the shift in "
-               "steady oscillation, which design/vco.yaml carries as a wider margin "
-               "above the tt window.")),
+        reason="at tune 0 the core oscillates at 10.518 GHz against the predicted "
+               "10.851 GHz (error +3.17 %). Its small-signal resonance there is "
+               "10.698 GHz, so eq. 5 misses about 1.4 % in the small-signal tank and "
+               "1.7 % in the shift of steady oscillation.")),
     1.0,
 ])
 def test_frequency(prediction, oscillation, tune):
@@ -287,20 +363,37 @@ def test_amplitude(prediction, oscillation):
         f"error {(predicted / simulated - 1) * 100:+.1f} %")
 
 
-def test_alpha(sizes, prediction, tmp_path):
-    tune = 0.5
-    frequency = predicted_frequency(prediction, tune)
-    deck = core_deck(f"chainsizer pair and tank admittance, {CORNER}, tune {tune:g}", sizes,
-                     prediction.vdd, tune, admittance_bench(prediction.vdd),
-                     admittance_control(frequency))
-    output = run_deck(tmp_path, deck)
-    pair = read_figure(output, "g_pair_ms")
-    loss = read_figure(output, "g_tank_ms")
-    simulated = read_figure(output, "alpha")
+def test_alpha(prediction, admittance):
+    tune, on, off = admittance
+    try:
+        figures = negr_figures(on, off)
+    except MeasureError as error:
+        pytest.fail(f"tune {tune:g}: {error}")
+    simulated = figures["alpha"]
+    pair, loss = figures["g_pair_ms"], figures["g_tank_ms"]
 
     assert pair < 0 < loss, f"pair {pair:.4f} mS and tank {loss:.4f} mS per node"
     predicted = prediction.alpha_at(tune)
     assert simulated == pytest.approx(predicted, rel=ALPHA_TOLERANCE), (
-        f"tune {tune:g} at {frequency / 1e9:.4f} GHz: simulated {simulated:.3f} "
+        f"tune {tune:g} at {figures['f_res_ghz']:.4f} GHz: simulated {simulated:.3f} "
         f"({pair:.4f} mS over {loss:.4f} mS), predicted {predicted:.3f}, "
+        f"error {(predicted / simulated - 1) * 100:+.1f} %")
+
+
+def test_tank_quality(sizes, prediction, admittance):
+    tune, _, off = admittance
+    resonance, simulated = tank_quality(off, f"tune {tune:g} off run")
+
+    # node capacitance and loss of the prediction, spiral loss by eq. 6
+    index = tune_index(prediction, tune)
+    capacitance = prediction.capacitance[index]
+    half_inductance = sizes.inductance / 2
+    rs = equations.series_resistance(half_inductance, sizes.quality[CORNER], sizes.frequency)
+    tank = equations.HalfTank(half_inductance, capacitance, rs, sizes.frequency)
+    conductance = equations.startup_transconductance(1.0, tank) + prediction.node_loss[index]
+    predicted = 2 * math.pi * prediction.frequency[index] * capacitance / conductance
+
+    assert simulated == pytest.approx(predicted, rel=QUALITY_TOLERANCE), (
+        f"tune {tune:g}: simulated Q {simulated:.3f} at {resonance / 1e9:.4f} GHz, "
+        f"predicted {predicted:.3f} at {prediction.frequency[index] / 1e9:.4f} GHz, "
         f"error {(predicted / simulated - 1) * 100:+.1f} %")

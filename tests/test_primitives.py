@@ -156,3 +156,11 @@ def test_strap_past_the_row_fails(first, last):
     row = primitives.mos_row(canvas, "nmos", 0, 0, 1000, 130, 2)
     with pytest.raises(LayoutError, match="not in a row of 2"):
         primitives.gate_strap(canvas, row, first, last, "top")
+
+
+@pytest.mark.parametrize("side, level", [("top", 900), ("bottom", 100)])
+def test_strap_level_inside_the_row_fails(side, level):
+    canvas = Canvas("strap")
+    row = primitives.mos_row(canvas, "nmos", 0, 0, 1000, 130, 2)
+    with pytest.raises(LayoutError, match="inside the row"):
+        primitives.gate_strap(canvas, row, 0, 1, side, level)

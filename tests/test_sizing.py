@@ -31,6 +31,12 @@ COMMAND_TIMEOUT = 120       # s
 STEP = 0.002
 
 
+def gate_bias_branches(design):
+    """Supply current of the gate-bias copy and string, A."""
+    network = design["gate_bias"]
+    return network["current_ua"] * (1 + network["pmos_ratio"]) * 1e-6
+
+
 def absolute(design):
     """Design with its limits file named from the repository, so any cwd works."""
     design["limits"] = str(REPOSITORY / design["limits"])
@@ -142,7 +148,8 @@ def test_committed_sizes_follow_the_inputs(flow, sized):
     # eq. 1 at the highest supply, ff_cold at 1.32 V
     assert extra["supply"] == 1.32
     total = equations.bias_current(design["power"]["design_mw"] * 1e-3, 1.32)
-    assert sizes.tail_current + sizes.reference_current == pytest.approx(total)
+    assert sizes.tail_current + sizes.reference_current == pytest.approx(
+        total - gate_bias_branches(design))
 
 
 def test_committed_sizes_file_is_the_flow_output(flow, sized):
@@ -212,7 +219,8 @@ def test_power_limit(flow, direction):
         return
     tail, reference, supply = other.bias()
     assert supply == 1.32
-    assert (tail + reference) * supply == pytest.approx(power["design_mw"] * 1e-3)
+    assert (tail + reference + gate_bias_branches(other.design)) * supply == pytest.approx(
+        power["design_mw"] * 1e-3)
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["file order", "reversed"])
@@ -239,8 +247,11 @@ def move_span(flow, results, step):
 
 
 def move_window_low(flow, results, step):
+    # the bottom of the window is held without the wiring estimate
+    candidate = committed_candidate()
+    flow.check(candidate)
     half_margin = 0.5 * flow.design["frequency"]["low_margin_ghz"] * 1e9
-    flow.f_low = results["tt"].f_min * (1 - step) - half_margin
+    flow.f_low = candidate.schematic.f_min * (1 - step) - half_margin
 
 
 def move_window_high(flow, results, step):
@@ -322,6 +333,7 @@ def stub_flow(inductances, design_for, margins, check_failures=()):
     flow.tank_for = lambda geometry: SimpleNamespace(inductance=geometry.inductance)
     flow.bias = lambda: (1.12e-3, 5.6e-5, 1.32)
     flow.mirror = lambda reference_current: {"finger_width": 1.75}
+    flow.gate_bias_network = lambda mirror: {}
     flow.design_for = design_for
     flow.worst_alpha = lambda sizes: (margins[sizes], "ss_hot")
     flow.checked = []
@@ -532,3 +544,76 @@ def test_tables_without_manifest(tmp_path):
     design = absolute(load_design(DESIGN))
     with pytest.raises(TableLookupError, match="manifest.json: no such manifest"):
         Flow(design, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Gate-bias network
+# ---------------------------------------------------------------------------
+
+def test_gate_bias_network_by_hand(flow, sized):
+    _, _, extra = sized
+    network = extra["gate_bias"]
+    design = flow.design["gate_bias"]
+
+    # taps 0.1, 0.3 and 0.5 V are 1, 3 and 5 units of 0.1 V
+    assert network["unit_v"] == pytest.approx(0.1)
+    assert network["taps"] == [1, 3, 5]
+    unit = network["unit_resistor"]
+    assert unit["ohm"] == pytest.approx(0.1 / (design["current_ua"] * 1e-6))
+    # kit rppd: 70 ohm um / w plus 260 ohm a square over w + 6 nm
+    assert 140 + 260 * unit["l_um"] / 0.506 == pytest.approx(unit["ohm"], rel=2e-4)
+
+    # bypass: C of the tap's squares against 1 / (2 pi f R) with R the units below it
+    mim = flow.mim["tt"]
+    for tap, entry in zip(network["taps"], network["bypass"]):
+        needed = 1 / (2 * math.pi * design["pole_khz"] * 1e3 * tap * unit["ohm"])
+        drawn = entry["count"] * mim.capacitance(entry["side_um"], entry["side_um"])
+        assert needed <= drawn < needed * 1.01
+        assert entry["side_um"] <= design["bypass_side_um"]
+
+
+@pytest.mark.parametrize("gates, message", [
+    ([0.1, 0.3, 0.5005], "whole millivolts"),
+    ([0.0, 0.0], "no tap above VSS"),
+    ([0.1, 0.1, 0.3], "two sections on one tap"),
+], ids=["fraction of a millivolt", "all on VSS", "shared tap"])
+def test_broken_gate_bias(flow, gates, message):
+    other = moved(flow)
+    other.design["varactor"]["gate_bias_v"] = gates
+    with pytest.raises(DesignError, match=message):
+        other.gate_bias_network(flow.mirror(60e-6))
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("current_ua", 500.0, "shorter than its 0.5 um width"),
+    ("pmos_ratio", 1, "under the 0.15 um minimum"),
+], ids=["unit too short", "copy too narrow"])
+def test_gate_bias_without_solution(flow, key, value, message):
+    other = moved(flow)
+    other.design["gate_bias"][key] = value
+    if key == "pmos_ratio":
+        other.design["gate_bias"]["current_ua"] = 0.05
+    with pytest.raises(NoSolution, match=message):
+        other.gate_bias_network(flow.mirror(60e-6))
+
+
+def test_gate_bias_branches_come_out_of_the_power_budget(flow):
+    other = moved(flow)
+    tail, reference, supply = flow.bias()
+    other.design["gate_bias"]["current_ua"] *= 2
+    more_tail, more_reference, _ = other.bias()
+    assert (tail + reference) - (more_tail + more_reference) == pytest.approx(
+        gate_bias_branches(flow.design))
+
+
+# ---------------------------------------------------------------------------
+# Window without the wiring estimate
+# ---------------------------------------------------------------------------
+
+def test_window_bottom_holds_without_wiring(flow, baseline):
+    candidate = committed_candidate()
+    flow.check(candidate)
+    lowest = flow.f_low + 0.5 * flow.design["frequency"]["low_margin_ghz"] * 1e9
+    assert candidate.schematic.f_min <= lowest
+    # the wiring only lowers the range
+    assert candidate.schematic.f_min > candidate.results["tt"].f_min

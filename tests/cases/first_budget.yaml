@@ -11,7 +11,7 @@ limits: signoff/vco.limits.toml
 
 power:
   limit_mw:         1.8
-  design_mw:        1.63        # at rest, eq. 1 at the highest supply of the corners
+  design_mw:        1.59        # at rest, eq. 1 at the highest supply of the corners
   oscillation_rise: 1.10        # supply current in oscillation over rest, ff_cold
 
 frequency:
@@ -68,7 +68,7 @@ gate_bias:
   current_ua:       1.0
   length_um:        1.0
   finger_width_um:  1.0
-  pmos_ratio:       2
+  pmos_ratio:       6
   resistor_width_um: 0.5
   pole_khz:         100
   bypass_side_um:   60

@@ -315,8 +315,8 @@ def oscillation(core, sizes, load, prediction, tmp_path_factory):
 
 
 # With IBIAS off the gate-bias string is off as well, so the varactor gates
-# sit at 0 V in the off run. Its tank therefore resonates well away from the
-# on run (9.37 against 10.20 GHz at tune 0.5 when last run).
+# sit at 0 V in the off run, as in the negr bench. Its conductance is read at
+# the on run's resonance, where the spiral's loss dominates.
 @pytest.fixture(scope="module")
 def admittance(core, sizes, load, prediction, tmp_path_factory):
     """Node admittance at tune 0.5 with the bias current on and off."""
@@ -336,10 +336,10 @@ def admittance(core, sizes, load, prediction, tmp_path_factory):
 @pytest.mark.parametrize("tune", [
     pytest.param(0.0, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="at tune 0 the core oscillates at 10.518 GHz against the predicted "
-               "10.851 GHz (error +3.17 %). Its small-signal resonance there is "
-               "10.698 GHz, so eq. 5 misses about 1.4 % in the small-signal tank and "
-               "1.7 % in the shift of steady oscillation.")),
+        reason="at tune 0 the core oscillates at 10.653 GHz against the predicted "
+               "10.998 GHz (error +3.23 %). Without the wiring capacitors the negr "
+               "bench puts the small-signal resonance 1.6 % under the tool's and the "
+               "tuning bench puts the oscillation a further 2.1 % under that.")),
     1.0,
 ])
 def test_frequency(prediction, oscillation, tune):
@@ -380,20 +380,41 @@ def test_alpha(prediction, admittance):
         f"error {(predicted / simulated - 1) * 100:+.1f} %")
 
 
-def test_tank_quality(sizes, prediction, admittance):
-    tune, _, off = admittance
-    resonance, simulated = tank_quality(off, f"tune {tune:g} off run")
+# The pair is taken out of a copy of the core, so the tank keeps its varactor
+# bias. Turning IBIAS off instead would also turn off the gate-bias string.
+@pytest.fixture(scope="module")
+def tank_alone(core, sizes, load, prediction, tmp_path_factory):
+    """Node admittance at tune 0.5 of the core without its pair."""
+    tune = 0.5
+    folder = tmp_path_factory.mktemp(f"tank_tune{tune:g}")
+    lines = core.read_text().splitlines()
+    kept = [line for line in lines if not line.lower().startswith("xpair ")]
+    if len(kept) != len(lines) - 1:
+        pytest.fail(f"{core}: expected one xpair instance in vco_core")
+    tank = folder / "vco_tank.spice"
+    tank.write_text("\n".join(kept) + "\n")
+    deck = core_deck(f"vco_core without its pair, {CORNER}, tune {tune:g}", tank,
+                     prediction.vdd, tune, sizes.reference_current, load,
+                     ADMITTANCE_BENCH, admittance_run("tank.txt"))
+    run_deck(folder, deck)
+    return tune, read_admittance(folder / "tank.txt")
 
-    # node capacitance and loss of the prediction, spiral loss by eq. 6
+
+def test_tank_quality(sizes, prediction, tank_alone):
+    tune, record = tank_alone
+    resonance, simulated = tank_quality(record, f"tune {tune:g} tank")
+
+    # the prediction's node without the pair, spiral loss by eq. 6
     index = tune_index(prediction, tune)
-    capacitance = prediction.capacitance[index]
+    capacitance = prediction.capacitance[index] - prediction.pair_capacitance
     half_inductance = sizes.inductance / 2
     rs = equations.series_resistance(half_inductance, sizes.quality[CORNER], sizes.frequency)
+    frequency = equations.resonance_frequency(half_inductance, capacitance, rs)
     tank = equations.HalfTank(half_inductance, capacitance, rs, sizes.frequency)
     conductance = equations.startup_transconductance(1.0, tank) + prediction.node_loss[index]
-    predicted = 2 * math.pi * prediction.frequency[index] * capacitance / conductance
+    predicted = 2 * math.pi * frequency * capacitance / conductance
 
     assert simulated == pytest.approx(predicted, rel=QUALITY_TOLERANCE), (
         f"tune {tune:g}: simulated Q {simulated:.3f} at {resonance / 1e9:.4f} GHz, "
-        f"predicted {predicted:.3f} at {prediction.frequency[index] / 1e9:.4f} GHz, "
+        f"predicted {predicted:.3f} at {frequency / 1e9:.4f} GHz, "
         f"error {(predicted / simulated - 1) * 100:+.1f} %")

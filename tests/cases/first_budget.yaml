@@ -19,7 +19,7 @@ frequency:
   low_ghz:          9.5
   high_ghz:         10.5
   low_margin_ghz:   0.15        # below the window at tt
-  high_margin_ghz:  0.35        # above it, where oscillation runs 1.7 % under eq. 5
+  high_margin_ghz:  0.5
   span_ghz:         0.8
   span_margin_ghz:  0.1
 

@@ -8,11 +8,13 @@ with an X-band VCO core on IHP SG13G2 with 1.2 V sg13_lv devices, drawn in
 xschem, laid out with klayout.db scripts and signed off after the kit's DRC,
 LVS and parasitic extraction. The LO buffer beside the VCO follows.
 
-The sizing tool, the lumped model of the kit's inductor3 spiral and the first
-central cells of the VCO core are built so far. The tool writes
-design/vco_sizes.json from design/vco.yaml and the spiral's ngspice subcircuit
-models/inductor3.spice. The cells still carry the first-pass budget of the
-plan until the schematic step reads those sizes.
+The sizing tool, the lumped model of the kit's inductor3 spiral, the VCO core
+on the schematic with its start-up, tuning and loop-gain testbenches, and the
+layouts of the core's central cells are built so far. The tool writes
+design/vco_sizes.json from design/vco.yaml, the spiral's ngspice subcircuit
+models/inductor3.spice, and the schematics of the core, its cells and its
+testbenches under xschem/. The core meets every binding row on the schematic
+at tt, ss_hot and ff_cold (doc/vco_core.md). It has no layout of its own yet.
 
 ## 1. Set-up
 
@@ -69,6 +71,8 @@ described in doc/sizing.md.
 | `inductor --spice models/inductor3.spice` | the ngspice subcircuit inductor3                       |
 | `inductor --propose 1.9`                 | two-turn geometries near 1.9 nH, best Q first           |
 | `paper`                                  | the X-band paper's FOM and FOM_T, the ISM-band example  |
+| `schematic [design/vco_sizes.json]`      | the core, cell and testbench schematics under xschem/   |
+| `measure startup\|tuning\|negr`          | figures of a testbench run, from its folder             |
 
 `make size` writes the sizes and the report under build/design/, and `make
 models` writes the spiral's subcircuit under build/models/. The sign-off
@@ -76,26 +80,40 @@ compares them with the committed copies. `make design` replaces the committed
 copies after a change of inputs or code. The spiral model, its sources and its
 limits are described in doc/spiral_model.md.
 
-## 4. Cells
+## 4. Core and cells
 
-Each cell has an xschem schematic with the kit's symbols and a symbol of its
-own under xschem/, and a layout script under layout/ that draws it from own
+The core is drawn once in xschem/vco_core.sch, and `python3 -m chainsizer
+schematic` writes it, its cells, their symbols and the testbenches from the
+committed sizes. `make schematic` writes them under build/xschem/, from which
+`make netlists` makes the netlists, and the sign-off compares them with the
+committed copies under xschem/. `make design` renews both the sizes and the
+committed schematics. The blocks of the core are listed below, and
+doc/vco_core.md is the core's datasheet.
+
+| Cell         | Ports                          | Devices                                                      |
+|--------------|--------------------------------|--------------------------------------------------------------|
+| vco_core     | VDD VSS OUTP OUTN VTUNE IBIAS  | the cells below, the inductor3 spiral, coupling and fixed cap_cmim, gate rppd |
+| vco_pair     | OUTP OUTN TAIL VSS             | two sg13_lv_nmos, w 31.6 um, l 0.13 um, ng 8, and two dummies |
+| vco_tail     | TAIL IBIAS VSS                 | tail w 68 um, ng 40 and reference w 3.4 um, ng 2, l 0.5 um    |
+| vco_varactor | VG VTUNE VDD VSS               | one sg13_lv_pmos, w 17.55 um, l 0.3 um, ng 9                 |
+| vco_bias     | IBIAS VG1 VG2 VG3 VDD VSS      | NMOS copy, PMOS mirror, five rppd units and bypass cap_cmim  |
+
+vco_pair, vco_tail and vco_varactor are laid out by scripts under layout/,
+which read their sizes from design/vco_sizes.json and draw from own
 primitives (multi-finger MOS, substrate ring, n-well tie ring, via stack).
-The cells and their ports are listed below.
+The pair is drawn as two-finger units in the order ABBA, repeated, sharing
+the TAIL source, with a dummy finger at each end, and sits in a closed p+
+substrate ring. The tail row has the reference fingers in the middle, with
+half the tail fingers and one dummy on each side. The varactor half is used
+in inversion mode: the gate VG is AC-coupled to the tank, source and drain
+are driven by VTUNE, and the n-well is held at VDD by its own tie ring inside
+an outer substrate ring. vco_bias and the core itself are not laid out yet.
 
-| Cell         | Ports               | Devices (first-pass budget)                                  |
-|--------------|---------------------|--------------------------------------------------------------|
-| vco_pair     | OUTP OUTN TAIL VSS  | two sg13_lv_nmos, w 40 um, l 0.13 um, ng 8, and two dummies  |
-| vco_tail     | TAIL IBIAS VSS      | tail w 60 um, ng 40 and reference w 3 um, ng 2, l 0.5 um      |
-| vco_varactor | VG VTUNE VDD VSS    | one sg13_lv_pmos, w 40 um, l 0.3 um, ng 20                   |
-
-The pair is drawn as two-finger units in the order ABBAABBA sharing the TAIL
-source, with a dummy finger at each end, and sits in a closed p+ substrate
-ring. The tail row has the reference fingers in the middle, with 20 tail
-fingers and one dummy on each side. The varactor half is used in inversion
-mode: the gate VG is AC-coupled to the tank, source and drain are driven by
-VTUNE, and the n-well is held at VDD by its own tie ring inside an outer
-substrate ring.
+The testbenches startup, tuning and negr are [[bench]] entries of
+signoff/vco.toml. Each is netlisted from its schematic under build/xschem/,
+and its post script `python3 -m chainsizer measure BENCH` reads the files
+the deck wrote and compares the tool's prediction for the corner
+(doc/vco_core.md, section 7).
 
 ## 5. Sign-off figures
 

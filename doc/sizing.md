@@ -24,11 +24,12 @@ The steps of the flow are listed in the following table.
 |---|---|---|
 | Bias | eq. 1 at the highest supply of the corners (1.32 V) | tail and reference currents |
 | Tail mirror | gm/ID of the tail at l 0.5 um, tt | finger width of the tail and reference |
+| Gate bias | taps of an rppd string at whole multiples of one voltage, fed by a copy of the reference current, bypassed for a 100 kHz pole | NMOS copy, PMOS mirror, rppd unit and bypass cap_cmim |
 | Pair at rest | gm/ID tables with VGS = VDS = VDD - Vs and VSB = Vs | tail node, gm, gds and node capacitance at each corner |
 | Spiral | lumped model of the inductor3 geometry at 10 GHz, each corner's temperature and tm2_scale | L, Q and the shunt capacitance and conductance per node |
 | Tank loss | eq. 3 with L and Q of the spiral | Rs of the half circuit at each corner |
 | Resonance | eq. 5 and its inverse at the tt window ends with their margins | node capacitance at the top and bottom of the range |
-| Varactor | capacitance tables behind the coupling cap_cmim | section width, so that the tt window and every corner's span are covered |
+| Varactor | capacitance tables behind the coupling cap_cmim | section width, so that the tt window, without the wiring estimate at its bottom, and every corner's span are covered |
 | Fixed capacitor | node capacitance at the top less pair, varactor and the rest | side of the fixed cap_cmim |
 | Start-up | eq. 6 at the lowest small-signal resonance of each corner, varactor and spiral shunt loss included | narrowest pair that meets alpha, and the widest that leaves room for the fixed capacitor |
 | Width | the pair centred between those two widths, in whole fingers | W and ng of the pair |
@@ -77,18 +78,19 @@ following table.
 
 | Input | Value | Reason |
 |---|---|---|
-| design_mw | 1.63 mW at rest | times oscillation_rise stays under the 1.8 mW limit at 1.32 V |
+| design_mw | 1.59 mW at rest | times oscillation_rise stays near 1.75 mW at 1.32 V, under the 1.8 mW limit |
 | oscillation_rise | 1.10 | supply current in oscillation over rest with the long-channel tail |
 | low_margin_ghz | 0.15 GHz | below 9.5 GHz at tt |
-| high_margin_ghz | 0.35 GHz | above 10.5 GHz at tt, because the oscillating core runs 1.7 % under eq. 5 there (section 6) |
+| high_margin_ghz | 0.5 GHz | above 10.5 GHz at tt, because the oscillating core runs about 3 % under eq. 5 there (section 6) |
 | span_margin_ghz | 0.1 GHz | over the 0.8 GHz span at every corner |
 | corner_margin, varactor_margin | 1.05 each | alpha of 2.21 is asked of the model at every corner |
 | amplitude margin | 1.2 | 0.48 V differential peak is asked of the model |
-| spirals | w 7, 6.5 and 6 um, s 5 um, d 190 um, two turns | the best geometries near 1.9 nH that the spiral model proposes (doc/spiral_model.md, section 5) |
-| output_ff, wiring_ff | 15 fF, 20 fF per node | LO buffer input with its wiring, and an estimate of the core's wiring |
+| spirals | w 5 um to 10 um, d 170 um to 190 um, two turns, s 5 um beside lines over 5 um and 2.1 um otherwise | the range of inductor3 geometries that has passed the kit's DRC and LVS |
+| output_ff, wiring_ff | 15 fF, 20 fF per node | LO buffer input with its wiring, and an estimate of the core's wiring, which the schematic does not draw |
 | gate_bias_v | 0.1 V, 0.3 V, 0.5 V | three varactor sections whose capacitance steps fall inside 0 V to 1.08 V at every corner |
 | coupling_ratio | 8 | coupling cap over the section's largest capacitance at tt |
 | bias_resistance_kohm | 20 kohm | rppd from each varactor gate to its bias |
+| gate_bias | 1 uA string, PMOS mirror ratio 6, l 1 um, rppd 0.5 um wide, bypass pole 100 kHz, squares up to 60 um | the gate-bias network from IBIAS (doc/vco_core.md, section 4) |
 
 The spiral's L, Q and shunt elements come from its lumped model at each
 corner. The channel resistance of a real varactor is carried only as the
@@ -97,21 +99,24 @@ thousands at 10 GHz.
 
 ## 4. Sizes
 
-The sizes below were written by `make size` at commit 2995189 and are the
-committed design/vco_sizes.json. The flow chose the spiral of w 7 um, with an
-alpha margin of 1.159 over 1.127 and 1.093 for the 6.5 um and 6 um lines,
-because the wider line has the lowest loss for nearly the same inductance.
+The sizes below were written by `make size` at commit ba9829e and are the
+committed design/vco_sizes.json. The flow chose the spiral of w 10 um and
+d 190 um, with an alpha margin of 1.255 over 1.215 for d 180 um and 1.074 for
+w 7 um, because the wider line has the lowest loss for nearly the same
+inductance. The 5 um line with 2.1 um spacing has no solution (alpha 2.10 at
+ss_hot with the widest pair that leaves room for the fixed capacitor).
 
 | Device | Size |
 |---|---|
-| Spiral | inductor3, w 7 um, s 5 um, d 190 um, two turns (1.864 nH, Q 13.81 at tt, 9.86 at ss_hot, 19.51 at ff_cold) |
-| Pair, each device | w 38.4 um, l 0.13 um, ng 8 |
-| Tail | w 70 um, l 0.5 um, ng 40 |
-| Reference | w 3.5 um, l 0.5 um, ng 2 |
-| Varactor sections, each node | three of w 12.6 um, l 0.3 um, ng 7, at gate bias 0.1 V, 0.3 V and 0.5 V |
-| Coupling cap_cmim | 15.65 um, 15.61 um and 15.43 um a side (370 fF, 368 fF and 360 fF at tt) |
-| Fixed cap_cmim | 3.59 um a side (19.9 fF at tt) |
-| Bias currents | tail 1176 uA, reference 58.8 uA |
+| Spiral | inductor3, w 10 um, s 5 um, d 190 um, two turns (1.779 nH, Q 18.74 at tt, 13.26 at ss_hot, 26.82 at ff_cold) |
+| Pair, each device | w 31.6 um, l 0.13 um, ng 8 |
+| Tail | w 68 um, l 0.5 um, ng 40 |
+| Reference | w 3.4 um, l 0.5 um, ng 2 |
+| Varactor sections, each node | three of w 17.55 um, l 0.3 um, ng 9, at gate bias 0.1 V, 0.3 V and 0.5 V |
+| Coupling cap_cmim | 18.48 um, 18.44 um and 18.22 um a side (515 fF, 513 fF and 501 fF at tt) |
+| Fixed cap_cmim | 3.68 um a side (20.9 fF at tt) |
+| Gate-bias network | five rppd units of 100 kohm (l 194.34 um), NMOS copy w 0.51 um, bypass 3, 1 and 1 squares |
+| Bias currents | tail 1140.5 uA, reference 57.0 uA, gate bias 7 uA |
 
 The tool's prediction at each corner is given in the following table, from
 the same run. Amplitude is the differential peak at tune 0.5, and alpha is the
@@ -119,15 +124,20 @@ lowest over the tuning range.
 
 | Corner | f_min (GHz) | f_max (GHz) | Span (GHz) | Centre (GHz) | Lowest alpha | Amplitude (V) |
 |---|---|---|---|---|---|---|
-| tt | 9.335 | 10.851 | 1.517 | 10.093 | 3.82 | 1.142 |
-| ss_hot | 9.422 | 10.862 | 1.439 | 10.142 | 2.56 | 0.859 |
-| ff_cold | 9.257 | 10.800 | 1.542 | 10.028 | 5.52 | 1.491 |
+| tt | 9.048 | 10.998 | 1.950 | 10.023 | 4.15 | 1.360 |
+| ss_hot | 9.151 | 10.998 | 1.847 | 10.074 | 2.77 | 1.034 |
+| ff_cold | 8.973 | 10.966 | 1.993 | 9.969 | 5.98 | 1.760 |
 
-At tt and mid tuning the report gives a loaded Q of 9.45, a Leeson phase noise
-of -107.5 dBc/Hz at 1 MHz with a noise factor of 2, a FOM of -186.1 dBc/Hz and
-a FOM_T of -189.4 dBc/Hz. These are the tool's estimates, not the noise bench.
-Each node holds 41.3 fF besides the pair, the varactor and the fixed
-capacitor: the 15 fF load, 20 fF of wiring and 6.3 fF of the spiral's shunt
+The window at tt must also hold without the 20 fF wiring estimate, because
+the schematic carries none. The flow sets the top of the range with the
+estimate and reaches the bottom without it. Without it the tt range is
+predicted at 9.321 GHz to 11.499 GHz.
+
+At tt and mid tuning the report gives a loaded Q of 11.88, a Leeson phase noise
+of -110.2 dBc/Hz at 1 MHz with a noise factor of 2, a FOM of -189.0 dBc/Hz and
+a FOM_T of -194.4 dBc/Hz. These are the tool's estimates, not the noise bench.
+Each node holds 46.3 fF besides the pair, the varactor and the fixed
+capacitor: the 15 fF load, 20 fF of wiring and 11.3 fF of the spiral's shunt
 elements.
 
 ## 5. Paper figures
@@ -150,7 +160,7 @@ paper's figure.
 Each kind of figure that the tool reports is compared at one point with a
 direct ngspice run or a hand calculation by the unit tests. The comparisons
 are listed in the following table, with the test that makes each one at
-commit 2995189.
+commit ba9829e.
 
 | Figure | Tool | Second figure | Test |
 |---|---|---|---|
@@ -159,25 +169,30 @@ commit 2995189.
 | Pair gm - gds, tt, 40 um | +0.86 % | AC run of the pair, 5.71 mS | tests/test_gmid.py |
 | Eq. 4 | 0.441 V | ideal-switch transient, 0.4408 V | tests/test_eq4_switch.py |
 | Describing-function amplitude, 200 um pair, Rp_half 350 ohm | 0.515 V at tt | eq. 4, 0.524 V | tests/test_predict.py |
-| f at tune 1, tt | 9.335 GHz | transient of the sized core, 9.371 GHz | tests/test_prediction_sim.py |
-| f at tune 0, tt | 10.851 GHz | transient of the sized core, 10.673 GHz | tests/test_prediction_sim.py, a listed miss |
-| Amplitude at tune 1, tt | 0.945 V | transient of the sized core, 1.016 V | tests/test_prediction_sim.py |
-| alpha at tune 0.5, tt | 4.61 | AC run of pair and tank at the resonance, 4.65 | tests/test_prediction_sim.py |
+| f at tune 1, tt | 9.048 GHz | transient of the netlisted core, 9.015 GHz | tests/test_prediction_sim.py |
+| f at tune 0, tt | 10.998 GHz | transient of the netlisted core, 10.653 GHz | tests/test_prediction_sim.py, a listed miss |
+| Amplitude at tune 1, tt | 1.077 V | transient of the netlisted core, 1.094 V | tests/test_prediction_sim.py |
+| alpha at tune 0.5, tt | 5.23 | AC run of the core with IBIAS on and off, 5.05 | tests/test_prediction_sim.py |
+| Tank Q at tune 0.5, tt, without the pair | 18.23 | AC run of the core without its pair, 17.88 | tests/test_prediction_sim.py |
+| Gate-bias taps, tt | 0.1, 0.3 and 0.5 V | operating point of vco_bias, within 3 % | tests/test_schematic.py |
+| Bypass poles, tt | nodal calculation of the string | AC run of vco_bias, within 5 % | tests/test_schematic.py |
 
-The transient and AC runs of the sized core use the kit's transistors and
-cap_cmim, the project's inductor3 subcircuit for the spiral, and ideal
-capacitors for the 35 fF per node of load and wiring. With eq. 5 on
-small-signal capacitance, the tool puts the top of the tt range 1.7 % above
-the oscillating core, while the bottom agrees within 0.4 %. No committed run
-separates the parts of the core that cause the shift. The test that holds the
+The transient and AC runs of the core use the netlist that xschem writes from
+the core's schematic, with the kit's devices, the project's inductor3
+subcircuit for the spiral, and ideal capacitors for the 15 fF load and the
+20 fF wiring estimate per node. With eq. 5 on small-signal capacitance, the
+tool puts the top of the tt range 3.2 % above the oscillating core, while the
+bottom agrees within 0.4 %. Without the wiring capacitors, the negr bench puts
+the small-signal resonance at tune 0 1.6 % under the tool's, and the tuning
+bench puts the oscillation a further 2.1 % under that. The test that holds the
 top edge to 1 % stays in as a listed miss, and the design carries the shift as
-the wider margin above the window. The centre of the range, which the
-prediction row holds to 8 %, differs by 0.7 % (10.093 GHz predicted,
-10.022 GHz simulated).
+the wider margin above the window.
 
 The describing function treats the tail as an ideal current source and reads
-the pair's current quasi-statically from the tables. Near start-up the slope
-of the tabulated current between grid points differs from the tabulated gm -
-gds, so an amplitude close to start-up is not reliable, and the amplitude is
-returned as zero wherever the tank's loss reaches gm - gds. The designs sized
-here run at an alpha above 2.
+the pair's current quasi-statically from the tables. It over-predicts the
+amplitude where the tail leaves saturation, by 29 % at ff_cold and tune 0
+(1.95 V against 1.51 V in the sign-off's startup bench). Near start-up the
+slope of the tabulated current between grid points differs from the
+tabulated gm - gds, so an amplitude close to start-up is not reliable, and
+the amplitude is returned as zero wherever the tank's loss reaches gm - gds.
+The designs sized here run at an alpha above 2.

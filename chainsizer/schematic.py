@@ -165,6 +165,13 @@ def finger(width, fingers):
 # Cells
 # ---------------------------------------------------------------------------
 
+def end_dummies(sheet, width, length, net):
+    """One shorted NMOS finger at each end of a row, every terminal on net."""
+    for index, x in ((1, 80), (2, 280)):
+        sheet.place("sg13g2_pr/sg13_lv_nmos.sym", x, 160,
+                    mos("nmos", f"MD{index}", width, length, 1), mos_nets(net, net, net, "VSS"))
+
+
 def pair_sheet(data, symbols):
     pair = data["pair"]
     sheet = Sheet("vco_pair", "NMOS cross-coupled pair",
@@ -176,10 +183,7 @@ def pair_sheet(data, symbols):
                 mos_nets("OUTP", "OUTN", "TAIL", "VSS"))
     sheet.place(nmos, 280, 0, mos("nmos", "M2", pair["w_um"], pair["l_um"], pair["ng"]),
                 mos_nets("OUTN", "OUTP", "TAIL", "VSS"))
-    dummy = finger(pair["w_um"], pair["ng"])
-    for index, x in ((1, 80), (2, 280)):
-        sheet.place(nmos, x, 160, mos("nmos", f"MD{index}", dummy, pair["l_um"], 1),
-                    mos_nets("TAIL", "TAIL", "TAIL", "VSS"))
+    end_dummies(sheet, finger(pair["w_um"], pair["ng"]), pair["l_um"], "TAIL")
     return sheet
 
 
@@ -196,10 +200,7 @@ def tail_sheet(data, symbols):
     sheet.place(nmos, 280, 0, mos("nmos", "M2", reference["w_um"], reference["l_um"],
                                   reference["ng"]),
                 mos_nets("IBIAS", "IBIAS", "VSS", "VSS"))
-    dummy = finger(tail["w_um"], tail["ng"])
-    for index, x in ((1, 80), (2, 280)):
-        sheet.place(nmos, x, 160, mos("nmos", f"MD{index}", dummy, tail["l_um"], 1),
-                    mos_nets("VSS", "VSS", "VSS", "VSS"))
+    end_dummies(sheet, finger(tail["w_um"], tail["ng"]), tail["l_um"], "VSS")
     return sheet
 
 

@@ -1,9 +1,10 @@
 * varactor_cv.spice : varactor half capacitance against VTUNE, two connections
 * ============================================================================
-* Gate capacitance at 1 GHz of one varactor half (sg13_lv_pmos, w 40 um,
-* l 0.3 um, ng 20), swept over VTUNE from 0 to 1.2 V at tt, 27 C:
-*   vco_varactor cell: gate VG at 0.6 V, source and drain on VTUNE, well on VDD
-*   direct tie:        gate on VTUNE, source, drain and well together at 0.6 V
+* Gate capacitance at 1 GHz, swept over VTUNE from 0 to 1.2 V at tt, 27 C:
+*   vco_varactor cell at its netlisted size: gate VG at 0.6 V, source and
+*                      drain on VTUNE, well on VDD
+*   direct tie:        sg13_lv_pmos w 40 um, l 0.3 um, ng 20, gate on VTUNE,
+*                      source, drain and well together at 0.6 V
 * The cell's value at both ends is measured a second way, as the charge
 * taken by a 10 mV step of VG, and written to varactor_charge.txt.
 

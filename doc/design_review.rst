@@ -29,11 +29,12 @@ given.
      - high
      - Tank raised to about 2 nH differential. Inductance, gm and capacitance
        are solved together, and the flow stops with "no solution" when the
-       fixed capacitor falls below the smallest cap_cmim. The first-pass pair
-       here is 40 um a device.
+       fixed capacitor falls below the smallest cap_cmim. The sized pair is
+       31.6 um a device with a 1.78 nH spiral.
      - tests/test_sizing.py, where the first budget
        (tests/cases/first_budget.yaml) ends in "no solution". tuning and
-       negr benches (vco:spec:alpha, vco:spec:f_low, vco:spec:f_high).
+       negr benches on the schematic (doc/vco_core.md, section 5): tt range
+       9.27 GHz to 11.08 GHz, least alpha 2.78 at ss_hot.
    * - 2
      - Eq. 4 and eq. 6 used with differential values give twice the swing
        (0.85 V in place of 0.441 V) and half the gm.
@@ -48,25 +49,28 @@ given.
      - medium
      - gds is counted against gm in sizing and prediction, with a stated
        corner margin on alpha (1.05, doc/sizing.md section 3).
-     - negr bench at ss_hot and the alpha_prediction row
-       (vco:spec:alpha_prediction).
+     - negr bench at ss_hot and the alpha_prediction row, 1.0 % at ss_hot on
+       the schematic (vco:spec:alpha_prediction until the core is laid
+       out).
    * - 4
      - Near alpha 2 the pair does not switch fully, so amplitude is 0.38 V
        where (4/pi) I Rp gives 0.62 V.
      - high
      - Amplitude is predicted from the large-signal pair current in the
        tables, net of gds, and sized at ss_hot with margin.
-     - startup bench at ss_hot (vco:spec:amplitude). tests/test_predict.py
-       compares the describing function with eq. 4, and
-       tests/test_prediction_sim.py with a transient of the sized core.
+     - startup bench at ss_hot, 0.91 V at tune 1 on the schematic.
+       tests/test_predict.py compares the describing function with eq. 4,
+       and tests/test_prediction_sim.py with a transient of the netlisted
+       core (1.6 % at tt, tune 1).
    * - 5
      - The kit's varactor model has Q of 1,500 to 5,300 at 10 GHz, so a tool
        assuming Q 30 mispredicts alpha by up to 49 %.
      - high
      - The tool uses the loss of the simulated model and keeps the channel
        resistance of a real varactor as a stated margin.
-     - tests/test_prediction_sim.py compares alpha, with the tank's loss,
-       against an AC run of the sized core within 10 %.
+     - tests/test_prediction_sim.py compares alpha against an AC run of the
+       netlisted core (3.7 %) and the tank's Q against an AC run of the core
+       without its pair (2.0 %), each within 10 %.
    * - 6
      - A varactor tied directly to the tank sees up to 1.97 V across its oxide
        at ff_cold.
@@ -74,30 +78,33 @@ given.
      - The gate is AC-coupled through cap_cmim. With the connection of
        section 2, case 2, the gate sits at mid-supply and source and drain
        follow VTUNE.
-     - startup bench at ff_cold, device_voltage stretch row (not measured
-       until the startup bench exists).
+     - startup bench, device_voltage stretch row: the varactors' gate-source
+       voltage reaches 1.83 V at ff_cold, tune 1 (section 5).
    * - 7
      - With a 0.13 um mirror the tail current grows to 1.30 mA (1.71 mW) in
        oscillation at ff_cold.
      - medium
      - Tail and reference are drawn at l 0.5 um in vco_tail.
-     - startup bench power at ff_cold (vco:spec:power).
+     - startup bench power at ff_cold, 1.73 mW at most on the schematic.
    * - 8
      - Size faults built with ``make schematic layout`` leave the extracted
        netlist stale, so the rows simulate the unpatched design.
      - high
-     - Size faults build with the whole chain from the schematic. The
-       open_gate fault needs only ``make layout`` because the sign-off
-       extracts from the GDS it judges.
-     - open_gate caught by lvs:vco_pair in the sign-off run named in the
-       README, section 6. The size faults
-       (chainsizer:fault:half_tail_amplitude and others).
+     - Size faults build with ``make schematic netlists layout``. While the
+       core has no layout they are held to the rows on the schematic, which
+       simulate the netlists written from the patched sizes. The extraction
+       joins the build when the core is laid out. The open_gate fault needs
+       only ``make layout`` because the sign-off extracts from the GDS it
+       judges.
+     - open_gate, half_tail_alpha and cut_varactor caught in the sign-off run
+       named in the README, section 6. half_tail_amplitude is not caught
+       (vco:faults:half_tail_amplitude, section 5).
    * - 9
      - Post scripts calling an installed ``chainsizer`` run the original
        package, never the fault copy's.
      - medium
      - Post scripts call ``python3 -m chainsizer`` from the project's root.
-     - swap_rs_rp fault in CI (chainsizer:fault:swap_rs_rp).
+     - swap_rs_rp fault caught in CI (alpha_prediction 99.7 % at tt).
    * - 10
      - The kit deck applies TM2.bR only outside the inductor marker, so a cut
        from 5 um to 4 um stays clean.
@@ -176,10 +183,11 @@ shortest run that shows it, where a run was possible.
 3. Varactor connection study
 ============================
 
-``make varactor-cv`` sweeps the gate capacitance of one varactor half
-(w 40 um, l 0.3 um, ng 20) at 1 GHz over VTUNE at tt and 27 C, in the cell's
-connection and in the direct tie. The figures below come from that target run
-on 2026-12-25 with ngspice 45.
+``make varactor-cv`` sweeps the gate capacitance of one varactor half at
+1 GHz over VTUNE at tt and 27 C, in the cell's connection and in the direct
+tie. The figures below come from that target run on 2026-12-25 with ngspice
+45, when the cell still had its first-pass size of w 40 um, l 0.3 um, ng 20,
+as the direct tie has. The study was not run again at the sized cell.
 
 .. list-table::
    :header-rows: 1
@@ -238,9 +246,10 @@ The faults are listed in the following table.
      - The sizing step closes eq. 6 at the lowest small-signal resonance of
        each corner, not at f0. Power at ff_cold caps the tail near 1.2 mA, so
        the margin comes from spiral Q and pair width.
-     - negr bench at ss_hot, tune 1 (vco:spec:alpha). tests/test_sizing.py
-       holds the committed design to alpha 2.21 at the lowest resonance of
-       every corner (2.56 at ss_hot in design/vco_sizing.txt).
+     - negr bench at ss_hot, tune 1: alpha 2.78 on the schematic.
+       tests/test_sizing.py holds the committed design to alpha 2.21 at the
+       lowest resonance of every corner (2.77 at ss_hot in
+       design/vco_sizing.txt).
    * - 2
      - The first-pass varactor with 1 pF coupling tunes 9.476 GHz to
        10.530 GHz at tt, only 24 MHz and 30 MHz outside the window, and with
@@ -248,12 +257,13 @@ The faults are listed in the following table.
      - high
      - The varactor width, the coupling capacitors and the fixed capacitor
        are solved together by the sizing tool with the 15 fF load and a
-       wiring estimate of 20 fF per node. The coupling capacitors come out
-       near 300 fF in three staggered sections. The cell keeps its
-       first-pass size until the schematic step reads the tool's sizes.
-     - tuning bench at tt (vco:spec:f_low, vco:spec:f_high).
-       tests/test_sizing.py has the fixed-capacitor limit just past and just
-       short of the design's own side.
+       wiring estimate of 20 fF per node. The window is held with the
+       estimate at its top and without it at its bottom, because the
+       schematic draws no wiring. The coupling capacitors come out near
+       510 fF in three staggered sections.
+     - tuning bench at tt: 9.27 GHz to 11.08 GHz on the schematic.
+       tests/test_sizing.py has the fixed-capacitor limit and the bottom of
+       the window just past and just short of the design's own figures.
    * - 3
      - The bypass filters only the divider. The series rppd resistor to each
        gate has its pole with the coupling and varactor capacitance near
@@ -261,9 +271,10 @@ The faults are listed in the following table.
        noise alone, at a tuning gain of 2.77 GHz/V near VTUNE 1.0 V. A noise
        bench at mid-tune only (0.39 GHz/V) hides it.
      - medium
-     - Still open. The peak tuning gain must come down (staggered gate bias
-       over two or three varactor sections, or a coarse band) and the noise
-       bench runs at the steepest point of each corner.
+     - Still open. Three sections with staggered gate bias bring the peak
+       tuning gain to 2.24 GHz/V at tt and 2.58 GHz/V at ss_hot on the
+       schematic, not far under the reviewer's 2.77 GHz/V. The noise bench
+       must run at the steepest point of each corner.
      - Own stretch row phase_noise_bias and the noise cross-check
        (chainsizer:noise_crosscheck).
    * - 4
@@ -271,9 +282,9 @@ The faults are listed in the following table.
        388 MHz/V at ss_hot at VTUNE 0.6 V, and 1.19 GHz/V to 2.0 GHz/V at
        VTUNE 1.0 V.
      - medium
-     - Still open. The gate bias is to come from a reference that does not
-       follow VDD, such as one derived from IBIAS. The n-well body effect
-       still leaves 285 MHz/V at VTUNE 1.0 V in the reviewer's run.
+     - The gate bias is taken from IBIAS by vco_bias: an NMOS copy, a PMOS
+       mirror and a string of rppd units (doc/vco_core.md, section 4). The
+       n-well body effect still moves the capacitance with VDD.
      - pushing stretch row at mid tuning and at the steepest point (not
        measured until the pushing bench exists).
    * - 5
@@ -291,3 +302,75 @@ The faults are listed in the following table.
        plan's budget table is not used as input.
      - design/vco_sizing.txt, whose candidates are three inductor3
        geometries of 1.86 nH to 1.90 nH from the spiral model.
+
+5. Findings on the schematic benches
+====================================
+
+The cases below were found by the startup, tuning and negr benches on the
+core's schematic at tt, ss_hot and ff_cold and by the unit tests that compare
+the tool with the netlisted core. Each was shown by the run named in the
+covering column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1
+     - The schematic draws none of the 20 fF wiring per node that the tool
+       budgets, so with the window placed on the estimate alone the tt range
+       ran from 9.59 GHz to 10.99 GHz on the schematic and missed 9.5 GHz.
+     - high
+     - The tool holds the bottom of the window without the estimate and the
+       top with it, which widens the varactor sections from 12.6 um to
+       17.55 um.
+     - tuning bench at tt on the schematic (9.27 GHz). tests/test_sizing.py,
+       the window's bottom just past and just short of its limit.
+   * - 2
+     - At tune 0 the oscillating core runs 3.2 % under the tool's eq. 5
+       (10.653 GHz against 10.998 GHz with the wiring capacitors), where
+       1.7 % had been carried. With 0.35 GHz above the window the top at tt
+       came to 10.518 GHz, 18 MHz over the limit, with the full estimate.
+     - medium
+     - The margin above the window is 0.5 GHz.
+     - tests/test_prediction_sim.py, tune 0, a listed miss
+       (chainsizer:prediction).
+   * - 3
+     - With IBIAS off the negr bench also turns off the gate-bias string, so
+       the varactor gates sit at 0 V in the run that gives the tank's loss.
+       At tune 0.5 the off run resonates 0.9 GHz below the on run, and a tank Q
+       taken at its own resonance read 9.1 % under the tool's.
+     - medium
+     - The tank's conductance is read at the on run's resonance, where the
+       spiral's loss dominates (alpha within 4 % of the tool at every corner).
+       The unit test takes the tank's Q from a copy of the core without its
+       pair, where the gate bias stays on (2.0 %).
+     - negr bench, alpha_prediction row. tests/test_prediction_sim.py,
+       test_tank_quality.
+   * - 4
+     - The varactor section biased at 0.1 V sees 1.83 V between gate and
+       source at ff_cold, tune 1, and 1.61 V at tt, over the 1.5 V rating.
+     - medium
+     - None yet. The gate bias places each section's capacitance step in the
+       tuning range at ss_hot, which a higher bias of the first section would
+       give up. The device_voltage stretch row prints it.
+     - startup bench, device_voltage stretch row.
+   * - 5
+     - The halved tail still oscillates at 0.475 V at ss_hot, tune 1, so the
+       amplitude row does not catch the half_tail_amplitude fault.
+     - low
+     - None. The design is not weakened to catch the fault. The alpha row
+       catches the same patch (half_tail_alpha).
+     - faults check, vco:faults:half_tail_amplitude.
+   * - 6
+     - The describing function over-predicts the amplitude where the tail
+       leaves saturation: 1.95 V against 1.51 V at ff_cold, tune 0.
+     - low
+     - None. The amplitude row binds at ss_hot, where the prediction is 12 %
+       under the simulation (0.80 V against 0.91 V at tune 1).
+     - tests/test_prediction_sim.py at tt, tune 1 (1.6 %). doc/sizing.md,
+       section 6.

@@ -124,25 +124,45 @@ capacitance is the extracted total.
 
 | Cell         | Area (um2) | Matched devices | Drawn fingers | Wiring (fF) |
 |--------------|------------|-----------------|---------------|-------------|
-| vco_pair     | 100.03     | 4               | 18            | 21.22       |
-| vco_tail     | 203.79     | 4               | 44            | 26.38       |
-| vco_varactor | 165.26     | 1               | 20            | 9.70        |
+| vco_pair     | 87.56      | 4               | 18            | 17.86       |
+| vco_tail     | 212.07     | 4               | 44            | 27.91       |
+| vco_varactor | 101.52     | 1               | 9             | 4.82        |
+
+The rows of the specification on the core's schematic, from the same run, are
+given in doc/vco_core.md, section 5. Every binding row is met there at every
+corner. The rows wait in signoff/pending for the core's layout and its
+extracted netlist.
 
 ## 6. Runs
 
-The figures of section 5 come from the `signoff run signoff/vco.toml` that
-.ci/run started on a clean clone of commit f4bb020 on 2026-12-25. It ended in
-SIGNOFF OPEN, with drc, lvs, pex and the open_gate fault passing and every
-spec row open for want of its bench, as signoff/pending lists.
-
-The .ci/run on a clean clone of commit 8d5bfd4, with an empty HOME on an
-8-core machine, passed in 68 s. Its stage times were 5 s for the install,
-24 s for the tables, 3 s for the build and 36 s for the check, in which 416
-unit tests passed with one listed miss and the sign-off ended in SIGNOFF OPEN,
-with the rebuilt sizes, report and spiral subcircuit matching their committed
-copies. The listed miss is the top of the tt range, where the tool's
-small-signal eq. 5 lies 1.7 % above the oscillating core (doc/sizing.md,
+The .ci/run on a clean clone of commit 7a85987, with an empty HOME on an
+8-core machine, passed in 227 s. Its stage times are listed in the following
+table. In the check stage 505 unit tests passed with one listed miss, and
+`signoff run signoff/vco.toml` ended in SIGNOFF OPEN: lock, rebuilt (16
+views), drc, lvs and pex passed, the spec rows were met on the schematic and
+are open for want of the core's layout, and four of the five faults were
+caught. The fifth, half_tail_amplitude, stands in signoff/pending. The listed
+miss of the unit tests is the top of the tt range, where the tool's
+small-signal eq. 5 lies 3.2 % above the oscillating core (doc/sizing.md,
 section 6).
+
+| Stage | Time (s) | Share of the plan's 60 minutes |
+|---|---|---|
+| install | 4 | install and tables, 3 min |
+| tables | 21 | install and tables, 3 min |
+| build (sizes, spiral model, schematics, netlists, layouts) | 3 | 4 min |
+| check: unit tests | 36 | 2 min |
+| check: sign-off DRC, LVS, extraction and rebuilt views | 7 | 10 min |
+| check: benches at three corners on the schematic, with 20 mismatch samples | 45 | 20 min |
+| check: faults | 117 | 15 min |
+
+The whole run took 11.2 min of user CPU time, so it needs about 6 min on
+the two-core machine of the plan. The benches alone took 5.2 min of CPU time
+in a separate `signoff run signoff/vco.toml --only spec`, about 2.6 min on
+two cores. One run of each bench on the schematic takes 6 s to 8 s for
+startup, 32 s to 35 s for tuning and under 2 s for negr (doc/vco_core.md,
+section 7). The benches on the extracted core, with one PSP instance a
+finger, are not timed yet.
 
 The varactor study is run outside CI and takes a few seconds:
 

@@ -112,32 +112,31 @@ error that names the minimum, and in the subcircuit with a value that
 evaluates to nan and stops ngspice. Fewer than two turns are refused the same
 way.
 
-The core's spiral is proposed by `python3 -m chainsizer inductor --propose 1.9`,
-which lists two-turn geometries within 2 % of 1.9 nH by their Q at tt. It
-keeps the TopMetal2 rule of 5 um beside lines wider than 5 um (2.1 um beside
-narrower ones) and the range that passed DRC and LVS through the sign-off (w
-5 um to 10 um, d 170 um to 190 um). The three best geometries are the
-candidates of design/vco.yaml.
+`python3 -m chainsizer inductor --propose 1.9` lists two-turn geometries
+within 2 % of 1.9 nH by their Q at tt. It keeps the TopMetal2 rule of 5 um
+beside lines wider than 5 um (2.1 um beside narrower ones) and the range that
+passed DRC and LVS through the sign-off (w 5 um to 10 um, d 170 um to 190 um).
+design/vco.yaml gives the sizing flow candidates across that range, and the
+flow keeps the one with the most start-up margin (doc/sizing.md, section 4).
 
-The figures of the chosen geometry (w 7 um, s 5 um, d 190 um, two turns) at
-10 GHz are given in the following table, as printed at commit 2995189 by
-`python3 -m chainsizer inductor --w 7 --s 5 --d 190` at each corner's
+The figures of the chosen geometry (w 10 um, s 5 um, d 190 um, two turns) at
+10 GHz are given in the following table, as printed at commit 7a85987 by
+`python3 -m chainsizer inductor --w 10 --s 5 --d 190` at each corner's
 temperature and tm2_scale. The element Q is omega L over the series
 resistance. The terminal L and Q are read from the differential impedance
 with the oxide, substrate and overlap elements in place.
 
 | Corner | L (nH) | R (ohm) | Q | Terminal L (nH) | Terminal Q | Self-resonance (GHz) |
 |---|---|---|---|---|---|---|
-| tt | 1.864 | 8.48 | 13.81 | 1.907 | 13.13 | 66.1 |
-| ss_hot | 1.864 | 11.88 | 9.86 | 1.906 | 9.44 | 66.1 |
-| ff_cold | 1.864 | 6.00 | 19.51 | 1.907 | 18.34 | 66.1 |
+| tt | 1.779 | 5.96 | 18.74 | 1.851 | 17.11 | 50.3 |
+| ss_hot | 1.779 | 8.43 | 13.26 | 1.851 | 12.28 | 50.3 |
+| ff_cold | 1.779 | 4.17 | 26.82 | 1.851 | 23.98 | 50.3 |
 
-At tt the series resistance is 7.14 ohm of TopMetal2, 0.85 ohm of TopMetal1
-and 0.49 ohm of vias, and the DC resistance is 2.98 ohm. The skin depth of
-TopMetal2 is 0.91 um, so its 3 um line conducts in 0.88 um. Each tank node
-sees 6.27 fF and 34.1 uS of the spiral's shunt elements, and the sizing flow
-adds them to the node. The inductance is 1.814 nH of winding and 0.050 nH of
-feeds, and k is 0.60.
+At tt the series resistance is 5.09 ohm of TopMetal2, 0.69 ohm of TopMetal1
+and 0.18 ohm of vias. The skin depth of TopMetal2 is 0.91 um, so its 3 um
+line conducts in 0.88 um. Each tank node sees 11.29 fF and 49.4 uS of the
+spiral's shunt elements, and the sizing flow adds them to the node. The
+inductance is 1.725 nH of winding and 0.054 nH of feeds, and k is 0.59.
 
 ## 6. Checks
 

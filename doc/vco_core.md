@@ -39,7 +39,7 @@ subcircuit.
 
 ## 3. Devices
 
-The devices below are those of design/vco_sizes.json at commit ba9829e. Widths
+The devices below are those of design/vco_sizes.json at commit 7a85987. Widths
 are totals over the fingers.
 
 | Block | Device | Size |
@@ -74,7 +74,7 @@ tap and one of 46.02 um on the 0.5 V tap. The branches draw 7 uA from VDD.
 
 The taps and the poles of their bypass are listed in the following table.
 They come from ngspice runs of the netlisted vco_bias with vco_tail at commit
-ba9829e, with the decks of tests/test_schematic.py (operating point, and a
+7a85987, with the decks of tests/test_schematic.py (operating point, and a
 1 A AC probe at each tap). The ss_hot column was run once with the same deck
 outside the tests. The poles at tt agree within 5 % with a nodal calculation
 of the string in that test.
@@ -89,8 +89,9 @@ of the string in that test.
 
 The rows of the specification are held on the schematic by `signoff run
 signoff/vco.toml`, whose ROW/schematic items simulate the netlisted core at
-each corner while it has no layout. The figures below come from that run on
-commit ba9829e (build/signoff/vco/spec/table.md). The least or greatest value
+each corner while it has no layout. The figures below come from the run that
+.ci/run started on a clean clone of commit 7a85987
+(build/signoff/vco/spec/table.md and values.csv). The least or greatest value
 over tune 0, 0.5 and 1 is given where the row is held at those points.
 
 | Row | Limit | tt | ss_hot | ff_cold |
@@ -147,8 +148,9 @@ draws IBIAS from VDD so that the reference branch counts in power, and loads
 each output with 15 fF. Its post script, `python3 -m chainsizer measure BENCH`,
 reads the files the deck wrote and calls the tool's prediction for the
 corner. The benches are listed in the following table, with the time of one
-run on the schematic at each corner (one ngspice thread, the sign-off's own
-start included).
+run on the schematic at each corner, measured with `signoff sim
+signoff/vco.toml BENCH --schematic --samples 0` on an 8-core machine (one
+ngspice thread, the sign-off's own start included).
 
 | Bench | Analysis | Figures | tt (s) | ss_hot (s) | ff_cold (s) |
 |---|---|---|---|---|---|
@@ -174,7 +176,7 @@ resonance, where the spiral's loss dominates.
 ## 8. Faults
 
 The faults of the specification that concern this block are listed in the
-following table with the result of the sign-off run on commit ba9829e. Each
+following table with the result of the sign-off run on commit 7a85987. Each
 is a patch under tests/faults/ that the sign-off applies to a copy of the
 project. The size faults are written by tests/faults/make_size_patches.py.
 

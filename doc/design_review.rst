@@ -374,3 +374,81 @@ covering column.
        under the simulation (0.80 V against 0.91 V at tune 1).
      - tests/test_prediction_sim.py at tt, tune 1 (1.6 %). doc/sizing.md,
        section 6.
+
+6. Review of the gate-bias amendment
+====================================
+
+The gate-bias network from IBIAS (vco_bias), the window held with and without
+the wiring estimate, the spiral range, the sizes and the negr method were
+reviewed by a fresh reviewer given only the requirements, the plan and a
+statement of the amendment. The reviewer's runs used the kit's devices and
+passives with an ideal spiral of the model's L and Q and were not repeated
+here, apart from the figures named in the covering column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1
+     - If the tool predicted alpha as gm / (G + gds) while the negr bench
+       measures (gm - gds) / G, alpha_prediction would read 44 % at
+       ff_cold, tune 0. The 20 kohm gate resistors add 0.13 mS to 0.16 mS
+       to the tank's loss.
+     - high
+     - None needed. The tool already counts gds against gm, (gm - gds) / G,
+       and its varactor admittance holds the gate resistor.
+     - alpha_prediction on the schematic, 3.9 % at most (ff_cold).
+   * - 2
+     - The 20 kohm gate resistors lie after the tap bypass, and the PMOS
+       mirror's noise reaches the 0.5 V tap. At tt, tune 0.625, the bias
+       network alone gives -96.5 dBc/Hz at 1 MHz (-100.4 dBc/Hz from the gate
+       resistors alone).
+     - medium
+     - Still open. The noise bench must add the bias network's noise times
+       each gate's tuning gain. Larger gate resistors or a filtered mirror
+       output are the candidate fixes.
+     - Stretch rows phase_noise and phase_noise_bias
+       (chainsizer:noise_crosscheck).
+   * - 3
+     - At ff_cold the tail carries 1.23 mA against 1.14 mA sized, because its
+       VDS is 0.69 V against the reference's 0.47 V, so power has under 10 %
+       margin (1.71 mW in the reviewer's run).
+     - medium
+     - None in this issue. The sign-off run gives 1.732 mW at ff_cold,
+       3.8 % under the limit. The tool's budget of 1.59 mW at rest times
+       1.10 in oscillation (1.75 mW) holds the mirror's error only inside
+       that factor.
+     - startup bench, power row at ff_cold.
+   * - 4
+     - Device voltages pass 1.5 V at ff_cold: the varactor's gate-source
+       voltage reaches 1.83 V at tune 1, its gate-to-well voltage 1.94 V at
+       tune 0, and the pair's gate-drain voltage 1.77 V in the reviewer's
+       run.
+     - medium
+     - None yet (section 5, case 4). v_stress_v follows the row's
+       definition, drain-source and gate-source, and includes the varactors.
+       The gate-to-well and gate-drain voltages are not measured.
+     - device_voltage stretch row, 1.83 V at ff_cold, tune 1.
+   * - 5
+     - The halved tail gives at least 0.502 V with the wiring estimate, so
+       half_tail_amplitude is not caught.
+     - medium
+     - None. Listed as a miss (section 5, case 5).
+     - vco:faults:half_tail_amplitude.
+   * - 6
+     - The bottom plates of the coupling cap_cmim lie on the tank nodes and
+       are not in the kit's model. From Magic's Metal5 coefficients they add
+       about 14.8 fF per node after extraction, which would take the top of
+       the tt range to about 10.38 GHz with the full wiring estimate.
+     - medium
+     - Still open. The plates' capacitance has to be named in the sizing
+       budget before the core is laid out, and the window held on the
+       extracted netlist. A top plate on the tank moves the plate to the
+       gate node, where it still reaches the tank through the coupling
+       capacitor.
+     - f_high on the extracted netlist (vco:spec:f_high).

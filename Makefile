@@ -71,7 +71,7 @@ XSCHEM := build/xschem/stamp
 
 schematic: $(XSCHEM)
 
-$(XSCHEM): design/vco_sizes.json chainsizer/schematic.py chainsizer/predict.py xschem/xschemrc
+$(XSCHEM): design/vco_sizes.json chainsizer/*.py xschem/xschemrc
 	$(PYTHON) -m chainsizer schematic design/vco_sizes.json --out build/xschem > /dev/null
 	cp xschem/xschemrc build/xschem/
 	@touch $@

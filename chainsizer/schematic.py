@@ -7,17 +7,14 @@ import re
 from pathlib import Path
 
 from chainsizer.predict import load_sizes
+from chainsizer.sizing import rppd_length
 from chainsizer.vco import DesignError
 
 GENERATOR = "python3 -m chainsizer schematic"
 XSCHEM_VERSION = "xschem version=3.4.7 file_version=1.2"
 KIT_SYMBOLS = Path("ihp-sg13g2") / "libs.tech" / "xschem" / "sg13g2_pr"
 
-# rppd body and head resistance of the kit's nominal expression
-RPPD_SHEET  = 260.0          # ohm per square
-RPPD_HEAD   = 70.0           # ohm um
-RPPD_NARROW = 0.006          # um added to the drawn width
-RPPD_WIDTH  = 0.5            # um, gate resistors
+RPPD_WIDTH = 0.5            # um, gate resistors
 
 CORE_PORTS = ["VDD", "VSS", "OUTP", "OUTN", "VTUNE", "IBIAS"]
 
@@ -147,14 +144,6 @@ def cmim(name, side):
 def rppd(name, width, length):
     return {"name": name, "w": f"{width:g}e-6", "l": f"{length:g}e-6", "model": "rppd",
             "body": "VSS", "spiceprefix": "X", "b": 0, "m": 1}
-
-
-def rppd_length(ohm, width):
-    """Drawn length in um of an rppd of this nominal value, 0.01 um grid."""
-    length = (ohm - RPPD_HEAD / width) * (width + RPPD_NARROW) / RPPD_SHEET
-    if length < width:
-        raise DesignError(f"an rppd of {ohm:g} ohm at w {width:g} um is shorter than wide")
-    return round(round(length / 0.01) * 0.01, 2)
 
 
 def finger(width, fingers):

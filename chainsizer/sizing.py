@@ -59,12 +59,20 @@ SCHEMA = {
     "fixed_capacitor": {"min_area_um2": float, "min_side_um": float},
 }
 
-# rppd body and head resistance of the kit's nominal expression, ohm per square
-# and ohm um
-RPPD_SHEET   = 260.0
-RPPD_HEAD    = 70.0
-RPPD_NARROW  = 0.006        # um added to the drawn width
-DRAWN_GRID   = 0.01         # um
+# rppd body and head resistance of the kit's nominal expression
+RPPD_SHEET  = 260.0         # ohm per square
+RPPD_HEAD   = 70.0          # ohm um
+RPPD_NARROW = 0.006         # um added to the drawn width
+DRAWN_GRID  = 0.01          # um
+
+
+def rppd_length(ohm, width):
+    """Drawn length in um of an rppd of this nominal value, on the 0.01 um grid."""
+    length = (ohm - RPPD_HEAD / width) * (width + RPPD_NARROW) / RPPD_SHEET
+    length = round(round(length / DRAWN_GRID) * DRAWN_GRID, 2)
+    if length < width:
+        raise DesignError(f"an rppd of {ohm:.4g} ohm is shorter than its {width:g} um width")
+    return length
 
 # Zero is allowed for these margins, every other number must be positive
 MAY_BE_ZERO = {"low_margin_ghz", "high_margin_ghz", "span_margin_ghz", "output_ff", "wiring_ff",
@@ -292,11 +300,10 @@ class Flow:
         current = network["current_ua"] * 1e-6
         unit_ohm = unit * 1e-3 / current
         width = network["resistor_width_um"]
-        length = (unit_ohm - RPPD_HEAD / width) * (width + RPPD_NARROW) / RPPD_SHEET
-        length = round(round(length / DRAWN_GRID) * DRAWN_GRID, 2)
-        if length < width:
-            raise NoSolution("gate bias", f"a {unit_ohm / 1e3:.3g} kohm rppd unit is "
-                             f"shorter than its {width} um width")
+        try:
+            length = rppd_length(unit_ohm, width)
+        except DesignError as error:
+            raise NoSolution("gate bias", f"unit of the tap string: {error}") from None
 
         # NMOS copy at the reference's gate voltage, VDS near mid-supply
         table = DeviceTable(self.tables, "tt", "nmos", network["length_um"])

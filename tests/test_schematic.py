@@ -16,6 +16,7 @@ from scipy.optimize import brentq
 
 from chainsizer import schematic
 from chainsizer.gmid import MimTable
+from chainsizer.sizing import rppd_length
 from chainsizer.vco import DesignError
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -212,7 +213,7 @@ def kit_rppd(width, length):
 
 @pytest.mark.parametrize("ohm", [20e3, 100e3])
 def test_rppd_length_by_hand(ohm):
-    length = schematic.rppd_length(ohm, 0.5)
+    length = rppd_length(ohm, 0.5)
     # 20 kohm: (20000 - 140) * 0.506 / 260 = 38.65 um
     if ohm == 20e3:
         assert length == pytest.approx(38.65, abs=0.005)
@@ -221,7 +222,7 @@ def test_rppd_length_by_hand(ohm):
 
 def test_rppd_shorter_than_wide_fails():
     with pytest.raises(DesignError, match="shorter"):
-        schematic.rppd_length(200.0, 0.5)
+        rppd_length(200.0, 0.5)
 
 
 # ---------------------------------------------------------------------------

@@ -135,8 +135,8 @@ extracted netlist.
 
 ## 6. Runs
 
-The .ci/run on a clean clone of commit 7a85987, with an empty HOME on an
-8-core machine, passed in 227 s. Its stage times are listed in the following
+The .ci/run on a clean clone of commit a964bfd, with an empty HOME on an
+8-core machine, passed in 201 s. Its stage times are listed in the following
 table. In the check stage 505 unit tests passed with one listed miss, and
 `signoff run signoff/vco.toml` ended in SIGNOFF OPEN: lock, rebuilt (16
 views), drc, lvs and pex passed, the spec rows were met on the schematic and
@@ -144,19 +144,20 @@ are open for want of the core's layout, and four of the five faults were
 caught. The fifth, half_tail_amplitude, stands in signoff/pending. The listed
 miss of the unit tests is the top of the tt range, where the tool's
 small-signal eq. 5 lies 3.2 % above the oscillating core (doc/sizing.md,
-section 6).
+section 6). The figures of section 5 and of the datasheet come from the same
+run on commit 7a85987, and a964bfd reported every one of them unchanged.
 
 | Stage | Time (s) | Share of the plan's 60 minutes |
 |---|---|---|
-| install | 4 | install and tables, 3 min |
-| tables | 21 | install and tables, 3 min |
+| install | 5 | install and tables, 3 min |
+| tables | 17 | install and tables, 3 min |
 | build (sizes, spiral model, schematics, netlists, layouts) | 3 | 4 min |
-| check: unit tests | 36 | 2 min |
+| check: unit tests | 35 | 2 min |
 | check: sign-off DRC, LVS, extraction and rebuilt views | 7 | 10 min |
-| check: benches at three corners on the schematic, with 20 mismatch samples | 45 | 20 min |
-| check: faults | 117 | 15 min |
+| check: benches at three corners on the schematic, with 20 mismatch samples | 40 | 20 min |
+| check: faults | 100 | 15 min |
 
-The whole run took 11.2 min of user CPU time, so it needs about 6 min on
+The whole run took 10.0 min of user CPU time, so it needs about 5.5 min on
 the two-core machine of the plan. The benches alone took 5.2 min of CPU time
 in a separate `signoff run signoff/vco.toml --only spec`, about 2.6 min on
 two cores. One run of each bench on the schematic takes 6 s to 8 s for

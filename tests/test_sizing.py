@@ -16,6 +16,7 @@ import yaml
 
 from chainsizer import equations
 from chainsizer.gmid import TableLookupError
+from chainsizer.gmid import DeviceTable
 from chainsizer.sizing import Candidate, Flow, NoSolution, Tank, load_design, sizes_json
 from chainsizer.spiral import Geometry, Spiral, read_itf
 from chainsizer.vco import DesignError, Sizes
@@ -617,3 +618,33 @@ def test_window_bottom_holds_without_wiring(flow, baseline):
     assert candidate.schematic.f_min <= lowest
     # the wiring only lowers the range
     assert candidate.schematic.f_min > candidate.results["tt"].f_min
+
+
+@pytest.mark.parametrize("current_ua, fails", [(250.0, False), (256.0, True)],
+                         ids=["unit just long enough", "unit just too short"])
+def test_gate_bias_unit_length_limit(flow, current_ua, fails):
+    # 0.1 V over the current against 140 ohm + 260 ohm x 0.5 / 0.506 = 396.9 ohm
+    other = moved(flow)
+    other.design["gate_bias"]["current_ua"] = current_ua
+    if fails:
+        with pytest.raises(NoSolution, match="shorter than its 0.5 um width"):
+            other.gate_bias_network(flow.mirror(60e-6))
+    else:
+        unit = other.gate_bias_network(flow.mirror(60e-6))["unit_resistor"]
+        assert unit["l_um"] >= unit["w_um"]
+
+
+@pytest.mark.parametrize("width_um, fails", [(0.1495, False), (0.1395, True)],
+                         ids=["copy at the minimum", "copy one grid step under"])
+def test_gate_bias_copy_width_limit(flow, swept_tables, width_um, fails):
+    mirror = flow.mirror(60e-6)
+    network = flow.design["gate_bias"]
+    table = DeviceTable(swept_tables, "tt", "nmos", network["length_um"])
+    density = float(table("ids", mirror["gate"], flow.typical.vdd / 2, 0.0))
+    other = moved(flow)
+    other.design["gate_bias"]["current_ua"] = width_um * density / network["pmos_ratio"] * 1e6
+    if fails:
+        with pytest.raises(NoSolution, match="under the 0.15 um minimum"):
+            other.gate_bias_network(mirror)
+    else:
+        assert other.gate_bias_network(mirror)["nmos"]["w_um"] == pytest.approx(0.15)

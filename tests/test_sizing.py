@@ -15,8 +15,7 @@ import pytest
 import yaml
 
 from chainsizer import equations
-from chainsizer.gmid import TableLookupError
-from chainsizer.gmid import DeviceTable
+from chainsizer.gmid import DeviceTable, TableLookupError
 from chainsizer.sizing import Candidate, Flow, NoSolution, Tank, load_design, sizes_json
 from chainsizer.spiral import Geometry, Spiral, read_itf
 from chainsizer.vco import DesignError, Sizes

@@ -5,14 +5,14 @@
 PYTHON ?= python3
 JOBS   ?= 2
 CELLS    := vco_pair vco_tail vco_varactor vco_bias vco_core
-BENCHES  := tb_startup tb_tuning tb_negr
+BENCHES  := tb_startup tb_tuning tb_negr tb_pushing tb_noise
 DRAWN    := vco_pair vco_tail vco_varactor
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all tables size design models schematic netlists layout test signoff check clean \
-        varactor-cv
+        varactor-cv mc crossings noise
 
 all: size models schematic netlists layout
 
@@ -127,3 +127,57 @@ varactor-cv: build/netlist/vco_varactor.spice bench/varactor_cv.spice
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bench/
 	cd build/bench && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../bench/varactor_cv.spice > varactor_cv.log
 	cat build/bench/varactor_cv.txt build/bench/varactor_charge.txt
+
+# The mismatch and crossing studies run signoff sim on the schematic and write
+# their reports with chainsizer/report.py. Only the decks they run are built,
+# so an unfinished bench elsewhere does not stop them.
+
+STUDY_JOBS  ?= 2
+STUDY_DECKS := $(CELLS:%=build/netlist/%.spice) build/netlist/tb_startup.spice \
+               build/netlist/tb_negr.spice
+REVISION     = $$(git rev-parse --short HEAD)$$(git --no-optional-locks status --porcelain \
+               --untracked-files=no | grep -q . && echo ' with uncommitted changes')
+
+# Power at ff_cold has little margin, so it is also run under mismatch there,
+# from the start-up samples of the amplitude_mismatch row.
+MC_SAMPLES    := 60
+POWER_SAMPLES := 20
+MC_RUN        := signoff sim signoff/vco.toml startup negr --schematic --corner tt \
+                 --samples $(MC_SAMPLES) -j $(STUDY_JOBS) --out build/mc
+POWER_RUN     := signoff sim signoff/vco.toml startup --schematic --corner ff_cold \
+                 --samples $(POWER_SAMPLES) -j $(STUDY_JOBS) --out build/mc/ff_cold
+
+# signoff sim empties its --out folder first, so its output is kept in a
+# variable and written into the folder afterwards.
+mc: $(STUDY_DECKS)
+	@revision="$(REVISION)"; \
+	log=$$(OMP_NUM_THREADS=1 $(MC_RUN) 2>&1); status=$$?; \
+	mkdir -p build/mc; printf '%s\n' "$$log" | tee build/mc/sim.log; \
+	log=$$(OMP_NUM_THREADS=1 $(POWER_RUN) 2>&1); power=$$?; \
+	mkdir -p build/mc/ff_cold; printf '%s\n' "$$log" | tee build/mc/ff_cold/sim.log; \
+	$(PYTHON) -m chainsizer.report mc build/mc --samples $(MC_SAMPLES) --corner tt \
+	    --power-folder build/mc/ff_cold --power-corner ff_cold --power-samples $(POWER_SAMPLES) \
+	    --command "$(strip $(MC_RUN))" --power-command "$(strip $(POWER_RUN))" \
+	    --revision "$$revision" || exit 1; \
+	test $$status -eq 0 -a $$power -eq 0 || \
+	    { echo "signoff sim exited $$status and $$power"; exit 1; }
+
+CROSSINGS     := ss_cold,ff_hot_low,ss_bcs,ff_wcs
+CROSSINGS_RUN := signoff sim signoff/crossings.toml startup negr --schematic \
+                 --corner $(CROSSINGS) -j $(STUDY_JOBS) --out build/crossings
+
+# signoff sim exits 1 at every crossing, because the negr post script's
+# prediction knows only the specification's corners, so the report judges
+# each run from its folder instead.
+crossings: $(STUDY_DECKS) signoff/crossings.toml
+	@revision="$(REVISION)"; \
+	log=$$(OMP_NUM_THREADS=1 $(CROSSINGS_RUN) 2>&1); \
+	mkdir -p build/crossings; printf '%s\n' "$$log" | tee build/crossings/sim.log; \
+	$(PYTHON) -m chainsizer.report crossings build/crossings --config signoff/crossings.toml \
+	    --corners $(CROSSINGS) --command "$(strip $(CROSSINGS_RUN))" --revision "$$revision"
+
+# The noise testbench runs first, then six transients of 1.06 us on three
+# workers, about a quarter of an hour in all.
+noise: netlists bench/noise_density.spice bench/noise_transient.spice
+	@mkdir -p build/noise
+	$(PYTHON) -m chainsizer.crosscheck --out build/noise

@@ -50,7 +50,7 @@ def main(argv=None):
     schematic.add_argument("--out", default="xschem")
 
     measure = commands.add_parser("measure", help="figures of a VCO bench run")
-    measure.add_argument("bench", choices=("startup", "tuning", "negr"))
+    measure.add_argument("bench", choices=("startup", "tuning", "negr", "pushing", "noise"))
     measure.add_argument("--dir", help="run folder, default $SIGNOFF_DIR")
     measure.add_argument("--corner", help="corner for the prediction, default $SIGNOFF_CORNER")
     measure.add_argument("--sizes", default="design/vco_sizes.json")

@@ -27,8 +27,13 @@ STARTUP_COLUMNS = ("time", "outp", "outn", "vdd", "supply_a")
 TUNING_COLUMNS  = ("time", "outp", "outn", "vtune", "vdd")
 NEGR_COLUMNS    = ("frequency", "g", "b")
 STRESS_PREFIX   = "vs_"
-TUNING_FILE     = re.compile(r"tuning_(\d+)\.txt")
 POINT_LINE      = re.compile(r"\s*(tune|vdd)\s*=\s*(\S+)\s*")
+STEEP_LINE      = re.compile(r"\s*steep_tune\s*=\s*(\S+)\s*")
+
+PUSHING_CASES   = ("mid", "steep", "follow")
+HELD_TOLERANCE  = 1e-3      # V, VTUNE between the two supplies of a held case
+STEP_MIN        = 0.01      # V, supply difference between the two runs of a case
+STEEP_TOLERANCE = 0.02      # of the steepest grid slope, for the deck's choice
 
 
 class MeasureError(ValueError):
@@ -227,36 +232,49 @@ def startup_figures(record, source="startup"):
 # Tuning figures
 # ---------------------------------------------------------------------------
 
-def tuning_files(folder):
-    """tuning_<k>.txt of the run folder by k, which must run from 0 without a gap."""
+def numbered_files(folder, stem, first=0, least=TUNING_MIN):
+    """<stem><k>.txt of the run folder by k, which must run from first without a gap."""
+    pattern = re.compile(re.escape(stem) + r"(\d+)\.txt")
     found = {}
     for path in Path(folder).iterdir():
-        match = TUNING_FILE.fullmatch(path.name)
+        match = pattern.fullmatch(path.name)
         if match:
             index = int(match.group(1))
             if index in found:
                 raise MeasureError(f"{folder}: {found[index].name} and {path.name} "
                                    f"are both point {index}")
             found[index] = path
-    if len(found) < TUNING_MIN:
-        raise MeasureError(f"{folder}: {len(found)} tuning_<k>.txt files, "
-                           f"at least {TUNING_MIN} are needed")
-    gaps = sorted(set(range(max(found) + 1)) - set(found))
-    if gaps:
-        raise MeasureError(f"{folder}: no tuning_{gaps[0]}.txt among tuning_0.txt to "
-                           f"tuning_{max(found)}.txt")
+    if len(found) < least:
+        raise MeasureError(f"{folder}: {len(found)} {stem}<k>.txt files, "
+                           f"at least {least} are needed")
+    gaps = sorted(set(range(first, max(found) + 1)) - set(found))
+    if gaps or min(found) < first:
+        missing = gaps[0] if gaps else min(found)
+        raise MeasureError(f"{folder}: no {stem}{missing}.txt among {stem}{first}.txt to "
+                           f"{stem}{max(found)}.txt" if gaps else
+                           f"{folder}: {stem}{missing}.txt lies before {stem}{first}.txt")
     return [found[index] for index in sorted(found)]
+
+
+def tuning_files(folder):
+    return numbered_files(folder, "tuning_")
 
 
 def tuning_point(path):
     """(vtune in V, frequency in Hz) of one tuning transient."""
+    _, vtune, frequency = supply_point(path)
+    return vtune, frequency
+
+
+def supply_point(path):
+    """(vdd, vtune, frequency) of one transient with the tuning bench's columns."""
     record = read_record(path, TUNING_COLUMNS, "time")
     swing = oscillation(record["time"], record["outp"] - record["outn"], path)
     if not swing.running:
         raise MeasureError(f"{path}: no steady oscillation in the last {WINDOW * 1e9:g} ns "
                            f"({len(swing.crossings)} rising crossings, vdiff_pk_v "
                            f"{swing.peak:.4g} V), so the tuning curve cannot be measured")
-    return float(np.mean(record["vtune"])), swing.frequency
+    return float(np.mean(record["vdd"])), float(np.mean(record["vtune"])), swing.frequency
 
 
 def tuning_figures(points, predicted_centre=None):
@@ -294,6 +312,99 @@ def tuning_figures(points, predicted_centre=None):
 def prediction_error(predicted, simulated):
     """Distance of the prediction from the simulation in % of the simulation."""
     return 100 * abs(predicted - simulated) / abs(simulated)
+
+
+# ---------------------------------------------------------------------------
+# Steepest tuning point and supply pushing
+# ---------------------------------------------------------------------------
+
+def read_steep(path):
+    """steep_tune that the deck's grid search echoed, a fraction of vdd."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = [STEEP_LINE.fullmatch(line) for line in path.read_text().splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} lines 'steep_tune = number', expected one")
+    try:
+        value = float(found[0].group(1))
+    except ValueError:
+        raise MeasureError(f"{path}: steep_tune = {found[0].group(1)!r} is not a number") from None
+    if not 0 < value < 1:
+        raise MeasureError(f"{path}: steep_tune = {value:g}, expected a fraction between "
+                           f"grid points from 0 to 1")
+    return value
+
+
+def steepest_segment(grid, steep_tune):
+    """(vtune in V, slope in Hz/V) of the grid segment that the deck chose,
+    which must lie within STEEP_TOLERANCE of the steepest one."""
+    ordered = sorted(grid, key=lambda point: point[1])
+    supply = float(np.mean([point[0] for point in ordered]))
+    vtune = np.array([point[1] for point in ordered])
+    frequency = np.array([point[2] for point in ordered])
+    if np.any(np.diff(vtune) <= 0):
+        raise MeasureError("two grid points at the same vtune")
+    slopes = np.abs(np.diff(frequency) / np.diff(vtune))
+    middles = (vtune[1:] + vtune[:-1]) / 2
+    chosen = int(np.argmin(np.abs(middles - steep_tune * supply)))
+    if abs(middles[chosen] - steep_tune * supply) > HELD_TOLERANCE:
+        raise MeasureError(f"steep_tune {steep_tune:g} is no segment middle of the grid "
+                           f"at {supply:g} V")
+    steepest = float(slopes.max())
+    if slopes[chosen] < (1 - STEEP_TOLERANCE) * steepest:
+        raise MeasureError(f"the deck chose the segment at {middles[chosen]:.4g} V "
+                           f"({slopes[chosen] / 1e9:.4g} GHz/V), but the segment at "
+                           f"{middles[int(slopes.argmax())]:.4g} V is steeper "
+                           f"({steepest / 1e9:.4g} GHz/V)")
+    return float(middles[chosen]), float(slopes[chosen])
+
+
+def supply_step(plus, minus, name, following=False):
+    """Frequency change per volt of supply between two runs, Hz/V, with the
+    check that VTUNE was held or followed the supply."""
+    (vdd_plus, vtune_plus, f_plus), (vdd_minus, vtune_minus, f_minus) = plus, minus
+    step = vdd_plus - vdd_minus
+    if abs(step) < STEP_MIN:
+        raise MeasureError(f"pushing {name}: supplies {vdd_plus:.4g} V and {vdd_minus:.4g} V "
+                           f"differ by less than {STEP_MIN * 1e3:g} mV")
+    if following:
+        drift = abs(vtune_plus / vdd_plus - vtune_minus / vdd_minus) * max(vdd_plus, vdd_minus)
+        how = "did not follow the supply"
+    else:
+        drift = abs(vtune_plus - vtune_minus)
+        how = "was not held"
+    if drift > HELD_TOLERANCE:
+        raise MeasureError(f"pushing {name}: VTUNE {how} ({vtune_plus:.4g} V at "
+                           f"{vdd_plus:.4g} V, {vtune_minus:.4g} V at {vdd_minus:.4g} V)")
+    return (f_plus - f_minus) / step
+
+
+def pushing_figures(cases, grid, steep_tune):
+    """Pushing at mid tuning, at the steepest grid segment and with VTUNE
+    following the supply, from {case: (plus, minus)} of (vdd, vtune, frequency)."""
+    missing = [name for name in PUSHING_CASES if name not in cases]
+    if missing:
+        raise MeasureError(f"pushing: no runs for {', '.join(missing)}")
+    steep_vtune, steep_slope = steepest_segment(grid, steep_tune)
+    held = [vtune for _, vtune, _ in cases["steep"]]
+    if max(abs(vtune - steep_vtune) for vtune in held) > HELD_TOLERANCE:
+        raise MeasureError(f"pushing steep: VTUNE {held[0]:.4g} V is not the chosen "
+                           f"segment's middle, {steep_vtune:.4g} V")
+    slopes = {name: supply_step(*cases[name], name, following=name == "follow")
+              for name in PUSHING_CASES}
+    return {
+        "mhz_per_v":            abs(slopes["mid"]) / 1e6,
+        "mhz_per_v_steep":      abs(slopes["steep"]) / 1e6,
+        "mhz_per_v_following":  abs(slopes["follow"]) / 1e6,
+        "sign_mid":             float(np.sign(slopes["mid"])),
+        "vtune_mid_v":          float(np.mean([vtune for _, vtune, _ in cases["mid"]])),
+        "vtune_steep_v":        steep_vtune,
+        "steep_tune":           steep_tune,
+        "kvco_steep_ghz_per_v": steep_slope / 1e9,
+        "f_mid_ghz":            float(np.mean([hertz for _, _, hertz in cases["mid"]])) / 1e9,
+    }
 
 
 # ---------------------------------------------------------------------------
@@ -357,6 +468,15 @@ def measure_startup(folder):
     return figures
 
 
+def measure_pushing(folder):
+    grid = [supply_point(path) for path in numbered_files(folder, "pushing_grid_")]
+    steep_tune = read_steep(folder / "pushing_steep.txt")
+    cases = {name: tuple(supply_point(folder / f"pushing_{name}_{side}.txt")
+                         for side in ("plus", "minus"))
+             for name in PUSHING_CASES}
+    return pushing_figures(cases, grid, steep_tune)
+
+
 def measure_tuning(folder, corner, sizes, tables):
     points = [tuning_point(path) for path in tuning_files(folder)]
     result = predict(sizes, corner, tables)
@@ -393,6 +513,11 @@ def run(arguments):
 
     if arguments.bench == "startup":
         figures = measure_startup(folder)
+    elif arguments.bench == "pushing":
+        figures = measure_pushing(folder)
+    elif arguments.bench == "noise":
+        from chainsizer.noise import measure_noise
+        figures = measure_noise(folder, setting(None, "SIGNOFF_TEMP", "corner temperature"))
     else:
         corner = setting(arguments.corner, "SIGNOFF_CORNER", "corner")
         bench = measure_tuning if arguments.bench == "tuning" else measure_negr

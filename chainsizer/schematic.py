@@ -6,6 +6,7 @@ import os
 import re
 from pathlib import Path
 
+from chainsizer.corners import CornerError, load_corners
 from chainsizer.predict import load_sizes
 from chainsizer.sizing import rppd_length
 from chainsizer.vco import DesignError
@@ -332,23 +333,24 @@ def core_sheet(data, symbols):
 # buffer's 15 fF and draws IBIAS from VDD, so the reference branch counts in
 # the supply current.
 
-LOAD_FF = 15
-KICK    = "pulse(0 20u 0.1n 10p 10p 100p 1)"
-STEP    = "2p"
-WRITE   = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+LOAD_FF      = 15
+PUSHING_STEP = 0.05         # V, supply step each way
+KICK         = "pulse(0 20u 0.1n 10p 10p 100p 1)"
+STEP         = "2p"
+WRITE        = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
 
 def escaped(value):
     return value.replace("{", "\\{").replace("}", "\\}")
 
 
-def bench_sheet(data, symbols, name, title, tune, drive, control):
+def bench_sheet(data, symbols, name, title, tune, drive, control, supply="{vdd}"):
     sheet = Sheet(name, title, "Written with the core's sizes. Figures are measured by "
                   "python3 -m chainsizer measure from the files the control block writes.",
                   symbols)
     sheet.place("vco_core.sym", 400, 0, {"name": "xdut"},
                 {port: port for port in CORE_PORTS if port != "VSS"} | {"VSS": "0"})
-    sheet.place("vsource.sym", 0, 0, {"name": "VSUPPLY", "value": escaped("{vdd}")},
+    sheet.place("vsource.sym", 0, 0, {"name": "VSUPPLY", "value": escaped(supply)},
                 {"p": "VDD", "m": "0"})
     sheet.place("vsource.sym", 100, 0, {"name": "VTUNE", "value": escaped(tune)},
                 {"p": "VTUNE", "m": "0"})
@@ -404,6 +406,203 @@ def tuning_sheet(data, symbols):
                        "{point*vdd/8}",
                        [("isource.sym", KICK, {"name": "IKICK", "p": "OUTP", "m": "OUTN"})],
                        control)
+
+
+# ---------------------------------------------------------------------------
+# Steepest tuning point
+# ---------------------------------------------------------------------------
+# The pushing and noise benches share the source values below, so one deck
+# can step the supply, hold VTUNE or let it follow. The search runs the
+# tuning grid at the corner's supply and leaves the middle of its steepest
+# segment, as a fraction of vdd, in the variable steep_tune. Its measures
+# print to /dev/null, because every printed 'name = number' of a deck is
+# read as a figure of the bench.
+
+SUPPLY_VALUE      = "{vdd+dvdd}"
+TUNE_VALUE        = "{vhold+tune*(vdd+follow*dvdd)}"
+SOURCE_PARAMETERS = ".param tune=0.5 vhold=0 dvdd=0 follow=0"
+GRID_POINTS       = 9
+GRID_STOP         = 25e-9   # s, each grid transient
+GRID_WINDOW       = 10e-9   # s, frequency window at the end of a transient
+
+
+def grid_crossings(data):
+    """Rising crossings the in-deck search counts, half of those that the
+    design frequency gives in the window, so a band well below it still has
+    them."""
+    return max(10, int(0.5 * float(data["tank"]["frequency_ghz"]) * 1e9 * GRID_WINDOW))
+
+
+def transient(stop, record, vectors):
+    return [f"tran {STEP} {stop * 1e9:g}n", "let outp = v(outp)", "let outn = v(outn)",
+            "let vtune = v(vtune)", "let vdd = v(vdd)", *vectors,
+            f"wrdata {record} outp outn vtune vdd"
+            + "".join(f" {vector.split()[1]}" for vector in vectors)]
+
+
+def nominal_supply(data):
+    """Supply of the typical corner of the sizes' limits file."""
+    try:
+        corners = load_corners(data["limits"])
+    except (KeyError, CornerError) as error:
+        raise DesignError(f"sizes: no limits file to take the nominal supply from "
+                          f"({error})") from None
+    typical = [corner for corner in corners if corner.process == "tt"]
+    if not typical:
+        raise DesignError(f"{data['limits']}: no typical corner, so no nominal supply")
+    return typical[0].vdd
+
+
+def steepest_search(data, prefix):
+    """Control lines of the grid search, writing {prefix}_grid_<k>.txt and
+    {prefix}_steep.txt."""
+    last = GRID_POINTS - 1
+    crossings = grid_crossings(data)
+    start = (GRID_STOP - GRID_WINDOW) * 1e9
+    lines = ["set fprev = 0", "set bestslope = -1", "set bestk = 1",
+             "foreach k " + " ".join(str(k) for k in range(GRID_POINTS)),
+             "alterparam vhold = 0", "alterparam dvdd = 0", "alterparam follow = 0",
+             f"let grid = $k / {last}", "alterparam tune = $&grid", "reset",
+             *transient(GRID_STOP, f"{prefix}_grid_{{$k}}.txt", []),
+             "let vdiff = outp - outn",
+             f"meas tran tfirst when vdiff=0 rise=1 from={start:g}n > /dev/null",
+             f"meas tran tlast when vdiff=0 rise={crossings} from={start:g}n > /dev/null",
+             f"let fgrid = {crossings - 1} / (tlast - tfirst)",
+             "if $k > 0", "let slope = abs(fgrid - $fprev)",
+             "if slope > $bestslope", 'set bestslope = "$&slope"', "set bestk = $k",
+             "end", "end", 'set fprev = "$&fgrid"', "end",
+             f"let steep = ($bestk - 0.5) / {last}",
+             'set steep_tune = "$&steep"',
+             f'echo "steep_tune = $steep_tune" > {prefix}_steep.txt']
+    return lines
+
+
+def pushing_sheet(data, symbols):
+    nominal = nominal_supply(data)
+    step = PUSHING_STEP
+    control = [SOURCE_PARAMETERS, ".control", *WRITE, *steepest_search(data, "pushing")]
+
+    # held at half the nominal supply, held at the steepest point, following
+    cases = [("mid", [f"alterparam vhold = {nominal / 2:g}", "alterparam tune = 0",
+                      "alterparam follow = 0"]),
+             ("steep", ["alterparam vhold = 0", "alterparam tune = $steep_tune",
+                        "alterparam follow = 0"]),
+             ("follow", ["alterparam vhold = 0", "alterparam tune = 0.5",
+                         "alterparam follow = 1"])]
+    for name, settings in cases:
+        for sign, side in ((1, "plus"), (-1, "minus")):
+            control += [*settings, f"alterparam dvdd = {sign * step:g}", "reset",
+                        *transient(GRID_STOP, f"pushing_{name}_{side}.txt", [])]
+    control.append(".endc")
+    return bench_sheet(data, symbols, "tb_pushing",
+                       f"supply pushing, VDD stepped by {step * 1e3:g} mV",
+                       TUNE_VALUE,
+                       [("isource.sym", KICK, {"name": "IKICK", "p": "OUTP", "m": "OUTN"})],
+                       control, supply=SUPPLY_VALUE)
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+# IKICK carries ac 1 and is the input of every AC and noise run. It pulls
+# current out of OUTP, so the differential impedance is -v(outp,outn) / 1 A.
+# The B sources that sum the gates of each varactor section are noiseless,
+# and the injection sources sit on the core's inner nets by their flattened
+# names. A noise sweep of two points or more leaves its integrated plot
+# current, so each one is followed by setplot previous to reach the
+# densities.
+
+NOISE_SPAN   = (0.6, 1.4)    # of the design frequency, AC and tank noise
+NOISE_SWEEP  = 401           # points
+FM_SWEEP     = "dec 10 100k 10meg"
+INJECTION    = 1e-6          # A into each gate of one section
+NOISE_TUNES  = (("mid", "0.5"), ("steep", "$steep_tune"))
+NOISE_KICK   = f"dc 0 ac 1 {KICK}"
+
+
+def section_sums(sections):
+    """(name, gates) of every section and every pair of sections."""
+    gates = {index: [f"xdut.g{index}p", f"xdut.g{index}n"]
+             for index in range(1, sections + 1)}
+    sums = [(f"s{index}", gates[index]) for index in gates]
+    sums += [(f"s{first}{second}", gates[first] + gates[second])
+             for first in gates for second in gates if first < second]
+    return sums
+
+
+def noise_probes(sections):
+    """Gate sums and the idle injection sources, as netlist lines."""
+    lines = [f"BS{name[1:]} {name} 0 v = " + " + ".join(f"v({gate})" for gate in gates)
+             for name, gates in section_sums(sections)]
+    for index in range(1, sections + 1):
+        lines += [f"IINJ{index}P 0 xdut.g{index}p dc 0",
+                  f"IINJ{index}N 0 xdut.g{index}n dc 0",
+                  f"IINJ{index}T xdut.vg{index} 0 dc 0"]
+    return lines
+
+
+def tank_lines(point, start, stop, reference):
+    """Differential impedance with IBIAS on and off, then the noise
+    current referred to IKICK."""
+    sweep = f"lin {NOISE_SWEEP} {start / 1e9:g}g {stop / 1e9:g}g"
+    impedance = ["let z = -(v(outp) - v(outn))", "let zr = real(z)", "let zi = imag(z)"]
+    return [f"ac {sweep}", *impedance, f"wrdata noise_{point}_ac_on.txt zr zi",
+            "alter ibias dc = 0", f"ac {sweep}", *impedance,
+            f"wrdata noise_{point}_ac_off.txt zr zi", f"alter ibias dc = {reference:g}",
+            f"noise v(outp,outn) ikick {sweep}", "setplot previous",
+            f"wrdata noise_{point}_tank.txt inoise_spectrum onoise_spectrum"]
+
+
+def fm_lines(point, sections):
+    lines = []
+    for name, _ in section_sums(sections):
+        lines += [f"noise v({name}) ikick {FM_SWEEP}", "setplot previous",
+                  f"wrdata noise_{point}_fm_{name}.txt onoise_spectrum"]
+    return lines
+
+
+def injection_lines(point, sections):
+    """Base transient, then one with each section's gates moved.
+
+    Every transient follows a reset, because a second tran in a row starts
+    from a wrong initial solution (tank nodes near -0.9 V). The reset also
+    undoes every alter, so the injection is set after it.
+    """
+    vectors = ["let supply_a = -i(vsupply)"]
+    vectors += [f"let g{index}{side} = v(xdut.g{index}{side})"
+                for index in range(1, sections + 1) for side in "pn"]
+    lines = ["reset", *transient(GRID_STOP, f"noise_{point}_base.txt", vectors)]
+    for index in range(1, sections + 1):
+        sources = [(f"iinj{index}p", INJECTION), (f"iinj{index}n", INJECTION),
+                   (f"iinj{index}t", 2 * INJECTION)]
+        lines += ["reset", *(f"alter {name} dc = {value:g}" for name, value in sources),
+                  *transient(GRID_STOP, f"noise_{point}_inject_{index}.txt", vectors)]
+    return lines
+
+
+def noise_sheet(data, symbols):
+    sections = len(data["varactor"])
+    frequency = float(data["tank"]["frequency_ghz"]) * 1e9
+    start, stop = (share * frequency for share in NOISE_SPAN)
+    reference = float(data["bias"]["reference_current_ua"]) * 1e-6
+    control = [SOURCE_PARAMETERS, *noise_probes(sections), ".control", *WRITE,
+               *steepest_search(data, "noise")]
+    for point, tune in NOISE_TUNES:
+        control += ["alterparam vhold = 0", "alterparam dvdd = 0", "alterparam follow = 0",
+                    f"alterparam tune = {tune}", "reset", "op",
+                    "let tune_fraction = v(vtune) / v(vdd)", "let supply = v(vdd)",
+                    f'echo "tune = $&tune_fraction" > noise_{point}_point.txt',
+                    f'echo "vdd = $&supply" >> noise_{point}_point.txt',
+                    *tank_lines(point, start, stop, reference),
+                    *fm_lines(point, sections),
+                    *injection_lines(point, sections)]
+    control.append(".endc")
+    return bench_sheet(data, symbols, "tb_noise",
+                       "tank noise and gate-bias FM at mid tuning and the steepest point",
+                       TUNE_VALUE,
+                       [("isource.sym", NOISE_KICK,
+                         {"name": "IKICK", "p": "OUTP", "m": "OUTN"})],
+                       control, supply=SUPPLY_VALUE)
 
 
 def negr_sheet(data, symbols):
@@ -475,7 +674,7 @@ def write(data, out):
         (out / name).write_text(text)
     symbols = Symbols(out)
     for builder in (pair_sheet, tail_sheet, varactor_sheet, bias_sheet, core_sheet,
-                    startup_sheet, tuning_sheet, negr_sheet):
+                    startup_sheet, tuning_sheet, negr_sheet, pushing_sheet, noise_sheet):
         sheet = builder(data, symbols)
         views[f"{sheet.name}.sch"] = sheet.text()
         (out / f"{sheet.name}.sch").write_text(sheet.text())

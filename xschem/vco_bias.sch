@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {vco_bias: varactor gate bias from IBIAS} -160 -360 0 0 0.5 0.5 {}
-T {MN1 copies the reference into the PMOS mirror, whose output drives 5 rppd units of 100 kohm to VSS. Each tap is a multiple of 0.1 V at 1 uA and is bypassed for a pole near 100 kHz.} -160 -320 0 0 0.3 0.3 {}
+T {MN1 copies the reference into the PMOS mirror, whose output drives 5 rppd units of 800 kohm to VSS. Each tap is a multiple of 0.1 V at 0.125 uA and is bypassed for a pole near 12.5 kHz.} -160 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -140 -200 0 0 {name=p1 lab=IBIAS}
 C {iopin.sym} -140 -170 0 0 {name=p2 lab=VG1}
 C {iopin.sym} -140 -140 0 0 {name=p3 lab=VG2}
@@ -28,8 +28,8 @@ C {lab_pin.sym} 100 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 0 0 0 {name=MP1
 l=1u
-w=6u
-ng=6
+w=48u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -52,7 +52,7 @@ C {lab_pin.sym} 500 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 80 240 0 0 {name=R1
 w=0.5e-6
-l=194.34e-6
+l=1556.65e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -63,7 +63,7 @@ C {lab_pin.sym} 80 210 0 0 {name=l13 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 80 270 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 240 0 0 {name=R2
 w=0.5e-6
-l=194.34e-6
+l=1556.65e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -74,7 +74,7 @@ C {lab_pin.sym} 200 210 0 0 {name=l15 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 200 270 0 0 {name=l16 sig_type=std_logic lab=VG1}
 C {sg13g2_pr/rppd.sym} 320 240 0 0 {name=R3
 w=0.5e-6
-l=194.34e-6
+l=1556.65e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -85,7 +85,7 @@ C {lab_pin.sym} 320 210 0 0 {name=l17 sig_type=std_logic lab=VG2}
 C {lab_pin.sym} 320 270 0 0 {name=l18 sig_type=std_logic lab=S2}
 C {sg13g2_pr/rppd.sym} 440 240 0 0 {name=R4
 w=0.5e-6
-l=194.34e-6
+l=1556.65e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -96,7 +96,7 @@ C {lab_pin.sym} 440 210 0 0 {name=l19 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 440 270 0 0 {name=l20 sig_type=std_logic lab=VG2}
 C {sg13g2_pr/rppd.sym} 560 240 0 0 {name=R5
 w=0.5e-6
-l=194.34e-6
+l=1556.65e-6
 model=rppd
 body=VSS
 spiceprefix=X

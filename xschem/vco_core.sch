@@ -48,8 +48,8 @@ C {lab_pin.sym} 480 320 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 340 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 80 200 0 0 {name=CF
 model=cap_cmim
-w=3.68e-6
-l=3.68e-6
+w=3.38e-6
+l=3.38e-6
 m=1
 spiceprefix=X
 }
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1000 -30 0 0 {name=l24 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 1000 30 0 0 {name=l25 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=RG1P
 w=0.5e-6
-l=38.65e-6
+l=14.32e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1000 290 0 0 {name=l32 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 1000 350 0 0 {name=l33 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 1080 320 0 0 {name=RG1N
 w=0.5e-6
-l=38.65e-6
+l=14.32e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1400 -30 0 0 {name=l40 sig_type=std_logic lab=G2P}
 C {lab_pin.sym} 1400 30 0 0 {name=l41 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/rppd.sym} 1480 0 0 0 {name=RG2P
 w=0.5e-6
-l=38.65e-6
+l=14.32e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1400 290 0 0 {name=l48 sig_type=std_logic lab=G2N}
 C {lab_pin.sym} 1400 350 0 0 {name=l49 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 1480 320 0 0 {name=RG2N
 w=0.5e-6
-l=38.65e-6
+l=14.32e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -176,7 +176,7 @@ C {lab_pin.sym} 1800 -30 0 0 {name=l56 sig_type=std_logic lab=G3P}
 C {lab_pin.sym} 1800 30 0 0 {name=l57 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/rppd.sym} 1880 0 0 0 {name=RG3P
 w=0.5e-6
-l=38.65e-6
+l=14.32e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1800 290 0 0 {name=l64 sig_type=std_logic lab=G3N}
 C {lab_pin.sym} 1800 350 0 0 {name=l65 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 1880 320 0 0 {name=RG3N
 w=0.5e-6
-l=38.65e-6
+l=14.32e-6
 model=rppd
 body=VSS
 spiceprefix=X

@@ -62,15 +62,15 @@ varactor:
   finger_width_um:  2.0
   gate_bias_v:      [0.1, 0.3, 0.5]
   coupling_ratio:   8           # coupling cap over the section's largest capacitance
-  bias_resistance_kohm: 20
+  bias_resistance_kohm: 7.5
 
 gate_bias:
-  current_ua:       1.0
+  current_ua:       0.125
   length_um:        1.0
   finger_width_um:  1.0
-  pmos_ratio:       6
+  pmos_ratio:       48
   resistor_width_um: 0.5
-  pole_khz:         100
+  pole_khz:         12.5
   bypass_side_um:   60
 
 fixed_capacitor:

@@ -1,0 +1,2 @@
+* run at tt, written by tests/cases/mc_make_cases.py
+.option seed=1 

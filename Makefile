@@ -177,7 +177,7 @@ crossings: $(STUDY_DECKS) signoff/crossings.toml
 	    --corners $(CROSSINGS) --command "$(strip $(CROSSINGS_RUN))" --revision "$$revision"
 
 # The noise testbench runs first, then six transients of 1.06 us on three
-# workers, about a quarter of an hour in all.
+# workers, about 18 minutes in all.
 noise: netlists bench/noise_density.spice bench/noise_transient.spice
 	@mkdir -p build/noise
 	$(PYTHON) -m chainsizer.crosscheck --out build/noise

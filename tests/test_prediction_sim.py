@@ -336,10 +336,9 @@ def admittance(core, sizes, load, prediction, tmp_path_factory):
 @pytest.mark.parametrize("tune", [
     pytest.param(0.0, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="at tune 0 the core oscillates at 10.653 GHz against the predicted "
-               "10.998 GHz (error +3.23 %). Without the wiring capacitors the negr "
-               "bench puts the small-signal resonance 1.6 % under the tool's and the "
-               "tuning bench puts the oscillation a further 2.1 % under that.")),
+        reason="at tune 0 the core oscillates at 10.813 GHz against the predicted "
+               "10.998 GHz (error +1.71 %), where eq. 5 is taken on the "
+               "small-signal capacitances")),
     1.0,
 ])
 def test_frequency(prediction, oscillation, tune):

@@ -411,6 +411,20 @@ def pushing_figures(cases, grid, steep_tune):
 # Negative resistance figures
 # ---------------------------------------------------------------------------
 
+def resonance(frequency, susceptance, source, name="susceptance"):
+    """(index, share) of the one place where the susceptance rises through zero."""
+    index = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
+    if index.size == 0:
+        raise MeasureError(f"{source}: {name} never rises through zero between "
+                           f"{frequency[0] / 1e9:.4g} and {frequency[-1] / 1e9:.4g} GHz")
+    if index.size > 1:
+        places = ", ".join(f"{frequency[i] / 1e9:.4g}" for i in index)
+        raise MeasureError(f"{source}: {name} rises through zero {index.size} times "
+                           f"(near {places} GHz), expected one resonance")
+    low = int(index[0])
+    return low, -susceptance[low] / (susceptance[low + 1] - susceptance[low])
+
+
 def negr_figures(on, off, predicted_alpha=None):
     """Loop gain at the small-signal resonance of the on run, from both admittances."""
     frequency = on["frequency"]
@@ -419,17 +433,7 @@ def negr_figures(on, off, predicted_alpha=None):
         raise MeasureError("negr_on.txt and negr_off.txt are not on the same frequency grid")
 
     # resonance where the on run turns from inductive to capacitive
-    b = on["b"]
-    index = np.flatnonzero((b[:-1] < 0) & (b[1:] >= 0))
-    if index.size == 0:
-        raise MeasureError(f"negr_on.txt: b never rises through zero between "
-                           f"{frequency[0] / 1e9:.4g} and {frequency[-1] / 1e9:.4g} GHz")
-    if index.size > 1:
-        places = ", ".join(f"{frequency[i] / 1e9:.4g}" for i in index)
-        raise MeasureError(f"negr_on.txt: b rises through zero {index.size} times "
-                           f"(near {places} GHz), expected one resonance")
-    low = int(index[0])
-    share = -b[low] / (b[low + 1] - b[low])
+    low, share = resonance(frequency, on["b"], "negr_on.txt", "b")
 
     def at_resonance(values):
         return float(values[low] + share * (values[low + 1] - values[low]))

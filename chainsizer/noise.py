@@ -12,8 +12,8 @@ from chainsizer.equations import (BOLTZMANN, EquationError, figure_of_merit,
                                   figure_of_merit_tuning, leeson_phase_noise,
                                   tuning_range_fraction)
 from chainsizer.measure import (MeasureError, numbered_files, oscillation, read_point,
-                                read_record, read_steep, steepest_segment, supply_point,
-                                time_average)
+                                read_record, read_steep, resonance, steepest_segment,
+                                supply_point, time_average)
 
 OFFSET          = 1e6       # Hz
 KELVIN          = 273.15
@@ -63,20 +63,6 @@ def admittance(record, source):
     if np.any(impedance == 0):
         raise MeasureError(f"{source}: zero impedance, so no admittance")
     return 1 / impedance
-
-
-def resonance(frequency, susceptance, source):
-    """(index, share) of the one place where the susceptance rises through zero."""
-    index = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
-    if index.size == 0:
-        raise MeasureError(f"{source}: susceptance never rises through zero between "
-                           f"{frequency[0] / 1e9:.4g} and {frequency[-1] / 1e9:.4g} GHz")
-    if index.size > 1:
-        places = ", ".join(f"{frequency[i] / 1e9:.4g}" for i in index)
-        raise MeasureError(f"{source}: susceptance rises through zero {index.size} times "
-                           f"(near {places} GHz), expected one resonance")
-    low = int(index[0])
-    return low, -susceptance[low] / (susceptance[low + 1] - susceptance[low])
 
 
 @dataclass

@@ -127,8 +127,10 @@ given.
      - The pushing bench moved VTUNE with the supply and read 443 MHz/V in
        place of 1,048 MHz/V.
      - low
-     - VTUNE is held at half the nominal supply in the pushing bench.
-     - pushing stretch row (not measured until the pushing bench exists).
+     - VTUNE is held at half the nominal supply in the pushing bench, and
+       the following case is printed beside it.
+     - pushing bench: 345 MHz/V held and 862 MHz/V following at tt
+       (doc/vco_core.md, section 8).
 
 2. Second review of the plan
 ============================
@@ -174,11 +176,11 @@ shortest run that shows it, where a run was possible.
        Leeson estimate has no term for it.
      - medium
      - The arithmetic was recomputed and holds. The divider is bypassed by a
-       MIM capacitor with its pole ten times below 1 MHz, the noise bench
-       adds bias noise times tuning gain, and the trnoise run gives the bias
-       resistors their own sources. Not built yet.
-     - Own stretch row phase_noise_bias and the noise cross-check
-       (chainsizer:noise_crosscheck).
+       MIM capacitor with its pole well below 1 MHz, the noise bench adds
+       bias noise times each gate's tuning gain, and the trnoise run gives
+       the bias resistors their own sources (section 7, case 1).
+     - Own stretch row phase_noise_bias of the noise bench, and ``make
+       noise``.
 
 3. Varactor connection study
 ============================
@@ -271,12 +273,11 @@ The faults are listed in the following table.
        noise alone, at a tuning gain of 2.77 GHz/V near VTUNE 1.0 V. A noise
        bench at mid-tune only (0.39 GHz/V) hides it.
      - medium
-     - Still open. Three sections with staggered gate bias bring the peak
-       tuning gain to 2.24 GHz/V at tt and 2.58 GHz/V at ss_hot on the
-       schematic, not far under the reviewer's 2.77 GHz/V. The noise bench
-       must run at the steepest point of each corner.
-     - Own stretch row phase_noise_bias and the noise cross-check
-       (chainsizer:noise_crosscheck).
+     - The noise bench runs at the steepest grid segment of each corner as
+       well as at mid tuning, and the gate-bias network was resized for it
+       (section 7, case 1).
+     - Own stretch row phase_noise_bias: -100.69 dBc/Hz at ss_hot, tune
+       0.6875, after the resize.
    * - 4
      - With the gate bias taken from VDD/2, pushing is 265 MHz/V at tt and
        388 MHz/V at ss_hot at VTUNE 0.6 V, and 1.19 GHz/V to 2.0 GHz/V at
@@ -285,8 +286,9 @@ The faults are listed in the following table.
      - The gate bias is taken from IBIAS by vco_bias: an NMOS copy, a PMOS
        mirror and a string of rppd units (doc/vco_core.md, section 4). The
        n-well body effect still moves the capacitance with VDD.
-     - pushing stretch row at mid tuning and at the steepest point (not
-       measured until the pushing bench exists).
+     - pushing bench at mid tuning and at the steepest point: 345 MHz/V and
+       405 MHz/V at tt, 487 MHz/V and 571 MHz/V at ss_hot (section 7,
+       case 2).
    * - 5
      - At ff_cold, tune 0.5, the amplitude is 1.48 V differential, OUTP
        peaks at 2.18 V, and VDS reaches 1.50 V at the lv rating.
@@ -409,11 +411,9 @@ here, apart from the figures named in the covering column.
        network alone gives -96.5 dBc/Hz at 1 MHz (-100.4 dBc/Hz from the gate
        resistors alone).
      - medium
-     - Still open. The noise bench must add the bias network's noise times
-       each gate's tuning gain. Larger gate resistors or a filtered mirror
-       output are the candidate fixes.
-     - Stretch rows phase_noise and phase_noise_bias
-       (chainsizer:noise_crosscheck).
+     - The noise bench adds the bias network's noise times each gate's
+       tuning gain, and the network was resized (section 7, case 1).
+     - Stretch rows phase_noise and phase_noise_bias of the noise bench.
    * - 3
      - At ff_cold the tail carries 1.23 mA against 1.14 mA sized, because its
        VDS is 0.69 V against the reference's 0.47 V, so power has under 10 %
@@ -452,3 +452,76 @@ here, apart from the figures named in the covering column.
        gate node, where it still reaches the tank through the coupling
        capacitor.
      - f_high on the extracted netlist (vco:spec:f_high).
+
+7. Findings of the pushing and noise benches
+============================================
+
+The cases below were found by the pushing and noise benches and by ``make
+mc`` on the core's schematic at tt, ss_hot and ff_cold. Each was shown by the
+run named in its covering column. The resize of case 1 changed inputs of
+design/vco.yaml only, so the sizing tool re-sized the core around it and the
+architecture is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1
+     - The gate-bias network frequency-modulated the tank to -95.66 dBc/Hz
+       at 1 MHz at ss_hot (tune 0.6875, the steepest grid segment) and to
+       -97.48 dBc/Hz at tt, over the -100 dBc/Hz of the own row
+       phase_noise_bias. At 1 MHz the PMOS mirror output carried 34 % to
+       41 % of the FM density, the rest of the mirror 8 % to 11 %, and the
+       six 20 kohm gate resistors 42 % to 53 %.
+     - medium
+     - Gate resistors of 7.5 kohm, a string current of 0.125 uA with a PMOS
+       mirror of 48 to 1, and a bypass target of 12.5 kHz with the same
+       capacitors. The tool widened the pair to 34 um. The cost is alpha at
+       ss_hot, tune 1, from 2.78 to 2.61, the tank Q at tt from 16.0 to
+       13.4, the Leeson figure at tt from -106.8 to -105.6 dBc/Hz, power at
+       ff_cold from 1.732 mW to 1.749 mW and a string settling time of about
+       27 us. Of thirteen candidates of these inputs run through the tool
+       and the benches, none reached -101 dBc/Hz at ss_hot with alpha above
+       2.6 and no added MIM.
+     - noise bench, phase_noise_bias row: -102.57, -100.69 and
+       -103.66 dBc/Hz at tt, ss_hot and ff_cold.
+   * - 2
+     - Supply pushing with VTUNE held at 0.6 V is 345 MHz/V at tt and
+       487 MHz/V at ss_hot, over the 150 MHz/V stretch row, because the
+       varactors' n-wells sit on VDD (Design review of the chainsizer plan,
+       review of the core on the schematic, finding 16).
+     - low
+     - None in this issue. The well of each varactor is to follow VTUNE or
+       a filtered bias, which changes the varactor's curve and its layout,
+       and is left to the core's layout.
+     - pushing row, printed at every corner.
+   * - 3
+     - Power under mismatch at ff_cold, tune 0.5: 20 samples gave up to
+       1.829 mW (sample 4), over the 1.8 mW limit, at the sizes before
+       case 1 (the same review, finding 14).
+     - high
+     - The own row power_mismatch holds the startup bench with 20 samples at
+       ff_cold in CI and stands in signoff/pending. The margin is to be sized
+       with the core's layout.
+     - power_mismatch row, ``make mc``.
+   * - 4
+     - The steepest grid segment is not always the worst point of the bias
+       FM. At tt before case 1, tune 0.625 gave -97.0 dBc/Hz where the
+       middle of the steepest segment (tune 0.5625) gave -97.48 dBc/Hz.
+     - low
+     - None. The bench reads mid tuning and the steepest segment, and the
+       datasheet names the limit (doc/vco_core.md, section 13).
+     - noise bench at both points.
+   * - 5
+     - The noise factor of the tank at its operating point is 5.6 to 8.2, so
+       the FOM is -182.5 to -186.0 dBc/Hz against the X-band paper's
+       -188.95 dBc/Hz, a stretch row.
+     - low
+     - None in this issue. The Leeson figure itself meets -100 dBc/Hz at
+       every corner.
+     - fom row, printed at every corner.

@@ -9,12 +9,15 @@ xschem, laid out with klayout.db scripts and signed off after the kit's DRC,
 LVS and parasitic extraction. The LO buffer beside the VCO follows.
 
 The sizing tool, the lumped model of the kit's inductor3 spiral, the VCO core
-on the schematic with its start-up, tuning and loop-gain testbenches, and the
-layouts of the core's central cells are built so far. The tool writes
-design/vco_sizes.json from design/vco.yaml, the spiral's ngspice subcircuit
-models/inductor3.spice, and the schematics of the core, its cells and its
-testbenches under xschem/. The core meets every binding row on the schematic
-at tt, ss_hot and ff_cold (doc/vco_core.md). It has no layout of its own yet.
+on the schematic with its start-up, tuning, loop-gain, supply-pushing and
+phase-noise testbenches, the mismatch, corner-crossing and transient-noise
+studies, and the layouts of the core's central cells are built so far. The
+tool writes design/vco_sizes.json from design/vco.yaml, the spiral's ngspice
+subcircuit models/inductor3.spice, and the schematics of the core, its cells
+and its testbenches under xschem/. On the schematic the core meets every
+binding row at tt, ss_hot and ff_cold (doc/vco_core.md), and misses the
+project's own row of power under mismatch at ff_cold in one sample of
+twenty. It has no layout of its own yet.
 
 ## 1. Set-up
 
@@ -72,7 +75,7 @@ described in doc/sizing.md.
 | `inductor --propose 1.9`                 | two-turn geometries near 1.9 nH, best Q first           |
 | `paper`                                  | the X-band paper's FOM and FOM_T, the ISM-band example  |
 | `schematic [design/vco_sizes.json]`      | the core, cell and testbench schematics under xschem/   |
-| `measure startup\|tuning\|negr`          | figures of a testbench run, from its folder             |
+| `measure startup\|tuning\|negr\|pushing\|noise` | figures of a testbench run, from its folder  |
 
 `make size` writes the sizes and the report under build/design/, and `make
 models` writes the spiral's subcircuit under build/models/. The sign-off
@@ -93,7 +96,7 @@ doc/vco_core.md is the core's datasheet.
 | Cell         | Ports                          | Devices                                                      |
 |--------------|--------------------------------|--------------------------------------------------------------|
 | vco_core     | VDD VSS OUTP OUTN VTUNE IBIAS  | the cells below, the inductor3 spiral, coupling and fixed cap_cmim, gate rppd |
-| vco_pair     | OUTP OUTN TAIL VSS             | two sg13_lv_nmos, w 31.6 um, l 0.13 um, ng 8, and two dummies |
+| vco_pair     | OUTP OUTN TAIL VSS             | two sg13_lv_nmos, w 34 um, l 0.13 um, ng 8, and two dummies   |
 | vco_tail     | TAIL IBIAS VSS                 | tail w 68 um, ng 40 and reference w 3.4 um, ng 2, l 0.5 um    |
 | vco_varactor | VG VTUNE VDD VSS               | one sg13_lv_pmos, w 17.55 um, l 0.3 um, ng 9                 |
 | vco_bias     | IBIAS VG1 VG2 VG3 VDD VSS      | NMOS copy, PMOS mirror, five rppd units and bypass cap_cmim  |
@@ -109,11 +112,11 @@ in inversion mode: the gate VG is AC-coupled to the tank, source and drain
 are driven by VTUNE, and the n-well is held at VDD by its own tie ring inside
 an outer substrate ring. vco_bias and the core itself are not laid out yet.
 
-The testbenches startup, tuning and negr are [[bench]] entries of
-signoff/vco.toml. Each is netlisted from its schematic under build/xschem/,
-and its post script `python3 -m chainsizer measure BENCH` reads the files
-the deck wrote and compares the tool's prediction for the corner
-(doc/vco_core.md, section 7).
+The testbenches startup, tuning, negr, pushing and noise are [[bench]]
+entries of signoff/vco.toml. Each is netlisted from its schematic under
+build/xschem/, and its post script `python3 -m chainsizer measure BENCH`
+reads the files the deck wrote. The tuning and negr post scripts compare the
+tool's prediction for the corner (doc/vco_core.md, section 11).
 
 ## 5. Sign-off figures
 
@@ -165,12 +168,20 @@ startup, 32 s to 35 s for tuning and under 2 s for negr (doc/vco_core.md,
 section 7). The benches on the extracted core, with one PSP instance a
 finger, are not timed yet.
 
-The varactor study is run outside CI and takes a few seconds:
+The studies below run outside CI. Each writes its report under build/, and
+its figures are given in the datasheet or the design review with the run
+that made them.
 
-    make varactor-cv
+| Command | Time | Report | Figures |
+|---|---|---|---|
+| `make mc` | 6 min on three workers | build/mc/report.md | 60 mismatch samples of startup and negr at tt, 20 startup samples at ff_cold (doc/vco_core.md, section 9) |
+| `make crossings` | 27 s on two workers | build/crossings/report.md | startup and negr at the four corner crossings of signoff/crossings.toml (doc/vco_core.md, section 10) |
+| `make noise` | 18 min on three workers | build/noise/report.md | transient-noise cross-check of the noise bench at tt (doc/vco_core.md, section 7.1) |
+| `make varactor-cv` | a few seconds | build/bench/varactor_cv.txt | one varactor half over VTUNE at tt (doc/design_review.rst, section 3) |
 
-It sweeps one varactor half over VTUNE at tt in the cell's connection and in
-a direct tie, and measures the cell's value at both ends a second way, as the
-charge taken by a small gate step. Its figures are given in the design review
-(doc/design_review.rst, section 3), and tests/test_varactor_cv.py runs it
-with the unit tests.
+`make mc` and `make crossings` exit non-zero when a binding row is missed,
+after writing their reports, and `make mc` does so today for power under
+mismatch at ff_cold. The varactor study sweeps one varactor half in the
+cell's connection and in a direct tie, and measures the cell's value at both
+ends a second way, as the charge taken by a small gate step.
+tests/test_varactor_cv.py runs it with the unit tests.

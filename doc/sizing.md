@@ -24,7 +24,7 @@ The steps of the flow are listed in the following table.
 |---|---|---|
 | Bias | eq. 1 at the highest supply of the corners (1.32 V) | tail and reference currents |
 | Tail mirror | gm/ID of the tail at l 0.5 um, tt | finger width of the tail and reference |
-| Gate bias | taps of an rppd string at whole multiples of one voltage, fed by a copy of the reference current, bypassed for a 100 kHz pole | NMOS copy, PMOS mirror, rppd unit and bypass cap_cmim |
+| Gate bias | taps of an rppd string at whole multiples of one voltage, fed by a copy of the reference current, bypassed for a 12.5 kHz pole | NMOS copy, PMOS mirror, rppd unit and bypass cap_cmim |
 | Pair at rest | gm/ID tables with VGS = VDS = VDD - Vs and VSB = Vs | tail node, gm, gds and node capacitance at each corner |
 | Spiral | lumped model of the inductor3 geometry at 10 GHz, each corner's temperature and tm2_scale | L, Q and the shunt capacitance and conductance per node |
 | Tank loss | eq. 3 with L and Q of the spiral | Rs of the half circuit at each corner |
@@ -89,8 +89,8 @@ following table.
 | output_ff, wiring_ff | 15 fF, 20 fF per node | LO buffer input with its wiring, and an estimate of the core's wiring, which the schematic does not draw |
 | gate_bias_v | 0.1 V, 0.3 V, 0.5 V | three varactor sections whose capacitance steps fall inside 0 V to 1.08 V at every corner |
 | coupling_ratio | 8 | coupling cap over the section's largest capacitance at tt |
-| bias_resistance_kohm | 20 kohm | rppd from each varactor gate to its bias |
-| gate_bias | 1 uA string, PMOS mirror ratio 6, l 1 um, rppd 0.5 um wide, bypass pole 100 kHz, squares up to 60 um | the gate-bias network from IBIAS (doc/vco_core.md, section 4) |
+| bias_resistance_kohm | 7.5 kohm | rppd from each varactor gate to its bias, low for its noise, which frequency-modulates the tank |
+| gate_bias | 0.125 uA string, PMOS mirror ratio 48, l 1 um, rppd 0.5 um wide, bypass pole 12.5 kHz, squares up to 60 um | the gate-bias network from IBIAS, set by its noise at 1 MHz (doc/vco_core.md, sections 4 and 7) |
 
 The spiral's L, Q and shunt elements come from its lumped model at each
 corner. The channel resistance of a real varactor is carried only as the
@@ -99,24 +99,26 @@ thousands at 10 GHz.
 
 ## 4. Sizes
 
-The sizes below were written by `make size` at commit ba9829e and are the
+The sizes below were written by `make size` at commit 48d9970 and are the
 committed design/vco_sizes.json. The flow chose the spiral of w 10 um and
-d 190 um, with an alpha margin of 1.255 over 1.215 for d 180 um and 1.074 for
+d 190 um, with an alpha margin of 1.154 over 1.128 for d 180 um and 1.020 for
 w 7 um, because the wider line has the lowest loss for nearly the same
-inductance. The 5 um line with 2.1 um spacing has no solution (alpha 2.10 at
-ss_hot with the widest pair that leaves room for the fixed capacitor).
+inductance. The 6.5 um, 6 um and 5 um lines have no solution (alpha 1.94 to
+2.20 at ss_hot with the widest pair that leaves room for the fixed
+capacitor, where 2.21 is needed).
 
 | Device | Size |
 |---|---|
 | Spiral | inductor3, w 10 um, s 5 um, d 190 um, two turns (1.779 nH, Q 18.74 at tt, 13.26 at ss_hot, 26.82 at ff_cold) |
-| Pair, each device | w 31.6 um, l 0.13 um, ng 8 |
+| Pair, each device | w 34 um, l 0.13 um, ng 8 |
 | Tail | w 68 um, l 0.5 um, ng 40 |
 | Reference | w 3.4 um, l 0.5 um, ng 2 |
 | Varactor sections, each node | three of w 17.55 um, l 0.3 um, ng 9, at gate bias 0.1 V, 0.3 V and 0.5 V |
 | Coupling cap_cmim | 18.48 um, 18.44 um and 18.22 um a side (515 fF, 513 fF and 501 fF at tt) |
-| Fixed cap_cmim | 3.68 um a side (20.9 fF at tt) |
-| Gate-bias network | five rppd units of 100 kohm (l 194.34 um), NMOS copy w 0.51 um, bypass 3, 1 and 1 squares |
-| Bias currents | tail 1140.5 uA, reference 57.0 uA, gate bias 7 uA |
+| Fixed cap_cmim | 3.38 um a side (17.7 fF at tt) |
+| Gate resistors | rppd of 7.5 kohm (w 0.5 um, l 14.32 um), one to each varactor gate |
+| Gate-bias network | five rppd units of 800 kohm (l 1556.65 um), NMOS copy w 0.51 um, PMOS mirror 48 to 1, bypass 3, 1 and 1 squares |
+| Bias currents | tail 1141.4 uA, reference 57.1 uA, gate bias 6.1 uA |
 
 The tool's prediction at each corner is given in the following table, from
 the same run. Amplitude is the differential peak at tune 0.5, and alpha is the
@@ -124,18 +126,20 @@ lowest over the tuning range.
 
 | Corner | f_min (GHz) | f_max (GHz) | Span (GHz) | Centre (GHz) | Lowest alpha | Amplitude (V) |
 |---|---|---|---|---|---|---|
-| tt | 9.048 | 10.998 | 1.950 | 10.023 | 4.15 | 1.360 |
-| ss_hot | 9.151 | 10.998 | 1.847 | 10.074 | 2.77 | 1.034 |
-| ff_cold | 8.973 | 10.966 | 1.993 | 9.969 | 5.98 | 1.760 |
+| tt | 9.048 | 10.998 | 1.950 | 10.023 | 3.69 | 1.122 |
+| ss_hot | 9.164 | 11.021 | 1.856 | 10.093 | 2.54 | 0.887 |
+| ff_cold | 8.960 | 10.942 | 1.982 | 9.951 | 5.12 | 1.388 |
 
 The window at tt must also hold without the 20 fF wiring estimate, because
 the schematic carries none. The flow sets the top of the range with the
 estimate and reaches the bottom without it. Without it the tt range is
-predicted at 9.321 GHz to 11.499 GHz.
+predicted at 9.322 GHz to 11.500 GHz.
 
-At tt and mid tuning the report gives a loaded Q of 11.88, a Leeson phase noise
-of -110.2 dBc/Hz at 1 MHz with a noise factor of 2, a FOM of -189.0 dBc/Hz and
-a FOM_T of -194.4 dBc/Hz. These are the tool's estimates, not the noise bench.
+At tt and mid tuning the report gives a loaded Q of 10.20, a Leeson phase noise
+of -107.9 dBc/Hz at 1 MHz with a noise factor of 2, a FOM of -186.6 dBc/Hz and
+a FOM_T of -192.1 dBc/Hz. These are the tool's estimates with an assumed noise
+factor. The noise bench gives -105.6 dBc/Hz at tt with the simulated noise
+factor of 7.1 (doc/vco_core.md, section 7).
 Each node holds 46.3 fF besides the pair, the varactor and the fixed
 capacitor: the 15 fF load, 20 fF of wiring and 11.3 fF of the spiral's shunt
 elements.

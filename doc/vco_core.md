@@ -35,29 +35,29 @@ subcircuit.
 | OUTP  | output    | tank node, positive |
 | OUTN  | output    | tank node, negative |
 | VTUNE | input     | tuning voltage, 0 V to VDD, frequency falling as it rises |
-| IBIAS | input     | 57.0 uA reference current into the diode-connected mirror device, supplied from VDD |
+| IBIAS | input     | 57.1 uA reference current into the diode-connected mirror device, supplied from VDD |
 
 ## 3. Devices
 
-The devices below are those of design/vco_sizes.json at commit 7a85987. Widths
-are totals over the fingers.
+The devices below are those of design/vco_sizes.json at commit 48d9970.
+Widths are totals over the fingers.
 
 | Block | Device | Size |
 |---|---|---|
 | Spiral | inductor3 | w 10 um, s 5 um, d 190 um, two turns (1.779 nH, Q 18.7 at tt, 13.3 at ss_hot, 26.8 at ff_cold) |
-| vco_pair | M1, M2 | sg13_lv_nmos, w 31.6 um, l 0.13 um, ng 8, and one dummy finger at each end |
+| vco_pair | M1, M2 | sg13_lv_nmos, w 34 um, l 0.13 um, ng 8, and one dummy finger at each end |
 | vco_tail | M1 (tail) | sg13_lv_nmos, w 68 um, l 0.5 um, ng 40 |
 | vco_tail | M2 (reference) | sg13_lv_nmos, w 3.4 um, l 0.5 um, ng 2 |
 | vco_varactor | M1, six per core | sg13_lv_pmos, w 17.55 um, l 0.3 um, ng 9 |
 | Coupling | CC1 to CC3, each node | cap_cmim 18.48 um, 18.44 um and 18.22 um a side (515 fF, 513 fF and 501 fF at tt) |
-| Gate resistors | RG1 to RG3, each node | rppd, w 0.5 um, l 38.65 um (20 kohm) |
-| Fixed capacitor | CF | cap_cmim 3.68 um a side (20.9 fF at tt) |
+| Gate resistors | RG1 to RG3, each node | rppd, w 0.5 um, l 14.32 um (7.5 kohm) |
+| Fixed capacitor | CF | cap_cmim 3.38 um a side (17.7 fF at tt) |
 | vco_bias | string and mirror | section 4 |
 
 The spiral was chosen among the two-turn geometries of w 5 um to 10 um and d
 170 um to 190 um, which passed the kit's DRC and LVS. The widest line gave the
-most start-up margin (alpha 1.255 times its requirement over the corners,
-against 1.074 for w 7 um), because most of the tank's loss at ss_hot is the
+most start-up margin (alpha 1.154 times its requirement over the corners,
+against 1.128 for d 180 um), because most of the tank's loss at ss_hot is the
 spiral's.
 
 ## 4. Gate bias
@@ -65,55 +65,77 @@ spiral's.
 The varactor sections are biased at 0.1 V, 0.3 V and 0.5 V, so that the step
 of each section's capacitance, where VTUNE rises a threshold above its gate,
 falls at a different point of the tuning range. The biases are taps of a
-string of five equal rppd units (w 0.5 um, l 194.34 um, 100 kohm) from a
-1 uA current. That current is copied from IBIAS by an NMOS (w 0.51 um, l 1 um)
-into a PMOS mirror of ratio 6 (w 6 um and 1 um, l 1 um), so the taps follow
-IBIAS and the resistors but not VDD. Each tap is bypassed to VSS by cap_cmim
-squares: three of 59.42 um on the 0.1 V tap, one of 59.42 um on the 0.3 V
-tap and one of 46.02 um on the 0.5 V tap. The branches draw 7 uA from VDD.
+string of five equal rppd units (w 0.5 um, l 1556.65 um, 800 kohm) from a
+0.125 uA current. That current is copied from IBIAS by an NMOS (w 0.51 um,
+l 1 um) into a PMOS mirror of ratio 48 (w 48 um and 1 um, l 1 um), so the
+taps follow IBIAS and the resistors but not VDD. Each tap is bypassed to VSS
+by cap_cmim squares: three of 59.42 um on the 0.1 V tap, one of 59.42 um on
+the 0.3 V tap and one of 46.02 um on the 0.5 V tap. The branches draw 6.1 uA
+from VDD.
+
+The string current, the gate resistors and the bypass pole are set by the
+noise of the network at 1 MHz, which frequency-modulates the tank through
+each gate's tuning gain (section 7). The 7.5 kohm gate resistors load the
+tank, and the string's slowest time constant is about 27 us, so the taps
+settle to 1 % about 0.13 ms after power-up.
 
 The taps and the poles of their bypass are listed in the following table.
-They come from ngspice runs of the netlisted vco_bias with vco_tail at commit
-7a85987, with the decks of tests/test_schematic.py (operating point, and a
-1 A AC probe at each tap). The ss_hot column was run once with the same deck
-outside the tests. The poles at tt agree within 5 % with a nodal calculation
-of the string in that test.
+They come from operating-point and AC runs (a 1 A probe at each tap) of the
+netlisted vco_bias with vco_tail at commit 48d9970, in the connection of the
+decks of tests/test_schematic.py, run once outside the tests at all three
+corners. The tests hold the tt taps within 3 % and the tt poles within 5 % of
+a nodal calculation of the string.
 
 | Tap | Target (V) | tt (V) | ss_hot (V) | ff_cold (V) | Pole at tt (kHz) | Pole at ff_cold (kHz) |
 |---|---|---|---|---|---|---|
-| VG1 | 0.1 | 0.098 | 0.096 | 0.103 | 62.6 | 78.1 |
-| VG2 | 0.3 | 0.295 | 0.288 | 0.310 | 48.8 | 60.9 |
-| VG3 | 0.5 | 0.491 | 0.480 | 0.516 | 52.3 | 65.3 |
+| VG1 | 0.1 | 0.101 | 0.099 | 0.106 | 7.6 | 9.5 |
+| VG2 | 0.3 | 0.304 | 0.298 | 0.319 | 5.9 | 7.3 |
+| VG3 | 0.5 | 0.506 | 0.496 | 0.532 | 6.3 | 7.8 |
 
 ## 5. Specification on the schematic
 
 The rows of the specification are held on the schematic by `signoff run
 signoff/vco.toml`, whose ROW/schematic items simulate the netlisted core at
 each corner while it has no layout. The figures below come from the run that
-.ci/run started on a clean clone of commit 7a85987
+.ci/run started on a clean clone of commit 1e9c7ac
 (build/signoff/vco/spec/table.md and values.csv). The least or greatest value
 over tune 0, 0.5 and 1 is given where the row is held at those points.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| alpha, least | at least 2 | 4.25 | 2.78 | 6.23 |
-| power, greatest (mW) | at most 1.8 | 1.508 | 1.301 | 1.732 |
-| f_low (GHz) | at most 9.5 | 9.270 | | |
-| f_high (GHz) | at least 10.5 | 11.076 | | |
-| span (GHz) | at least 0.8 | 1.805 | 1.771 | 1.804 |
-| amplitude, least (V) | at least 0.4 | 1.117 | 0.910 | 1.289 |
-| prediction (%) | at most 8 | 1.48 | 2.78 | 0.01 |
-| alpha_prediction (%) | at most 25 | 2.35 | 1.01 | 3.86 |
+| alpha, least | at least 2 | 3.81 | 2.61 | 5.28 |
+| power, greatest (mW) | at most 1.8 | 1.516 | 1.305 | 1.749 |
+| f_low (GHz) | at most 9.5 | 9.350 | | |
+| f_high (GHz) | at least 10.5 | 11.259 | | |
+| span (GHz) | at least 0.8 | 1.909 | 1.856 | 1.930 |
+| amplitude, least (V) | at least 0.4 | 1.027 | 0.855 | 1.149 |
+| prediction (%) | at most 8 | 2.73 | 3.82 | 1.47 |
+| alpha_prediction (%) | at most 25 | 4.47 | 3.99 | 4.54 |
 | tuning_monotonic | at most 0 | 0 | 0 | 0 |
-| device_voltage, stretch (V) | at most 1.5 | 1.614 | 1.409 | 1.830 |
 
-Under mismatch at tt, 20 samples with fixed seeds gave alpha from 5.27 to
-5.59 (at least 2) and amplitude from 1.099 V to 1.167 V (at least 0.4 V).
+The stretch rows, which gate nothing, are listed in the following table from
+the same run.
 
-The device_voltage stretch row is missed at tune 1 of tt and ff_cold. Its
-largest figure is the gate-source voltage of the varactor section biased at
-0.1 V, where VTUNE is at VDD and the coupled swing adds to the 1.2 V between
-source and gate. The pair's drain-source voltage stays at or under 1.52 V.
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| phase_noise, Leeson at tune 0.5 (dBc/Hz) | at most -100 | -105.60 | -103.00 | -108.33 |
+| fom, tune 0.5 (dBc/Hz) | at most -188.95 | -184.21 | -182.51 | -186.00 |
+| pushing, VTUNE held at 0.6 V (MHz/V) | at most 150 | 345 | 487 | 280 |
+| device_voltage, greatest (V) | at most 1.5 | 1.569 | 1.381 | 1.755 |
+| phase_noise_bias, worse of two points (dBc/Hz) | at most -100 | -102.57 | -100.69 | -103.66 |
+
+Under mismatch, 20 samples with fixed seeds gave alpha from 4.54 to 4.82 and
+amplitude from 1.009 V to 1.076 V at tt. The own row power_mismatch runs the
+startup bench with 20 samples at ff_cold, where power has its least margin.
+Section 9 gives its figures and the 60-sample run.
+
+The FOM row is missed at every corner, because the noise factor of the tank
+at its operating point lies between 5.6 and 8.2 (section 7). The pushing row
+is missed because the varactors' n-wells sit on VDD, so the body effect moves
+their capacitance with the supply. The device_voltage row is missed at tune 1
+of tt and ff_cold by the gate-source voltage of the varactor section biased
+at 0.1 V, where VTUNE is at VDD and the coupled swing adds to the difference
+between VDD and the gate bias. The pair's drain-source voltage stays under 1.5 V.
 
 ## 6. Tuning
 
@@ -124,39 +146,216 @@ table.
 
 | VTUNE / VDD | tt (GHz) | ss_hot (GHz) | ff_cold (GHz) |
 |---|---|---|---|
-| 0     | 11.076 | 11.248 | 10.870 |
-| 0.125 | 10.997 | 11.199 | 10.749 |
-| 0.25  | 10.841 | 11.085 | 10.543 |
-| 0.375 | 10.604 | 10.890 | 10.264 |
-| 0.5   | 10.304 | 10.615 | 9.953 |
-| 0.625 | 9.967 | 10.274 | 9.634 |
-| 0.75  | 9.643 | 9.925 | 9.354 |
-| 0.875 | 9.410 | 9.653 | 9.168 |
-| 1     | 9.270 | 9.477 | 9.067 |
+| 0     | 11.259 | 11.422 | 11.065 |
+| 0.125 | 11.197 | 11.381 | 10.966 |
+| 0.25  | 11.052 | 11.274 | 10.768 |
+| 0.375 | 10.812 | 11.079 | 10.474 |
+| 0.5   | 10.483 | 10.790 | 10.117 |
+| 0.625 | 10.103 | 10.421 | 9.745 |
+| 0.75  | 9.748 | 10.045 | 9.437 |
+| 0.875 | 9.497 | 9.753 | 9.238 |
+| 1     | 9.350 | 9.566 | 9.135 |
 
-The peak tuning gain is 2.24 GHz/V at tt, 2.58 GHz/V at ss_hot and
-1.93 GHz/V at ff_cold, between adjacent points.
+The peak tuning gain is 2.53 GHz/V at tt, 2.78 GHz/V at ss_hot and
+2.25 GHz/V at ff_cold, between adjacent points.
 
 ![Tuning curves](vco_tuning.svg)
 
-## 7. Testbenches
+## 7. Phase noise
+
+The noise bench estimates the phase noise at 1 MHz offset in two parts, at
+mid tuning (tune 0.5) and at the middle of the corner's steepest tuning
+segment. The tank's part follows Leeson (eq. 8 of the X-band paper). The
+noise current density S_i across the tank comes from a .noise run at the
+operating point, referred to the differential kick source, and is taken at
+the oscillation frequency. The tank's capacitance and Q come from the slope
+of its admittance at the small-signal resonance, with the loss read with
+IBIAS off, and the noise factor is S_i / (4kT G). The signal power is that of
+the simulated differential amplitude in the tank's loss. No flicker corner is
+applied.
+
+The second part is the frequency modulation of the tank by the noise of the
+gate-bias network. Each section's gate gain K_i is measured by transients in
+which a 1 uA current is fed into both gates of one section and drawn from its
+tap, so that only those two gates move. The covariance of the gate voltages
+at 1 MHz comes from .noise runs of the section sums and their pairwise sums,
+and the density S_f = sum K_i K_j M_ij gives L = S_f / (2 fm^2).
+
+The figures of the sign-off run named in section 5 are listed in the
+following table.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Leeson at tune 0.5 (dBc/Hz) | -105.60 | -103.00 | -108.33 |
+| Leeson at the steepest point (dBc/Hz) | -105.71 | -103.02 | -108.19 |
+| Bias FM at tune 0.5 (dBc/Hz) | -103.16 | -101.85 | -103.87 |
+| Bias FM at the steepest point (dBc/Hz) | -102.57 | -100.69 | -103.66 |
+| Sum of both, worse point (dBc/Hz) | -100.86 | -98.69 | -102.35 |
+| Steepest point (tune) | 0.5625 | 0.6875 | 0.5625 |
+| Noise factor, tune 0.5 | 7.07 | 5.56 | 8.18 |
+| Tank Q, tune 0.5 | 13.4 | 10.8 | 16.3 |
+| Tank capacitance, differential (fF) | 122.1 | 117.2 | 128.6 |
+| S_i at the carrier (A^2/Hz) | 7.22e-23 | 9.19e-23 | 5.47e-23 |
+| Gate gains at tune 0.5, sections 1 to 3 (GHz/V a gate) | 0.42, 0.36, 0.25 | 0.48, 0.37, 0.18 | 0.37, 0.34, 0.27 |
+
+The figures of merit of the core at tune 0.5 are given beside the X-band
+paper's own in the following table. FOM_T takes the tuning range of the noise
+bench's grid over the oscillation frequency at tune 0.5, as the paper does.
+
+| Figure | X-band paper | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| FOM (dBc/Hz) | -188.95 | -184.21 | -182.51 | -186.00 |
+| FTR (%) | 12.0 | 18.2 | 17.2 | 19.1 |
+| FOM_T (dBc/Hz) | -190.5 | -189.41 | -187.22 | -191.61 |
+
+Before the gate-bias network was resized, the bias FM was -97.48 dBc/Hz at tt
+and -95.66 dBc/Hz at ss_hot at the steepest point, with 20 kohm gate
+resistors, a 1 uA string and a 100 kHz bypass target. At 1 MHz the PMOS
+mirror output then carried about 40 % of the FM density and the gate
+resistors about half. The lower string current cuts the mirror's noise and,
+with the same bypass capacitors, puts the taps' poles eight times lower. The
+gate resistors set the remaining floor, and their loading took alpha at
+ss_hot, tune 1 from 2.78 to 2.61 and the tank Q at tt from 16.0 to 13.4
+(doc/design_review.rst, section 7).
+
+The transient-noise cross-check is given in section 7.1.
+
+### 7.1 Transient-noise cross-check
+
+`make noise` runs outside CI and cross-checks the noise bench at tt, tune
+0.5. It runs the noise bench, sizes noise currents from .noise densities at
+the operating point, and simulates the core for 1.06 us in 2 ps steps with
+those currents in place of the core's own noise. A current between OUTP and
+OUTN carries the tank's density S_i, a current across each rppd resistor of
+the bias network carries 4kT/R, and a current into the 0.5 V tap carries the
+mirror devices' noise at 1 MHz. The phase noise at 1 MHz is read from the
+excess phase of the rising zero crossings (chainsizer/phase.py), with a
+cubic trend removed because the taps are still settling, and the bins from
+about 3 MHz to 10 MHz are scaled to 1 MHz at -20 dB/decade. Four seeds are
+averaged. The figures of its run at the sizes of commit 48d9970 are listed in the
+following table (build/noise/report.md, 17.5 min on three workers).
+
+| Figure | Value |
+|---|---|
+| Transient, mean of seeds 1 to 4 (dBc/Hz) | -99.67 |
+| Seeds 1 to 4 (dBc/Hz) | -98.35, -100.76, -98.41, -102.40 |
+| Leeson plus bias FM of the noise bench at tune 0.5 (dBc/Hz) | -101.20 |
+| Transient less the bench (dB) | +1.53 |
+| Simulator's own floor, every source at zero (dBc/Hz) | -140.1 |
+| Seed 1 at ten times the densities, less at one time (dB) | -0.44 |
+| Slope over the fitted bins (dB/decade) | -16.5 |
+
+The transient agrees with the bench within 1.5 dB, about the spread of its
+four seeds. The sources are stationary and sized at the operating point, so
+the cross-check tests the Leeson arithmetic and the gate gains of the bias
+FM, not the noise factor of the oscillating pair. The sources are trrandom
+currents, not trnoise, because ngspice 45 seeds trnoise from its process
+and no seed option repeats it. The run uses reltol 1e-4, because at the
+default of 1e-3 the simulator's own phase wander reaches about -104 dBc/Hz
+at 1 MHz.
+
+![Phase noise spectrum](vco_noise_spectrum.svg)
+
+## 8. Supply pushing
+
+The pushing bench steps VDD by 50 mV each way about the corner's supply and
+measures the frequency over the last 10 ns of each 25 ns transient. VTUNE is
+held at 0.6 V (half the nominal supply) for the row, held at the middle of
+the corner's steepest grid segment, and once made to follow the supply
+(VTUNE = 0.5 VDD) to show how much the tuning input itself adds. The
+figures of the sign-off run named in section 5 are listed in the following
+table. With VTUNE held at 0.6 V the frequency rises with the supply at every
+corner.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| VTUNE held at 0.6 V (MHz/V) | 345 | 487 | 280 |
+| VTUNE held at the steepest point (MHz/V) | 405 | 571 | 364 |
+| VTUNE following the supply (MHz/V) | 862 | 822 | 804 |
+| Steepest point, VTUNE (V) | 0.675 | 0.743 | 0.743 |
+| Tuning gain there (GHz/V) | 2.53 | 2.78 | 2.25 |
+
+The n-wells of the varactors are tied to VDD, so a supply step changes their
+body bias and moves the capacitance at a fixed VTUNE. A well that follows
+VTUNE or a filtered bias would remove that term (doc/design_review.rst,
+section 7).
+
+## 9. Mismatch
+
+The rows alpha_mismatch and amplitude_mismatch run 20 samples with fixed
+seeds at tt in CI, on the negr bench and on the startup bench at tune 0.5
+without any shortening (a 30 ns transient in 2 ps steps). `make mc` runs 60
+samples of both benches at tt and 20 startup samples at ff_cold outside CI,
+and writes build/mc/report.md with a histogram of each row. The histograms of
+its run at the sizes of commit 48d9970 are doc/vco_mc_alpha.svg, doc/vco_mc_amplitude.svg
+and doc/vco_mc_power.svg, written by chainsizer/report.py. The figures of
+that run are listed in the following table, with the margin of the worst
+sample to the limit and the standard deviation over the samples.
+
+| Row | Corner | Samples | Worst sample | Margin | Mean | Sigma |
+|---|---|---|---|---|---|---|
+| alpha_mismatch (at least 2) | tt | 60 | 4.472 (sample 29) | 2.472 | 4.624 | 0.080 |
+| amplitude_mismatch (at least 0.4 V) | tt | 60 | 0.995 V (sample 58) | 0.595 V | 1.028 V | 0.017 V |
+| power_mismatch (at most 1.8 mW) | ff_cold | 20 | 1.847 mW (sample 4) | -0.047 mW | 1.754 mW | 0.036 mW |
+
+Power under mismatch at ff_cold misses the limit in one sample of twenty.
+Its mean lies 1.3 sigma under the limit, and the supply current at the
+operating point follows the miss (1.37 mA in sample 4 against 1.26 mA to
+1.33 mA in the rest at the sizes before the resize of section 7), which
+points at the tail mirror. The row stands in signoff/pending, and the margin
+is to be sized with the core's layout.
+
+![alpha under mismatch](vco_mc_alpha.svg)
+
+![Amplitude under mismatch](vco_mc_amplitude.svg)
+
+![Power under mismatch at ff_cold](vco_mc_power.svg)
+
+## 10. Corner crossings
+
+The startup bench at tune 0.5 and the negr bench were run once at the
+crossings that the specification's ranges allow, outside CI, by `make
+crossings` at the sizes of commit 48d9970 (signoff/crossings.toml, report in
+build/crossings/report.md). Each crossing is listed in the following table
+with its figures.
+
+| Crossing | Process | VDD (V) | Temp (C) | Passives | tm2_scale | Power (mW) | Amplitude (V) | alpha | v_stress_v (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss | 1.08 | -40 | wcs | 1.318 | 1.280 | 1.093 | 5.23 | 1.117 |
+| ff_hot_low | ff | 1.08 | 125 | bcs | 0.682 | 1.359 | 0.930 | 4.07 | 0.952 |
+| ss_bcs | ss | 1.08 | 125 | bcs | 0.682 | 1.300 | 0.994 | 4.12 | 1.020 |
+| ff_wcs | ff | 1.32 | -40 | wcs | 1.318 | 1.757 | 1.067 | 5.06 | 1.087 |
+
+Every binding row that these benches print (power at most 1.8 mW, amplitude
+at least 0.4 V, alpha at least 2) holds at every crossing. The tool's
+prediction covers only the specification's corners, so alpha_prediction is
+not measured at the crossings, and the report takes alpha from the negr
+bench's records with the measurement code of the sign-off's post script.
+
+## 11. Testbenches
 
 Each testbench is an xschem schematic, written with the core by
 `python3 -m chainsizer schematic`, that netlists to a plain ngspice deck.
 Every bench feeds the core from {vdd}, sets VTUNE from its tuning parameter,
 draws IBIAS from VDD so that the reference branch counts in power, and loads
 each output with 15 fF. Its post script, `python3 -m chainsizer measure BENCH`,
-reads the files the deck wrote and calls the tool's prediction for the
-corner. The benches are listed in the following table, with the time of one
-run on the schematic at each corner, measured with `signoff sim
-signoff/vco.toml BENCH --schematic --samples 0` on an 8-core machine (one
-ngspice thread, the sign-off's own start included).
+reads the files the deck wrote and, for tuning and negr, calls the tool's
+prediction for the corner. The benches are listed in the following table,
+with the time of one run on the schematic at each corner, measured with
+`signoff sim signoff/vco.toml BENCH --schematic --samples 0` on an 8-core
+machine (one ngspice thread, the sign-off's own start included).
 
 | Bench | Analysis | Figures | tt (s) | ss_hot (s) | ff_cold (s) |
 |---|---|---|---|---|---|
 | startup | transient of 30 ns in 2 ps steps after a 20 uA, 100 ps current kick | power_mw, vdiff_pk_v, t_start_ns, f_osc_ghz, v_stress_v | 5.9 | 7.8 | 6.3 |
 | tuning | nine transients of 25 ns in 2 ps steps | f_min_ghz, f_max_ghz, span_ghz, f_centre_ghz, slope_reversals, kvco_peak_ghz_per_v, f0_error_pct | 35.3 | 33.1 | 32.2 |
 | negr | AC from 6 GHz to 14 GHz, 401 points, with IBIAS on and off | alpha, alpha_error_pct, f_res_ghz, g_tank_ms, g_pair_ms | 1.5 | 1.5 | 1.6 |
+| pushing | the nine-point grid, then six transients of 25 ns with VDD stepped by 50 mV | mhz_per_v, mhz_per_v_steep, mhz_per_v_following, steep_tune, kvco_steep_ghz_per_v | about 100 | about 100 | about 100 |
+| noise | the nine-point grid, then at two points an AC pair, .noise of the tank and of the six gate sums, and four transients of 25 ns | pn_1mhz_dbc, fom_dbc, pn_bias_1mhz_dbc, pn_total_1mhz_dbc, noise_factor, tank_q, fom_t_dbc | 130 | 134 | 127 |
+
+The startup, tuning and negr times were measured at commit 7a85987. The
+pushing time is a third of the 5.1 min of CPU time that its three corners
+took in one `signoff sim` run, and the noise times are those of one such run.
 
 Frequency is measured from the rising zero crossings of the differential
 output over the last 10 ns. Power is averaged over whole periods of that
@@ -173,36 +372,53 @@ it. With IBIAS off the gate-bias string is off as well, so the varactor gates
 sit at 0 V in the off run. The conductance is still read at the on run's
 resonance, where the spiral's loss dominates.
 
-## 8. Faults
+The pushing and noise benches first run the nine-point tuning grid at the
+corner's supply and choose the middle of its steepest segment inside the
+deck, from ngspice measures over the last 10 ns of each transient. The post
+script measures the grid again from its records and fails unless the deck's
+segment lies within 2 % of the steepest slope.
+
+## 12. Faults
 
 The faults of the specification that concern this block are listed in the
-following table with the result of the sign-off run on commit 7a85987. Each
+following table with the result of the sign-off run on commit 1e9c7ac. Each
 is a patch under tests/faults/ that the sign-off applies to a copy of the
 project. The size faults are written by tests/faults/make_size_patches.py.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| half_tail_amplitude | tail width halved in design/vco_sizes.json | spec:amplitude/schematic | not caught: 0.475 V at ss_hot, tune 1, a listed miss |
+| half_tail_amplitude | tail width halved in design/vco_sizes.json | spec:amplitude/schematic | not caught: 0.421 V at ss_hot, tune 1, a listed miss |
 | half_tail_alpha | the same patch | spec:alpha/schematic | caught |
 | cut_varactor | varactor fingers cut to a quarter | spec:span/schematic | caught |
 | swap_rs_rp | Rs and Rp exchanged in the eq. 6 function | spec:alpha_prediction/schematic | caught |
 | open_gate | one cross-coupled gate connection left out of vco_pair's layout | lvs:vco_pair | caught |
 
-The halved tail still gives 0.475 V of amplitude, because the design's
-margin over the 0.4 V limit exceeds a factor of 2 in tail current at ss_hot.
-The design is not weakened to catch it, and it stands in signoff/pending as
-vco:faults:half_tail_amplitude.
+The halved tail still gives 0.421 V of amplitude at ss_hot, tune 1, over the
+0.4 V limit. The design is not weakened to catch it, and it stands in
+signoff/pending as vco:faults:half_tail_amplitude.
 
-## 9. Limits
+## 13. Limits
 
 The tool's small-signal eq. 5 puts the top of the tt range above the
 oscillating core. In tests/test_prediction_sim.py the core with the 20 fF
-wiring estimate oscillates at 10.653 GHz at tune 0 against 10.998 GHz
-predicted (+3.2 %), a listed miss, while tune 1 agrees within 0.4 %. The
-sizing therefore keeps 0.5 GHz above the window at tt. The window is held
-with the wiring estimate at its top and without it at its bottom, because
-the schematic carries no wiring.
+wiring estimate oscillates at 10.813 GHz at tune 0 against 10.998 GHz
+predicted (+1.7 %), a listed miss against its 1 % tolerance. The sizing
+keeps 0.5 GHz above the window at tt. The window is held with the wiring estimate at its top and without it at
+its bottom, because the schematic carries no wiring.
 
 The describing function of the pair over-predicts the amplitude where the
 tail leaves saturation. At ff_cold, tune 0, it gives 1.95 V against 1.51 V
-simulated. At tt, tune 1, it agrees within 1.6 %.
+simulated at the sizes of commit ba9829e. At tt, tune 1, it agrees within
+1.6 %.
+
+The benches read the frequency 15 ns to 25 ns after a kick from the
+operating point. The varactor gates rectify part of the tank's swing, and
+their bias network carries that charge away through the taps' bypass with
+time constants of tens of microseconds, so the frequency of a long transient
+still drifts after the benches' window. The noise cross-check of section 7.1
+removes that drift before it reads the phase.
+
+The noise bench reads the bias FM at tune 0.5 and at the steepest grid
+segment only. Before the resize, a point at tune 0.625 of tt was 0.5 dB
+worse than the steepest segment's middle, so the worst point of the curve
+can lie between the two that the bench reads.

@@ -127,46 +127,47 @@ capacitance is the extracted total.
 
 | Cell         | Area (um2) | Matched devices | Drawn fingers | Wiring (fF) |
 |--------------|------------|-----------------|---------------|-------------|
-| vco_pair     | 87.56      | 4               | 18            | 17.86       |
+| vco_pair     | 91.12      | 4               | 18            | 18.82       |
 | vco_tail     | 212.07     | 4               | 44            | 27.91       |
 | vco_varactor | 101.52     | 1               | 9             | 4.82        |
 
 The rows of the specification on the core's schematic, from the same run, are
 given in doc/vco_core.md, section 5. Every binding row is met there at every
-corner. The rows wait in signoff/pending for the core's layout and its
-extracted netlist.
+corner, and the project's own row of power under mismatch at ff_cold is
+missed in one sample of twenty. The rows wait in signoff/pending for the
+core's layout and its extracted netlist.
 
 ## 6. Runs
 
-The .ci/run on a clean clone of commit a964bfd, with an empty HOME on an
-8-core machine, passed in 201 s. Its stage times are listed in the following
-table. In the check stage 505 unit tests passed with one listed miss, and
-`signoff run signoff/vco.toml` ended in SIGNOFF OPEN: lock, rebuilt (16
-views), drc, lvs and pex passed, the spec rows were met on the schematic and
-are open for want of the core's layout, and four of the five faults were
-caught. The fifth, half_tail_amplitude, stands in signoff/pending. The listed
-miss of the unit tests is the top of the tt range, where the tool's
-small-signal eq. 5 lies 3.2 % above the oscillating core (doc/sizing.md,
-section 6). The figures of section 5 and of the datasheet come from the same
-run on commit 7a85987, and a964bfd reported every one of them unchanged.
+The .ci/run on a clean clone of commit 650987f, with an empty HOME on an
+8-core machine, passed in 505 s. Its stage times are listed in the following
+table. In the check stage 731 unit tests passed with three listed misses, and
+`signoff run signoff/vco.toml` ended in SIGNOFF OPEN: lock, rebuilt (18
+views), drc, lvs and pex passed, the spec rows are open for want of the
+core's layout (and power_mismatch is missed on the schematic), and four of
+the five faults were caught. The fifth, half_tail_amplitude, stands in
+signoff/pending. The listed misses are the top of the tt range, where the
+tool's small-signal eq. 5 lies 1.7 % above the oscillating core, and two
+checks that ngspice 45 repeats no trnoise run for a given seed. The figures
+of section 5 and of the datasheet come from this run. The commit after it
+changes only this README and the datasheet's commit references.
 
 | Stage | Time (s) | Share of the plan's 60 minutes |
 |---|---|---|
-| install | 5 | install and tables, 3 min |
-| tables | 17 | install and tables, 3 min |
-| build (sizes, spiral model, schematics, netlists, layouts) | 3 | 4 min |
-| check: unit tests | 35 | 2 min |
-| check: sign-off DRC, LVS, extraction and rebuilt views | 7 | 10 min |
-| check: benches at three corners on the schematic, with 20 mismatch samples | 40 | 20 min |
-| check: faults | 100 | 15 min |
+| install | 9 | install and tables, 3 min |
+| tables | 30 | install and tables, 3 min |
+| build (sizes, spiral model, schematics, netlists, layouts) | 5 | 4 min |
+| check: unit tests | 110 | 2 min |
+| check: sign-off DRC, LVS, extraction and rebuilt views | 17 | 10 min |
+| check: benches at three corners on the schematic, with 20 mismatch samples at tt and 20 at ff_cold | 189 | 20 min |
+| check: faults | 160 | 15 min |
 
-The whole run took 10.0 min of user CPU time, so it needs about 5.5 min on
-the two-core machine of the plan. The benches alone took 5.2 min of CPU time
-in a separate `signoff run signoff/vco.toml --only spec`, about 2.6 min on
-two cores. One run of each bench on the schematic takes 6 s to 8 s for
-startup, 32 s to 35 s for tuning and under 2 s for negr (doc/vco_core.md,
-section 7). The benches on the extracted core, with one PSP instance a
-finger, are not timed yet.
+A separate `signoff run signoff/vco.toml` of the same design took 29.4 min of
+user CPU time, so the check stage needs about 17 min on the two-core machine
+of the plan, with the unit tests. The pushing and noise benches each run
+about 17 transients a corner and take 100 s to 134 s a corner on one core,
+the longest of the benches (doc/vco_core.md, section 11). The benches on the
+extracted core, with one PSP instance a finger, are not timed yet.
 
 The studies below run outside CI. Each writes its report under build/, and
 its figures are given in the datasheet or the design review with the run

@@ -97,7 +97,7 @@ a nodal calculation of the string.
 The rows of the specification are held on the schematic by `signoff run
 signoff/vco.toml`, whose ROW/schematic items simulate the netlisted core at
 each corner while it has no layout. The figures below come from the run that
-.ci/run started on a clean clone of commit 1e9c7ac
+.ci/run started on a clean clone of commit 650987f
 (build/signoff/vco/spec/table.md and values.csv). The least or greatest value
 over tune 0, 0.5 and 1 is given where the row is held at those points.
 
@@ -381,7 +381,7 @@ segment lies within 2 % of the steepest slope.
 ## 12. Faults
 
 The faults of the specification that concern this block are listed in the
-following table with the result of the sign-off run on commit 1e9c7ac. Each
+following table with the result of the sign-off run on commit 650987f. Each
 is a patch under tests/faults/ that the sign-off applies to a copy of the
 project. The size faults are written by tests/faults/make_size_patches.py.
 

@@ -2,6 +2,7 @@
 # test_report.py : mismatch and crossing reports on small run folders
 # ============================================================================
 
+import importlib.util
 import math
 import shutil
 import subprocess
@@ -24,6 +25,11 @@ COMMAND_TIMEOUT = 60        # s
 
 HEADER = "row,where,value,unit,netlist\n"
 
+# the run folders are written afresh for each test by their generator
+_generator = importlib.util.spec_from_file_location("mc_make_cases", CASES / "mc_make_cases.py")
+mc_make_cases = importlib.util.module_from_spec(_generator)
+_generator.loader.exec_module(mc_make_cases)
+
 
 @pytest.fixture(scope="module")
 def rows():
@@ -31,7 +37,7 @@ def rows():
 
 
 def copy_case(name, tmp_path):
-    return Path(shutil.copytree(CASES / name, tmp_path / name))
+    return mc_make_cases.write_case(name, tmp_path)
 
 
 def mc_arguments(folder, samples=3, power=None, power_samples=3):
@@ -97,8 +103,8 @@ def test_missing_or_garbled_limits(tmp_path):
 # values.csv
 # ---------------------------------------------------------------------------
 
-def test_values_and_samples():
-    values = read_values(CASES / "mc_run" / "spec" / "values.csv")
+def test_values_and_samples(tmp_path):
+    values = read_values(copy_case("mc_run", tmp_path) / "spec" / "values.csv")
     samples = row_samples(values, "alpha_mismatch", "tt", "values.csv")
     assert samples == {1: 5.3, 2: 5.1, 3: 5.4}
     check_count(samples, 3, "alpha_mismatch")

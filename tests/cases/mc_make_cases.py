@@ -2,15 +2,15 @@
 # ============================================================================
 # mc_make_cases.py : signoff sim run folders for the report tests
 # ============================================================================
-# Usage: python3 tests/cases/mc_make_cases.py
-# Writes mc_run/, mc_power/ and crossing_run/ beside this file. The csv,
-# post.log and wrdata files cannot carry a comment, so only table.md and the
-# decks name this generator.
+# Usage: python3 tests/cases/mc_make_cases.py FOLDER
+# tests/test_report.py writes each case into its own temporary folder with
+# write_case(), so none of the run folders is committed. The csv, post.log
+# and wrdata files cannot carry a comment, so only table.md and the decks
+# name this generator.
 
-import shutil
+import sys
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
 NOTE = "written by tests/cases/mc_make_cases.py"
 
 TABLE_HEAD = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
@@ -55,8 +55,8 @@ def table(spec, lines):
 # Mismatch at tt
 # ---------------------------------------------------------------------------
 
-def mismatch_run():
-    spec = HERE / "mc_run" / "spec"
+def mismatch_run(root):
+    spec = root / "mc_run" / "spec"
     spec.mkdir(parents=True)
     values = ["row,where,value,unit,netlist",
               "alpha,tt tune=0.5,5.35814,,schematic",
@@ -85,8 +85,8 @@ def mismatch_run():
 # Power under mismatch at ff_cold
 # ---------------------------------------------------------------------------
 
-def power_run():
-    spec = HERE / "mc_power" / "spec"
+def power_run(root):
+    spec = root / "mc_power" / "spec"
     spec.mkdir(parents=True)
     values = ["row,where,value,unit,netlist",
               "power,ff_cold tune=0,1.70842,mW,schematic",
@@ -118,8 +118,8 @@ def record(path, columns, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-def crossing_run():
-    spec = HERE / "crossing_run" / "spec"
+def crossing_run(root):
+    spec = root / "crossing_run" / "spec"
     figures(spec / "startup" / "ss_cold", ["f_osc_ghz = 10.548", "power_mw = 1.7999",
                                            "vdiff_pk_v = 0.4001", "t_start_ns = 1.0335",
                                            "v_stress_v = 1.1959"])
@@ -140,14 +140,24 @@ def crossing_run():
                                        "f_res_ghz = 10.2"])
 
 
-def main():
-    for name in ("mc_run", "mc_power", "crossing_run"):
-        shutil.rmtree(HERE / name, ignore_errors=True)
-    mismatch_run()
-    power_run()
-    crossing_run()
-    print(f"cases: {HERE / 'mc_run'}, {HERE / 'mc_power'}, {HERE / 'crossing_run'}")
+CASES = {"mc_run": mismatch_run, "mc_power": power_run, "crossing_run": crossing_run}
+
+
+def write_case(name, root):
+    """The named run folder under root, which must not hold it yet."""
+    root = Path(root)
+    if (root / name).exists():
+        raise FileExistsError(f"{root / name} exists already")
+    CASES[name](root)
+    return root / name
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: python3 tests/cases/mc_make_cases.py FOLDER")
+    for name in CASES:
+        print(f"case {write_case(name, argv[1])}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

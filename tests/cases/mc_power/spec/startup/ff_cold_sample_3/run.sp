@@ -1,2 +1,0 @@
-* run at ff_cold, written by tests/cases/mc_make_cases.py
-.option seed=3 

@@ -1,2 +1,0 @@
-* run at tt, written by tests/cases/mc_make_cases.py
-.option seed=1 

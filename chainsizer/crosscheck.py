@@ -20,6 +20,7 @@ from chainsizer import phase
 from chainsizer.corners import CornerError, corner_by_name, load_corners
 from chainsizer.measure import MeasureError, read_record
 from chainsizer.predict import load_sizes
+from chainsizer.report import ReportError, read_figures
 from chainsizer.vco import DesignError
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -64,9 +65,10 @@ PRINTED = re.compile(rf"^\s*(\S.*?)\s*=\s*({NUMBER})\s*$")
 
 BENCH_FIGURES = ("pn_1mhz_dbc", "pn_bias_mid_1mhz_dbc", "pn_total_1mhz_dbc")
 BENCH_FILES   = ("build/netlist/tb_noise.spice", "chainsizer/noise.py")
+BENCH_OUT     = "build/noise_check_bench"
 BENCH_COMMAND = ["signoff", "sim", "signoff/vco.toml", "noise", "--schematic",
-                 "--corner", CORNER, "--samples", "0", "-j", "1",
-                 "--out", "build/noise_check_bench"]
+                 "--corner", CORNER, "--samples", "0", "-j", "1", "--out", BENCH_OUT]
+BENCH_POST    = Path(BENCH_OUT) / "spec" / "noise" / CORNER / "post.log"
 
 
 class CrosscheckError(RuntimeError):
@@ -460,7 +462,8 @@ def transient_run(setting, name, folder, sources, seed, scale):
 # ---------------------------------------------------------------------------
 
 def bench_figures(out, root=ROOT):
-    """Leeson and bias FM figures of the noise testbench at tt and mid tuning."""
+    """Leeson and bias FM figures of the noise testbench at tt and mid tuning,
+    as its post script printed them into the run's post.log."""
     missing = [name for name in BENCH_FILES if not (Path(root) / name).is_file()]
     if missing:
         raise CrosscheckError(f"the noise testbench is missing ({', '.join(missing)}), "
@@ -471,35 +474,18 @@ def bench_figures(out, root=ROOT):
     (Path(out) / "bench.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CrosscheckError(f"{' '.join(BENCH_COMMAND)} exited {result.returncode}")
-    return parse_bench(result.stdout)
+    return bench_post(Path(root) / BENCH_POST)
 
 
-def parse_bench(text):
-    """Figures of the bench's line for tt at tune 0.5, or its only tt line."""
-    lines = {}
-    for line in text.splitlines():
-        match = re.match(rf"^noise {CORNER}( tune=(\S+))?: (.*)$", line)
-        if match:
-            lines[match.group(2)] = match.group(3)
-    chosen = None
-    for tune, figures in lines.items():
-        if tune is not None and float(tune) == TUNE:
-            chosen = figures
-    if chosen is None and list(lines) == [None]:
-        chosen = lines[None]
-    if chosen is None:
-        raise CrosscheckError(f"no line 'noise {CORNER} tune={TUNE:g}: ...' in the bench's output")
-
-    figures = {}
-    for item in chosen.split(","):
-        name, _, value = item.strip().partition("=")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise CrosscheckError(f"bench figure {item.strip()!r} is not 'name=number'") from None
+def bench_post(path):
+    """The figures that the comparison needs, from the bench's post.log."""
+    try:
+        figures = read_figures(path).values
+    except ReportError as error:
+        raise CrosscheckError(str(error)) from None
     missing = [name for name in BENCH_FIGURES if name not in figures]
     if missing:
-        raise CrosscheckError(f"the bench printed no {', '.join(missing)}")
+        raise CrosscheckError(f"{path}: the bench printed no {', '.join(missing)}")
     return figures
 
 

@@ -18,7 +18,7 @@ from chainsizer import crosscheck, phase, schematic
 from chainsizer.sizing import rppd_length
 from chainsizer.crosscheck import (CrosscheckError, Densities, Outcome, Run, Source,
                                    bench_figures, core_elements, device_total, fill,
-                                   flatten, judge, mirror_devices, parse_bench, power_sum,
+                                   flatten, judge, mirror_devices, bench_post, power_sum,
                                    read_densities, read_printed, run_ngspice,
                                    single, source_lines, subcircuits)
 from chainsizer.phase import PhaseNoise
@@ -283,37 +283,32 @@ def test_leftover_field_fails(tmp_path):
 # Noise testbench figures
 # ---------------------------------------------------------------------------
 
-BENCH_LINES = ["noise tt tune=0: pn_1mhz_dbc=-101, pn_bias_mid_1mhz_dbc=-111, "
-               "pn_total_1mhz_dbc=-100.6",
-               "noise tt tune=0.5: pn_1mhz_dbc=-105.5, pn_bias_mid_1mhz_dbc=-108.25, "
-               "pn_total_1mhz_dbc=-103.6",
-               "noise tt tune=1: pn_1mhz_dbc=-99, pn_bias_mid_1mhz_dbc=-120, "
-               "pn_total_1mhz_dbc=-98.9"]
+BENCH_POST = ("f_osc_ghz = 10.4825\npn_1mhz_dbc = -105.603\nfom_dbc = -184.206\n"
+              "pn_bias_mid_1mhz_dbc = -103.164\npn_total_1mhz_dbc = -100.855\n")
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_bench_line_at_mid_tuning(reverse):
-    lines = list(reversed(BENCH_LINES)) if reverse else BENCH_LINES
-    figures = parse_bench("\n".join(["other line"] + lines))
-    assert figures["pn_1mhz_dbc"] == -105.5
-    assert figures["pn_bias_mid_1mhz_dbc"] == -108.25
-
-
-def test_bench_single_line():
-    figures = parse_bench("noise tt: pn_1mhz_dbc=-105.5, pn_bias_mid_1mhz_dbc=-108, "
-                          "pn_total_1mhz_dbc=-103.6, fom_dbc=-180")
-    assert figures["pn_total_1mhz_dbc"] == -103.6
+def test_bench_figures_from_its_post_log(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text(BENCH_POST)
+    figures = bench_post(path)
+    assert figures["pn_1mhz_dbc"] == -105.603
+    assert figures["pn_bias_mid_1mhz_dbc"] == -103.164
+    assert figures["pn_total_1mhz_dbc"] == -100.855
 
 
 @pytest.mark.parametrize("text, message", [
-    ("noise tt tune=0: pn_1mhz_dbc=-101", "no line"),
-    ("noise tt tune=0.5: pn_1mhz_dbc=-105, pn_total_1mhz_dbc=-103", "no pn_bias_mid"),
-    ("noise tt tune=0.5: pn_1mhz_dbc=-105, pn_bias_mid_1mhz_dbc=low, "
-     "pn_total_1mhz_dbc=-103", "not 'name=number'"),
-    ("", "no line")])
-def test_bench_output_that_fails(text, message):
+    (BENCH_POST.replace("pn_bias_mid_1mhz_dbc", "pn_bias_steep_1mhz_dbc"),
+     "printed no pn_bias_mid_1mhz_dbc"),
+    (BENCH_POST.replace("-105.603", "low"), "not a number"),
+    (BENCH_POST + "pn_1mhz_dbc = -105.603\n", "printed twice"),
+    ("chainsizer measure: noise_steep.txt: no such file\n", "printed no pn_1mhz_dbc"),
+    (None, "no such file")])
+def test_bench_post_log_that_fails(tmp_path, text, message):
+    path = tmp_path / "post.log"
+    if text is not None:
+        path.write_text(text)
     with pytest.raises(CrosscheckError, match=message):
-        parse_bench(text)
+        bench_post(path)
 
 
 def test_missing_bench_fails(tmp_path):

@@ -149,8 +149,11 @@ the five faults were caught. The fifth, half_tail_amplitude, stands in
 signoff/pending. The listed misses are the top of the tt range, where the
 tool's small-signal eq. 5 lies 1.7 % above the oscillating core, and two
 checks that ngspice 45 repeats no trnoise run for a given seed. The figures
-of section 5 and of the datasheet come from this run. The commit after it
-changes only this README and the datasheet's commit references.
+of section 5 and of the datasheet come from this run. The commits after it
+change the README, the datasheet's commit references, the report tests (which
+now write their run folders from their generator) and the noise cross-check's
+reader of the bench's figures. The .ci/run of d23ffaf on a clean clone passed
+as well, in 573 s, with 730 unit tests and the same sign-off result.
 
 | Stage | Time (s) | Share of the plan's 60 minutes |
 |---|---|---|

@@ -1,5 +1,5 @@
 # ============================================================================
-# primitives.py : SG13G2 MOS rows, rings and via stacks
+# primitives.py : SG13G2 MOS rows, rings, vias, MIM caps, resistors
 # ============================================================================
 
 import math
@@ -12,56 +12,93 @@ import klayout.db as db
 # ---------------------------------------------------------------------------
 
 LAYERS = {
-    "activ":   (1, 0),
-    "poly":    (5, 0),
-    "cont":    (6, 0),
-    "metal1":  (8, 0),
-    "metal2":  (10, 0),
-    "psd":     (14, 0),
-    "via1":    (19, 0),
-    "via2":    (29, 0),
-    "metal3":  (30, 0),
-    "nwell":   (31, 0),
+    "activ":     (1, 0),
+    "poly":      (5, 0),
+    "cont":      (6, 0),
+    "metal1":    (8, 0),
+    "metal2":    (10, 0),
+    "psd":       (14, 0),
+    "via1":      (19, 0),
+    "salblock":  (28, 0),
+    "via2":      (29, 0),
+    "metal3":    (30, 0),
+    "nwell":     (31, 0),
+    "mim":       (36, 0),
+    "via3":      (49, 0),
+    "metal4":    (50, 0),
+    "via4":      (66, 0),
+    "metal5":    (67, 0),
+    "extblock":  (111, 0),
+    "topvia1":   (125, 0),
+    "topmetal1": (126, 0),
+    "polyres":   (128, 0),
+    "topvia2":   (133, 0),
+    "topmetal2": (134, 0),
 }
 
 PIN_LAYERS = {
-    "metal1": ((8, 2), (8, 25)),
-    "metal2": ((10, 2), (10, 25)),
-    "metal3": ((30, 2), (30, 25)),
+    "metal1":    ((8, 2), (8, 25)),
+    "metal2":    ((10, 2), (10, 25)),
+    "metal3":    ((30, 2), (30, 25)),
+    "metal4":    ((50, 2), (50, 25)),
+    "metal5":    ((67, 2), (67, 25)),
+    "topmetal1": ((126, 2), (126, 25)),
+    "topmetal2": ((134, 2), (134, 25)),
 }
 
-# SG13G2 Layout Rules, values in nm
+# SG13G2 Layout Rules, lengths in nm and areas in nm2
 RULE = {
-    "Act.a":  150,
-    "Act.b":  210,
-    "Gat.a":  130,
-    "Gat.b":  180,
-    "Gat.c":  180,
-    "Gat.d":   70,
-    "Cnt.a":  160,
-    "Cnt.b":  180,
-    "Cnt.c":   70,
-    "Cnt.d":   70,
-    "Cnt.e":  140,
-    "Cnt.f":  110,
-    "M1.a":   160,
-    "M1.b":   180,
-    "M1.c1":   50,
-    "V1.a":   190,
-    "V1.b":   220,
-    "V1.c1":   50,
-    "Mn.a":   200,
-    "Mn.b":   210,
-    "Mn.e":   240,
-    "Vn.a":   190,
-    "Vn.b":   220,
-    "Vn.c1":   50,
-    "NW.c":   310,
-    "NW.e":   240,
-    "NW.f":   240,
-    "pSD.c":  180,
-    "pSD.c1":  30,
-    "pSD.e":  300,
+    "Act.a":         150,
+    "Act.b":         210,
+    "Gat.a":         130,
+    "Gat.b":         180,
+    "Gat.c":         180,
+    "Gat.d":          70,
+    "Cnt.a":         160,
+    "Cnt.b":         180,
+    "Cnt.c":          70,
+    "Cnt.d":          70,
+    "Cnt.e":         140,
+    "Cnt.f":         110,
+    "M1.a":          160,
+    "M1.b":          180,
+    "M1.c1":          50,
+    "V1.a":          190,
+    "V1.b":          220,
+    "V1.c1":          50,
+    "Mn.a":          200,
+    "Mn.b":          210,
+    "Mn.e":          240,
+    "Vn.a":          190,
+    "Vn.b":          220,
+    "Vn.c1":          50,
+    "NW.c":          310,
+    "NW.e":          240,
+    "NW.f":          240,
+    "pSD.c":         180,
+    "pSD.c1":         30,
+    "pSD.e":         300,
+    "TV1.a":         420,
+    "TV1.b":         420,
+    "TV1.c":         100,
+    "TV1.d":         420,
+    "TM1.a":        1640,
+    "TV2.a":         900,
+    "TV2.b":        1060,
+    "TV2.c":         500,
+    "TV2.d":         500,
+    "TM2.a":        2000,
+    "MIM.a":        1140,
+    "MIM.c":         600,
+    "MIM.d":         360,
+    "MIM.f":     1300000,
+    "MIM.g":  5625000000,
+    "Rppd.a":        500,
+    "Rppd.b":        180,
+    "Rppd.c":        200,
+    "Rppd.d":        180,
+    "Rppd.e":        500,
+    "Sal.c":         200,
 }
 
 GRID = 5
@@ -70,8 +107,22 @@ GRID = 5
 # (V1.b1, Vn.b1), so every array is drawn at that pitch.
 VIA_SPACE = 290
 
-METALS = ["metal1", "metal2", "metal3"]
-VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2"}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
+VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2",
+        ("metal3", "metal4"): "via3", ("metal4", "metal5"): "via4",
+        ("metal5", "topmetal1"): "topvia1", ("topmetal1", "topmetal2"): "topvia2"}
+
+# Cut size, space and metal margin of each via, and the rules behind them.
+# The top vias keep the wider of their two enclosures on every side.
+CUT = {
+    "via1":    (RULE["V1.a"],  VIA_SPACE,     RULE["V1.c1"], "V1.a, V1.c1"),
+    "via2":    (RULE["Vn.a"],  VIA_SPACE,     RULE["Vn.c1"], "Vn.a, Vn.c1"),
+    "via3":    (RULE["Vn.a"],  VIA_SPACE,     RULE["Vn.c1"], "Vn.a, Vn.c1"),
+    "via4":    (RULE["Vn.a"],  VIA_SPACE,     RULE["Vn.c1"], "Vn.a, Vn.c1"),
+    "topvia1": (RULE["TV1.a"], RULE["TV1.b"], RULE["TV1.d"], "TV1.a, TV1.d"),
+    "topvia2": (RULE["TV2.a"], RULE["TV2.b"], RULE["TV2.c"], "TV2.a, TV2.c, TV2.d"),
+}
+WIDEST = {"topmetal1": (RULE["TM1.a"], "TM1.a"), "topmetal2": (RULE["TM2.a"], "TM2.a")}
 
 # Drawn widths, chosen above the minimums
 STRIPE_WIDTH = 240
@@ -201,18 +252,139 @@ class Canvas:
 
 def via_stack(canvas, box, bottom, top):
     """Metal and via arrays from one metal to another over a box."""
+    for metal in (bottom, top):
+        if metal not in METALS:
+            raise LayoutError(f"via stack metal must be one of {', '.join(METALS)}, "
+                              f"got {metal!r}")
     low, high = METALS.index(bottom), METALS.index(top)
     if high <= low:
         raise LayoutError(f"via stack from {bottom} to {top} goes nowhere")
-    width, height = box.width(), box.height()
-    if min(width, height) < RULE["V1.a"] + 2 * RULE["V1.c1"]:
-        raise LayoutError(f"via stack box {box} is too small for one via")
+    narrow = min(box.width(), box.height())
+    for index in range(low, high):
+        via = VIAS[(METALS[index], METALS[index + 1])]
+        size, _, margin, rule = CUT[via]
+        if narrow < size + 2 * margin:
+            raise LayoutError(f"via stack box {box} is too small for one {via} ({rule})")
+    for metal in METALS[low:high + 1]:
+        if metal in WIDEST and narrow < WIDEST[metal][0]:
+            minimum, rule = WIDEST[metal]
+            raise LayoutError(f"via stack box {box} is too small for {metal}, which is "
+                              f"at least {minimum / 1000:.2f} um wide ({rule})")
     for index in range(low, high + 1):
         canvas.box(METALS[index], box.left, box.bottom, box.right, box.top)
     for index in range(low, high):
         via = VIAS[(METALS[index], METALS[index + 1])]
-        canvas.cuts(via, box, RULE["V1.a"], VIA_SPACE, RULE["V1.c1"], RULE["V1.c1"])
+        size, space, margin, _ = CUT[via]
+        canvas.cuts(via, box, size, space, margin, margin)
     return box
+
+
+# ---------------------------------------------------------------------------
+# MIM capacitor
+# ---------------------------------------------------------------------------
+
+@dataclass
+class MimCap:
+    """Plates of a drawn cap_cmim; the top plate is the device's first terminal."""
+
+    mim: db.Box
+    bottom: db.Box
+    top: db.Box
+    vias: int
+
+
+def cap_cmim(canvas, x, y, side):
+    """Square cap_cmim of a side in nm with its MIM corner at (x, y).
+
+    The TopMetal1 top plate covers the MIM exactly and lands on it through a
+    TopVia1 array, and the Metal5 bottom plate reaches MIM.c beyond it.
+    """
+    if isinstance(side, bool) or not isinstance(side, int):
+        raise LayoutError(f"cap_cmim side must be a whole number of nm, got {side!r}")
+    for name, value in (("x", x), ("y", y)):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise LayoutError(f"cap_cmim {name} must be a whole number of nm, got {value!r}")
+    if side % GRID or x % GRID or y % GRID:
+        raise LayoutError(f"cap_cmim at ({x}, {y}) of side {side} nm is off the "
+                          f"{GRID} nm grid")
+    if side < RULE["MIM.a"]:
+        raise LayoutError(f"cap_cmim side {side / 1000:.3f} um is under "
+                          f"{RULE['MIM.a'] / 1000:.2f} um (MIM.a)")
+    if side * side < RULE["MIM.f"]:
+        raise LayoutError(f"cap_cmim area {side * side / 1e6:.4f} um2 is under "
+                          f"{RULE['MIM.f'] / 1e6:.2f} um2 (MIM.f)")
+    if side < RULE["TM1.a"]:
+        raise LayoutError(f"cap_cmim side {side / 1000:.3f} um is under the "
+                          f"{RULE['TM1.a'] / 1000:.2f} um top plate (TM1.a)")
+    if side * side > RULE["MIM.g"]:
+        raise LayoutError(f"cap_cmim area {side * side / 1e6:.1f} um2 is over "
+                          f"{RULE['MIM.g'] / 1e6:.0f} um2 (MIM.g)")
+
+    mim = canvas.box("mim", x, y, x + side, y + side)
+    bottom = mim.enlarged(RULE["MIM.c"], RULE["MIM.c"])
+    canvas.box("metal5", bottom.left, bottom.bottom, bottom.right, bottom.top)
+    canvas.box("topmetal1", mim.left, mim.bottom, mim.right, mim.top)
+    margin = max(RULE["MIM.d"], RULE["TV1.d"])
+    vias = canvas.cuts("topvia1", mim, RULE["TV1.a"], RULE["TV1.b"], margin, margin)
+    return MimCap(mim, bottom, db.Box(mim), vias)
+
+
+# ---------------------------------------------------------------------------
+# Poly resistor
+# ---------------------------------------------------------------------------
+# Head, measured out from the body end: Rppd.c to the contact, one contact,
+# then Cnt.d of poly. The SalBlock ends flush with the body, because Magic
+# reads the rppd body as poly under PolyRes, SalBlock, pSD and EXTBlock.
+
+HEAD = RULE["Rppd.c"] + RULE["Cnt.a"] + RULE["Cnt.d"]
+
+
+def rppd(canvas, x, y, width, length, direction="x"):
+    """Straight rppd body of a width and length in nm from (x, y), b = 0.
+
+    The body runs along x or y from its lower-left corner. Returns the Metal1
+    boxes of the head at the start and of the head at the end.
+    """
+    if direction not in ("x", "y"):
+        raise LayoutError(f"rppd direction must be x or y, got {direction!r}")
+    for name, value in (("x", x), ("y", y), ("width", width), ("length", length)):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise LayoutError(f"rppd {name} must be a whole number of nm, got {value!r}")
+        if value % GRID:
+            raise LayoutError(f"rppd {name} = {value} nm is off the {GRID} nm grid")
+    if width < RULE["Rppd.a"]:
+        raise LayoutError(f"rppd width {width / 1000:.3f} um is under "
+                          f"{RULE['Rppd.a'] / 1000:.2f} um (Rppd.a)")
+    if length < RULE["Rppd.e"]:
+        raise LayoutError(f"rppd length {length / 1000:.3f} um is under "
+                          f"{RULE['Rppd.e'] / 1000:.2f} um (Rppd.e)")
+
+    def place(layer, along_low, across_low, along_high, across_high):
+        if direction == "x":
+            return canvas.box(layer, x + along_low, y + across_low,
+                              x + along_high, y + across_high)
+        return canvas.box(layer, x + across_low, y + along_low,
+                          x + across_high, y + along_high)
+
+    # body and heads
+    place("poly", -HEAD, 0, length + HEAD, width)
+    place("polyres", 0, 0, length, width)
+    place("salblock", 0, -RULE["Sal.c"], length, width + RULE["Sal.c"])
+    implant = max(RULE["Rppd.b"], RULE["Rppd.d"], RULE["Sal.c"])
+    for layer in ("psd", "extblock"):
+        place(layer, -HEAD - RULE["Rppd.b"], -implant,
+              length + HEAD + RULE["Rppd.b"], width + implant)
+
+    # contacts and Metal1
+    across = centred_positions(RULE["Cnt.d"], width - RULE["Cnt.d"],
+                               RULE["Cnt.a"], RULE["Cnt.b"])
+    heads = []
+    for start in (-RULE["Rppd.c"] - RULE["Cnt.a"], length + RULE["Rppd.c"]):
+        for low in across:
+            place("cont", start, low, start + RULE["Cnt.a"], low + RULE["Cnt.a"])
+        heads.append(place("metal1", start - RULE["M1.c1"], 0,
+                           start + RULE["Cnt.a"] + RULE["M1.c1"], width))
+    return heads[0], heads[1]
 
 
 # ---------------------------------------------------------------------------

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+import vco_bias
 import vco_pair
 import vco_tail
 import vco_varactor
@@ -114,3 +115,148 @@ def test_build_without_usable_sizes_fails(tmp_path, text, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not (tmp_path / "gds").exists()
+
+
+# ---------------------------------------------------------------------------
+# Gate-bias cell
+# ---------------------------------------------------------------------------
+
+BIAS_PORTS = "IBIAS VG1 VG2 VG3 VDD VSS"
+TEXT_LAYERS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25)]
+
+
+def resistor_bodies(canvas):
+    body = canvas.region("poly")
+    for layer in ("polyres", "salblock", "psd", "extblock"):
+        body &= canvas.region(layer)
+    return [part.bbox() for part in body.merged().each()]
+
+
+def bias_expected(sizes):
+    bias = sizes["gate_bias"]
+    devices = (bias["nmos"], bias["pmos_diode"], bias["pmos_output"])
+    return sum(device["ng"] for device in devices), {finger(device) for device in devices}
+
+
+def test_bias_gates_match_sizes():
+    assert drawn_gates(vco_bias.build(SIZES)) == bias_expected(SIZES)
+
+
+def test_bias_ports_are_labelled_once():
+    canvas = vco_bias.build(SIZES)
+    labels = []
+    for layer in TEXT_LAYERS:
+        labels += [shape.text.string for shape in
+                   canvas.cell.shapes(canvas.layout.layer(*layer)).each() if shape.is_text()]
+    assert sorted(labels) == sorted(BIAS_PORTS.split())
+
+
+def test_bias_string_length_and_width_match_sizes():
+    unit = SIZES["gate_bias"]["unit_resistor"]
+    units = SIZES["gate_bias"]["taps"][-1]
+    bodies = resistor_bodies(vco_bias.build(SIZES))
+    assert {body.width() for body in bodies} == {round(unit["w_um"] * 1000)}
+    assert len({body.height() for body in bodies}) == 1
+    assert len(bodies) % units == 0 and (len(bodies) // units) % 2 == 1
+    total = sum(body.height() for body in bodies)
+    assert total == pytest.approx(units * unit["l_um"] * 1000, rel=1e-4)
+
+
+def test_bias_caps_match_sizes():
+    sides = sorted(box.bbox().width() for box in vco_bias.build(SIZES).region("mim").each())
+    wanted = sorted(round(entry["side_um"] * 1000) for entry in SIZES["gate_bias"]["bypass"]
+                    for _ in range(entry["count"]))
+    assert sides == wanted
+
+
+def test_bias_follows_resized_string_and_caps():
+    sizes = copy.deepcopy(SIZES)
+    sizes["gate_bias"]["unit_resistor"]["l_um"] = 1200.0
+    sizes["gate_bias"]["bypass"][0]["side_um"] = 50.0
+    sizes["gate_bias"]["bypass"][1]["side_um"] = 50.0
+    sizes["gate_bias"]["bypass"][2]["side_um"] = 30.0
+    canvas = vco_bias.build(sizes)
+    bodies = resistor_bodies(canvas)
+    assert sum(body.height() for body in bodies) == pytest.approx(5 * 1200e3, rel=1e-4)
+    assert sorted(box.bbox().width() for box in canvas.region("mim").each()) == \
+        [30000] + [50000] * 4
+
+
+@pytest.mark.parametrize("length, count, segment", [
+    (1556650, 15, 103775),
+    (1650000, 17, 97060),
+    (1500000, 15, 100000),
+    (300000,  3,  100000),
+])
+def test_bias_segment_count_is_the_odd_one_nearest_100_um(length, count, segment):
+    assert vco_bias.segments(length) == (count, segment)
+
+
+# ---------------------------------------------------------------------------
+# Gate-bias sizes the cell cannot draw
+# ---------------------------------------------------------------------------
+
+def broken(path, changes):
+    """Copy of the sizes with one gate_bias entry changed, or removed where None."""
+    sizes = copy.deepcopy(SIZES)
+    entry = sizes
+    for key in path[:-1]:
+        entry = entry[key]
+    if changes is None:
+        del entry[path[-1]]
+    elif isinstance(changes, dict):
+        entry[path[-1]].update(changes)
+    else:
+        entry[path[-1]] = changes
+    return sizes
+
+
+@pytest.mark.parametrize("path, changes, message", [
+    (("gate_bias",),                         None,                      "no gate_bias section"),
+    (("gate_bias", "taps"),                  [1, 3],                    "taps must be 3"),
+    (("gate_bias", "taps"),                  [1, 2, 5],                 "must all be odd"),
+    (("gate_bias", "taps"),                  [3, 1, 5],                 "must rise from 1"),
+    (("gate_bias", "unit_resistor"),         {"w_um": 0.495},           r"Rppd\.a"),
+    (("gate_bias", "unit_resistor"),         {"l_um": "1.5m"},          "must be a number"),
+    (("gate_bias", "unit_resistor"),         None,                      "no unit_resistor"),
+    (("gate_bias", "bypass", 1),             {"count": 2},              "does not fit"),
+    (("gate_bias", "bypass", 1),             {"side_um": 46.02},        "does not fit"),
+    (("gate_bias", "bypass", 2),             {"side_um": 59.421},       "5 nm grid"),
+    (("gate_bias", "bypass", 0),             {"count": 0},              "at least 1"),
+    (("gate_bias", "nmos"),                  {"ng": 2, "w_um": 1.02},   "one finger"),
+    (("gate_bias", "pmos_output"),           {"l_um": 0.5},             "share one row"),
+    (("gate_bias", "pmos_diode"),            {"ng": 47, "w_um": 47.0},  "is odd"),
+    (("gate_bias", "pmos_diode"),            {"w_um": 48.003},          "5 nm grid"),
+])
+def test_bias_broken_size_fails(path, changes, message):
+    with pytest.raises(LayoutError, match=message):
+        vco_bias.build(broken(path, changes))
+
+
+def test_bias_mirror_just_wider_than_the_string_fails():
+    sizes = copy.deepcopy(SIZES)
+    sizes["gate_bias"]["pmos_diode"].update(w_um=60.0, ng=60)
+    assert drawn_gates(vco_bias.build(sizes)) == bias_expected(sizes)
+    sizes["gate_bias"]["pmos_diode"].update(w_um=62.0, ng=62)
+    with pytest.raises(LayoutError, match="does not fit under the resistor row"):
+        vco_bias.build(sizes)
+
+
+def test_bias_copy_just_wider_than_its_room_fails():
+    sizes = copy.deepcopy(SIZES)
+    sizes["gate_bias"]["nmos"]["w_um"] = 3.82
+    assert drawn_gates(vco_bias.build(sizes)) == bias_expected(sizes)
+    sizes["gate_bias"]["nmos"]["w_um"] = 3.825
+    with pytest.raises(LayoutError, match="does not fit beside the PMOS row"):
+        vco_bias.build(sizes)
+
+
+def test_bias_mirror_just_taller_than_its_room_fails():
+    sizes = copy.deepcopy(SIZES)
+    sizes["gate_bias"]["pmos_diode"]["w_um"] = 494.4
+    sizes["gate_bias"]["pmos_output"]["w_um"] = 10.3
+    assert drawn_gates(vco_bias.build(sizes)) == bias_expected(sizes)
+    sizes["gate_bias"]["pmos_diode"]["w_um"] = 496.8
+    sizes["gate_bias"]["pmos_output"]["w_um"] = 10.35
+    with pytest.raises(LayoutError, match="reaches into the resistor row"):
+        vco_bias.build(sizes)

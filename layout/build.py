@@ -3,18 +3,16 @@
 # ============================================================================
 
 import argparse
+import importlib
 import json
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import vco_pair
-import vco_tail
-import vco_varactor
 from primitives import LayoutError
 
-CELLS = {"vco_pair": vco_pair, "vco_tail": vco_tail, "vco_varactor": vco_varactor}
+CELLS = ["vco_pair", "vco_tail", "vco_varactor", "vco_bias", "vco_core"]
 SIZES = Path("design/vco_sizes.json")
 
 
@@ -36,13 +34,16 @@ def main(argv):
     parser.add_argument("outdir", type=Path)
     parser.add_argument("sizes", type=Path, nargs="?", default=SIZES,
                         help=f"sizing tool output (default {SIZES})")
+    parser.add_argument("--cell", action="append", choices=CELLS, dest="cells",
+                        help="draw only this cell (may be repeated)")
     args = parser.parse_args(argv[1:])
     sizes = read_sizes(args.sizes)
 
     # Every cell is drawn before any is written, so a bad entry leaves no
     # mixture of old and new GDS behind.
     canvases = {}
-    for name, module in CELLS.items():
+    for name in args.cells or CELLS:
+        module = importlib.import_module(name)
         try:
             canvases[name] = module.build(sizes)
         except LayoutError as error:

@@ -12,12 +12,14 @@ from primitives import (GRID, RULE, Canvas, LayoutError, device_size, extend_str
 # ---------------------------------------------------------------------------
 # The Metal2 rails OUTP, TAIL and OUTN split the finger width in three.
 # Every rail must hold a Via1 row, and the gate stubs end STUB_OVERLAP
-# inside the outer rails.
+# inside the outer rails. Each gate strap's landing is wide enough for two
+# Via1 cuts, because the gate connection sets most of the tank node's series
+# resistance.
 
 RAIL_MARGIN  = 300
 RAIL_GAP     = 400
 STUB_OVERLAP = 200
-STUB_HALF    = 200
+STUB_HALF    = 400
 RAIL_MINIMUM = max(RULE["V1.a"] + 2 * RULE["V1.c1"], STUB_OVERLAP + GRID)
 UNIT         = "ABBA"
 

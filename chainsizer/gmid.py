@@ -198,6 +198,23 @@ class DeviceTable:
         """
         return self._interpolate(self._node, vgs, vds, vsb)
 
+    def node_capacitance_parts(self, vgs, vds, vsb=0.0):
+        """Per-micron drain-side and gate-side shares of the cross-coupled node.
+
+        The drain side is cdd + cdg + cjd and two gate-drain overlaps, the gate
+        side cgg + cgd, two gate-drain overlaps and the gate-source overlap.
+        With both read at one bias they add up to cross_coupled_capacitance().
+        """
+        if not hasattr(self, "_parts"):
+            grids = self._grids
+            drain = (grids["cdd"].values + grids["cdg"].values + grids["cjd"].values
+                     + 2 * grids["cgdol"].values)
+            gate = (grids["cgg"].values + grids["cgd"].values + 2 * grids["cgdol"].values
+                    + grids["cgsol"].values)
+            self._parts = (RegularGridInterpolator(self.axes, drain, bounds_error=True),
+                           RegularGridInterpolator(self.axes, gate, bounds_error=True))
+        return tuple(self._interpolate(grid, vgs, vds, vsb) for grid in self._parts)
+
     def gate_source_for_current(self, current_per_um, vds, vsb=0.0):
         """VGS that gives the per-micron current, by bisection on the grid."""
         low, high = float(self.axes[1][0]), float(self.axes[1][-1])

@@ -46,7 +46,8 @@ SCHEMA = {
     "amplitude": {"min_v": float, "margin": float},
     "noise": {"noise_factor": float, "offset_mhz": float},
     "tank": {"spirals": list},
-    "load": {"output_ff": float, "wiring_ff": float},
+    "load": {"output_ff": float},
+    "parasitics": {"node_capacitance_ff": float, "node_series_ohm": float, "source": str},
     "pair": {"length_um": float, "finger_width_um": float, "finger_multiple": int,
              "room_share": float},
     "tail": {"length_um": float, "mirror_ratio": int, "reference_fingers": int,
@@ -75,8 +76,8 @@ def rppd_length(ohm, width):
     return length
 
 # Zero is allowed for these margins, every other number must be positive
-MAY_BE_ZERO = {"low_margin_ghz", "high_margin_ghz", "span_margin_ghz", "output_ff", "wiring_ff",
-               "headroom_v", "room_share"}
+MAY_BE_ZERO = {"low_margin_ghz", "high_margin_ghz", "span_margin_ghz", "output_ff",
+               "node_capacitance_ff", "node_series_ohm", "headroom_v", "room_share"}
 SPIRAL = {"w_um": float, "s_um": float, "d_um": float, "turns": int}
 
 
@@ -147,6 +148,9 @@ def load_design(path):
         raise DesignError("varactor.gate_bias_v: empty list")
     design["varactor"]["gate_bias_v"] = gates
 
+    if not design["parasitics"]["source"].strip():
+        raise DesignError("parasitics.source: empty, name the run that measured them")
+
     frequency = design["frequency"]
     if not frequency["low_ghz"] < frequency["centre_ghz"] < frequency["high_ghz"]:
         raise DesignError("frequency: low_ghz < centre_ghz < high_ghz is required")
@@ -166,7 +170,7 @@ class Tank:
     geometry: Geometry
     inductance: float           # H, differential
     quality: dict               # series Q by corner
-    node_capacitance: float     # F per node: load, wiring and spiral
+    node_capacitance: float     # F per node: load, layout parasitics and spiral
     spiral_capacitance: float   # F per node, the spiral's share of it
     node_conductance: float     # S per node, spiral oxide and substrate
 
@@ -182,7 +186,7 @@ class Candidate:
     fom: float = math.nan
     fom_tuning: float = math.nan
     loaded_q: float = math.nan
-    schematic: object = None    # tt result without the wiring estimate
+    schematic: object = None    # tt result without the layout parasitics
 
 
 class Flow:
@@ -226,9 +230,11 @@ class Flow:
         gain = design["loop_gain"]
         self.alpha_needed = gain["alpha"] * gain["corner_margin"] * gain["varactor_margin"]
         self.amplitude_needed = design["amplitude"]["min_v"] * design["amplitude"]["margin"]
+        parasitics = design["parasitics"]
         self.load_capacitance = (design["load"]["output_ff"]
-                                 + design["load"]["wiring_ff"]) * 1e-15
-        self.wiring = design["load"]["wiring_ff"] * 1e-15
+                                 + parasitics["node_capacitance_ff"]) * 1e-15
+        self.parasitic = parasitics["node_capacitance_ff"] * 1e-15
+        self.series_resistance = parasitics["node_series_ohm"]
         fixed = design["fixed_capacitor"]
         self.fixed_min_side = max(fixed["min_side_um"], math.sqrt(fixed["min_area_um2"]))
 
@@ -385,6 +391,7 @@ class Flow:
             frequency=self.f_centre, node_capacitance=tank.node_capacitance,
             spiral_capacitance=tank.spiral_capacitance,
             node_conductance=tank.node_conductance,
+            parasitic_capacitance=self.parasitic, series_resistance=self.series_resistance,
             spiral={"w_um": geometry.w, "s_um": geometry.s, "d_um": geometry.d,
                     "turns": geometry.turns},
             tail_current=tail_current, reference_current=reference_current,
@@ -398,15 +405,30 @@ class Flow:
             fixed_side=fixed_side,
             bias_resistance=varactor["bias_resistance_kohm"] * 1e3, sections=sections)
 
-    def node_capacitance_at(self, model, sizes, tune):
-        """Tank node capacitance at the given tuning points, F."""
-        return model.node_capacitance(sizes, tune)[0]
+    def swings_for(self, sizes):
+        """Predicted differential peak at tune 0 and 1 of every corner, V."""
+        swings = {}
+        for name, model in self.models.items():
+            capacitance, loss, _, _ = model.small_signal(sizes, [0.0, 1.0])
+            swings[name] = model.swing_at(sizes, capacitance, loss)
+        return swings
 
-    def fixed_for_top(self, sizes, top):
+    def node_capacitance_at(self, model, sizes, tune, swing=None):
+        """Tank node capacitance in oscillation at the given tuning points, F.
+
+        The pair and the varactor are averaged over the swing at each point,
+        which is predicted afresh unless given.
+        """
+        if swing is None:
+            capacitance, loss, _, _ = model.small_signal(sizes, tune)
+            swing = model.swing_at(sizes, capacitance, loss)
+        return model.oscillating_capacitance_at(sizes, tune, swing)
+
+    def fixed_for_top(self, sizes, top, swing=None):
         """Fixed cap_cmim value that puts the tt node capacitance at top with tune 0."""
         typical = self.models["tt"]
         present = 2 * typical.mim.capacitance(sizes.fixed_side, sizes.fixed_side)
-        rest = self.node_capacitance_at(typical, sizes, [0.0])[0] - present
+        rest = self.node_capacitance_at(typical, sizes, [0.0], swing)[0] - present
         return (top - rest) / 2
 
     def tune_tank(self, tank, pair_width, bias):
@@ -414,9 +436,11 @@ class Flow:
 
         The varactor grows until every corner spans the required range, and
         the fixed capacitor keeps the top of the tt range where it belongs.
-        The window must hold with and without the wiring estimate, because the
-        schematic carries none. The top is set with it and the bottom reached
-        without it.
+        The window must hold with and without the layout parasitics, because
+        the schematic carries none. The top is set with them and the bottom
+        reached without them. Every capacitance is taken in oscillation, with
+        the swings of the first trial held through the search, because the
+        fixed capacitor pins the top and the bottom of the tt range.
         """
         tail_current, reference_current, mirror = bias
         inductance = tank.inductance
@@ -426,10 +450,12 @@ class Flow:
         top = equations.resonance_capacitance(half, self.f_high, rs_tt)
         bottom = equations.resonance_capacitance(half, self.f_low, rs_tt)
 
+        swings = {}
+
         def placed(section_width):
             trial = self.sizes(tank, pair_width, section_width, 1.0, tail_current,
                                reference_current, mirror)
-            fixed = self.fixed_for_top(trial, top)
+            fixed = self.fixed_for_top(trial, top, swings["tt"][:1] if swings else None)
             smallest = typical.mim.capacitance(self.fixed_min_side, self.fixed_min_side)
             if fixed <= smallest:
                 raise NoSolution("fixed capacitor",
@@ -444,24 +470,27 @@ class Flow:
         width = 10.0
         for _ in range(4):
             trial = placed(width)
-            low, high = self.node_capacitance_at(typical, trial, [0.0, 1.0])
-            width *= (bottom + self.wiring - top) / (high - low)
+            if not swings:
+                swings.update(self.swings_for(trial))
+            low, high = self.node_capacitance_at(typical, trial, [0.0, 1.0], swings["tt"])
+            width *= (bottom + self.parasitic - top) / (high - low)
         for _ in range(TUNING_STEPS):
             trial = placed(width)
-            shortest = min(self.span(model, trial) / self.span_needed
-                           for model in self.models.values())
-            low, high = self.node_capacitance_at(typical, trial, [0.0, 1.0])
-            if shortest >= 1 and high - self.wiring >= bottom * 0.999:
+            shortest = min(self.span(model, trial, swings[name]) / self.span_needed
+                           for name, model in self.models.items())
+            low, high = self.node_capacitance_at(typical, trial, [0.0, 1.0], swings["tt"])
+            if shortest >= 1 and high - self.parasitic >= bottom * 0.999:
                 return trial
-            width *= max(1.02, min(1.5, 1 / min(shortest, 1)), bottom / (high - self.wiring))
+            width *= max(1.02, min(1.5, 1 / min(shortest, 1)),
+                         bottom / (high - self.parasitic))
         raise NoSolution("span", f"no varactor width gives {self.span_needed / 1e9:.2f} GHz "
                          f"at every corner with L {inductance * 1e9:.2f} nH")
 
-    def span(self, model, sizes):
+    def span(self, model, sizes, swing=None):
         half = sizes.inductance / 2
         rs = equations.series_resistance(half, sizes.quality[model.corner.name],
                                          sizes.frequency)
-        low, high = self.node_capacitance_at(model, sizes, [0.0, 1.0])
+        low, high = self.node_capacitance_at(model, sizes, [0.0, 1.0], swing)
         return (equations.resonance_frequency(half, low, rs)
                 - equations.resonance_frequency(half, high, rs))
 
@@ -469,7 +498,8 @@ class Flow:
         """Lowest ratio of alpha to its requirement over corners and tuning."""
         ratios = {}
         for name, model in self.models.items():
-            ratios[name] = float(model.evaluate(sizes).alpha.min()) / self.alpha_needed
+            alpha = model.evaluate(sizes, oscillating=False).alpha
+            ratios[name] = float(alpha.min()) / self.alpha_needed
         worst = min(ratios, key=ratios.get)
         return ratios[worst], worst
 
@@ -583,9 +613,10 @@ class Flow:
             candidate.results[name] = model.evaluate(sizes, amplitude_at=tune_points)
 
         # half of each window margin may go to rounding, the bottom is held
-        # without the wiring estimate
+        # without the layout parasitics
         typical = candidate.results["tt"]
-        bare = replace(sizes, node_capacitance=sizes.node_capacitance - self.wiring)
+        bare = replace(sizes, node_capacitance=sizes.node_capacitance - self.parasitic,
+                       parasitic_capacitance=0.0, series_resistance=0.0)
         candidate.schematic = self.models["tt"].evaluate(bare)
         frequency = self.design["frequency"]
         lowest_allowed = self.f_low + 0.5 * frequency["low_margin_ghz"] * 1e9
@@ -594,7 +625,7 @@ class Flow:
         if lowest > lowest_allowed or typical.f_max < highest_allowed:
             miss = max(lowest / lowest_allowed, highest_allowed / typical.f_max) - 1
             raise NoSolution("tuning window", f"tt covers {lowest / 1e9:.3f} GHz without "
-                             f"wiring to {typical.f_max / 1e9:.3f} GHz with it, after "
+                             f"layout parasitics to {typical.f_max / 1e9:.3f} GHz with them, after "
                              f"rounding to whole fingers", miss)
         if self.fixed_min_side > sizes.fixed_side:
             raise NoSolution("fixed capacitor", f"{sizes.fixed_side:.2f} um a side after "
@@ -693,7 +724,10 @@ def sizes_json(sizes, design, mirror, gate_bias):
                  "frequency_ghz": sizes.frequency / 1e9,
                  "node_capacitance_ff": round(sizes.node_capacitance * 1e15, 3),
                  "spiral_node_ff": round(sizes.spiral_capacitance * 1e15, 3),
-                 "node_conductance_us": round(sizes.node_conductance * 1e6, 3)},
+                 "node_conductance_us": round(sizes.node_conductance * 1e6, 3),
+                 "parasitic_node_ff": round(sizes.parasitic_capacitance * 1e15, 3),
+                 "node_series_ohm": sizes.series_resistance,
+                 "parasitic_source": design["parasitics"]["source"]},
         "bias": {"tail_current_ua": round(sizes.tail_current * 1e6, 3),
                  "reference_current_ua": round(sizes.reference_current * 1e6, 3)},
         "pair": {"w_um": sizes.pair_width, "ng": sizes.pair_fingers,
@@ -785,7 +819,9 @@ def report(chosen, candidates, extra, design, flow):
                  [f"coupling{index}_tt_ff", f"{coupling * 1e15:.1f}"]]
     rows += [["pair_gm_over_id_tt", f"{typical.gm / (sizes.tail_current / 2):.2f}"],
              ["pair_node_ff_tt", f"{typical.pair_capacitance * 1e15:.1f}"],
-             ["other_node_ff", f"{sizes.node_capacitance * 1e15:.1f}"]]
+             ["other_node_ff", f"{sizes.node_capacitance * 1e15:.1f}"],
+             ["parasitic_node_ff", f"{sizes.parasitic_capacitance * 1e15:.1f}"],
+             ["node_series_ohm", f"{sizes.series_resistance:g}"]]
     table(f"Sizes (L {sizes.inductance * 1e9:.2f} nH differential, half circuit "
           f"L/2 = {half * 1e9:.3f} nH)", ["quantity", "value"], rows)
 
@@ -804,9 +840,28 @@ def report(chosen, candidates, extra, design, flow):
           f"{flow.amplitude_needed:.3f} V, span needed {flow.span_needed / 1e9:.2f} GHz)",
           header, rows)
 
+    rows = []
+    for name, result in chosen.results.items():
+        for tune in (0.0, 0.5, 1.0):
+            index = int(np.argmin(np.abs(result.tune - tune)))
+            pair = flow.models[name].oscillating_capacitance(
+                sizes.pair_width, sizes.tail_current, float(result.swing[index]))
+            rows.append([name, f"{tune:g}", f"{result.swing[index]:.3f}",
+                         f"{result.pair_capacitance * 1e15:.1f}", f"{pair * 1e15:.1f}",
+                         f"{result.capacitance[index] * 1e15:.1f}",
+                         f"{result.oscillating_capacitance[index] * 1e15:.1f}",
+                         f"{result.small_signal_frequency[index] / 1e9:.3f}",
+                         f"{result.frequency[index] / 1e9:.3f}",
+                         f"{result.series_loss[index] * 1e6:.1f}"])
+    table("Oscillation against small signal (node capacitance per node, pair and "
+          "varactor averaged over the swing)",
+          ["corner", "tune", "swing_V", "pair_ss_fF", "pair_osc_fF", "node_ss_fF",
+           "node_osc_fF", "f_ss_GHz", "f_osc_GHz", "series_loss_uS"], rows)
+
     bare = chosen.schematic
-    table(f"Window at tt without the {flow.wiring * 1e15:g} fF wiring estimate, as on the "
-          f"schematic", ["quantity", "value"], [
+    table(f"Window at tt without the {flow.parasitic * 1e15:g} fF and "
+          f"{flow.series_resistance:g} ohm of layout parasitics, as on the schematic",
+          ["quantity", "value"], [
         ["f_min_ghz", f"{bare.f_min / 1e9:.3f}"], ["f_max_ghz", f"{bare.f_max / 1e9:.3f}"],
         ["centre_ghz", f"{bare.centre / 1e9:.3f}"]])
 

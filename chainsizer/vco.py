@@ -14,6 +14,7 @@ TUNE_POINTS = np.linspace(0.0, 1.0, 9)
 DESCRIBING_POINTS = 32
 AMPLITUDE_POINTS  = 24
 AMPLITUDE_PASSES  = 2
+VARACTOR_PASSES   = 3
 
 
 class DesignError(ValueError):
@@ -40,9 +41,11 @@ class Sizes:
     inductance: float           # H, differential
     quality: dict               # spiral Q at frequency, by corner
     frequency: float            # Hz, where Q is taken
-    node_capacitance: float     # F per node: load, wiring and spiral
+    node_capacitance: float     # F per node: load, layout parasitics and spiral
     spiral_capacitance: float   # F per node, the spiral's share of it
     node_conductance: float     # S per node, spiral oxide and substrate
+    parasitic_capacitance: float  # F per node, the layout's share of it
+    series_resistance: float    # ohm per node, routing between spiral and node
     spiral: dict                # inductor3 w_um, s_um, d_um, turns
     tail_current: float         # A
     reference_current: float    # A
@@ -70,6 +73,8 @@ class Sizes:
                 node_capacitance=float(tank["node_capacitance_ff"]) * 1e-15,
                 spiral_capacitance=float(tank["spiral_node_ff"]) * 1e-15,
                 node_conductance=float(tank["node_conductance_us"]) * 1e-6,
+                parasitic_capacitance=float(tank["parasitic_node_ff"]) * 1e-15,
+                series_resistance=float(tank["node_series_ohm"]),
                 spiral={"w_um": float(tank["spiral"]["w_um"]),
                         "s_um": float(tank["spiral"]["s_um"]),
                         "d_um": float(tank["spiral"]["d_um"]),
@@ -100,6 +105,14 @@ class Sizes:
                 and 0 <= sizes.spiral_capacitance <= sizes.node_capacitance):
             raise DesignError(f"sizes: spiral_node_ff must lie between 0 and "
                               f"node_capacitance_ff, got {sizes.spiral_capacitance * 1e15:g}")
+        if not (math.isfinite(sizes.parasitic_capacitance) and 0 <= sizes.parasitic_capacitance
+                <= sizes.node_capacitance - sizes.spiral_capacitance):
+            raise DesignError(f"sizes: parasitic_node_ff must lie between 0 and "
+                              f"node_capacitance_ff less spiral_node_ff, "
+                              f"got {sizes.parasitic_capacitance * 1e15:g}")
+        if not (math.isfinite(sizes.series_resistance) and sizes.series_resistance >= 0):
+            raise DesignError(f"sizes: node_series_ohm must be zero or positive, "
+                              f"got {sizes.series_resistance}")
         if not (math.isfinite(sizes.node_conductance) and sizes.node_conductance >= 0):
             raise DesignError(f"sizes: node_conductance must be zero or positive, "
                               f"got {sizes.node_conductance}")
@@ -128,11 +141,15 @@ class CornerResult:
     gds: float
     pair_capacitance: float     # F per node
     tune: np.ndarray
-    capacitance: np.ndarray     # F per node over tune
-    node_loss: np.ndarray       # S per node over tune, varactor and spiral shunt
-    frequency: np.ndarray       # Hz over tune
+    capacitance: np.ndarray     # F per node over tune, small signal
+    node_loss: np.ndarray       # S per node over tune: varactor, spiral shunt, routing
+    frequency: np.ndarray       # Hz over tune, in oscillation
     alpha: np.ndarray
     amplitude: dict = field(default_factory=dict)
+    small_signal_frequency: np.ndarray = None
+    oscillating_capacitance: np.ndarray = None
+    swing: np.ndarray = None    # V, differential peak over tune
+    series_loss: np.ndarray = None
 
     @property
     def f_min(self):
@@ -166,6 +183,7 @@ class CoreModel:
         self._bias = {}
         self._state = {}
         self._density = {}
+        self._oscillating = {}
 
     # pair at rest
     def pair_bias(self, width, tail_current):
@@ -232,6 +250,58 @@ class CoreModel:
             total += coupling * gate / (coupling + gate)
         return total
 
+    def oscillating_varactor_capacitance(self, sizes, vtune, omega, amplitude):
+        """Capacitance per node of every section behind its coupling cap, each
+        varactor averaged over the swing that reaches its gate, F.
+
+        The gate follows the node through the divider of the coupling cap and
+        the section's own averaged capacitance, found in VARACTOR_PASSES
+        passes. The average is the cos^2-weighted describing function, as for
+        the pair. Where the gate leaves the swept bias range, the excess is
+        moved onto VTUNE with the opposite sign, because the varactor's
+        capacitance follows its gate-source voltage. That neglects the body
+        effect of the moved source on the excess alone.
+        """
+        vtune = np.atleast_1d(np.asarray(vtune, dtype=float))
+        amplitude = np.broadcast_to(np.asarray(amplitude, dtype=float), vtune.shape)
+        if not np.all(np.isfinite(amplitude) & (amplitude >= 0)):
+            raise DesignError(f"{self.corner.name}: swings {amplitude} V are not "
+                              f"differential peaks")
+        phase = 2 * math.pi * (np.arange(DESCRIBING_POINTS) + 0.5) / DESCRIBING_POINTS
+        weight = 2 * np.cos(phase) ** 2 / DESCRIBING_POINTS
+        total = np.zeros_like(vtune, dtype=complex)
+        for section in sizes.sections:
+            table = self.varactors[section.length]
+            density, conductance = self.section_density(section, vtune)
+            coupling = self.mim.capacitance(section.coupling_side, section.coupling_side)
+            capacitance = density * section.width
+            low, high = table.vgate[0], table.vgate[-1]
+            for _ in range(VARACTOR_PASSES):
+                gate_swing = amplitude / 2 * coupling / (coupling + capacitance)
+                gate = section.gate_bias + gate_swing[:, None] * np.sin(phase)[None, :]
+                shifted = vtune[:, None] + np.maximum(low - gate, 0) \
+                    - np.maximum(gate - high, 0)
+                shifted = np.clip(shifted, table.vtune[0], table.vtune[-1])
+                samples = table("capacitance", np.clip(gate, low, high), shifted)
+                capacitance = samples @ weight * section.width
+            admittance = (conductance * section.width + 1j * omega * capacitance
+                          + 1 / sizes.bias_resistance)
+            total += 1j * omega * coupling * admittance / (1j * omega * coupling + admittance)
+        return total.imag / omega
+
+    def oscillating_capacitance_at(self, sizes, tune, amplitude):
+        """Node capacitance over tune with the pair and the varactor averaged
+        over the differential swing at each point, F."""
+        tune = np.atleast_1d(np.asarray(tune, dtype=float))
+        amplitude = np.broadcast_to(np.asarray(amplitude, dtype=float), tune.shape)
+        omega = 2 * math.pi * sizes.frequency
+        pair = np.array([self.oscillating_capacitance(sizes.pair_width, sizes.tail_current,
+                                                      float(swing)) for swing in amplitude])
+        fixed = 2 * self.mim.capacitance(sizes.fixed_side, sizes.fixed_side)
+        varactor = self.oscillating_varactor_capacitance(sizes, tune * self.corner.vdd, omega,
+                                                         amplitude)
+        return pair + fixed + sizes.node_capacitance + varactor
+
     def node_capacitance(self, sizes, tune):
         """Capacitance of a tank node over tune (fractions of VDD) and the
         loss beside it: pair, fixed cap_cmim, varactor sections and the
@@ -244,7 +314,50 @@ class CoreModel:
         return (pair + fixed + sizes.node_capacitance + varactor.imag / omega,
                 varactor.real + sizes.node_conductance)
 
-    def evaluate(self, sizes, amplitude_at=()):
+    def series_loss(self, sizes, capacitance, frequency):
+        """Parallel conductance per node of the routing resistance in series
+        with everything on the node but the spiral, r (omega C)^2, in S."""
+        behind = np.asarray(capacitance) - sizes.spiral_capacitance
+        return sizes.series_resistance * (2 * math.pi * np.asarray(frequency) * behind) ** 2
+
+    def small_signal(self, sizes, tune):
+        """Capacitance, loss with the routing's share, and eq. 5 frequency over tune."""
+        if self.corner.name not in sizes.quality:
+            raise DesignError(f"sizes: no spiral Q for corner {self.corner.name}")
+        half_inductance = sizes.inductance / 2
+        rs = equations.series_resistance(half_inductance, sizes.quality[self.corner.name],
+                                         sizes.frequency)
+        capacitance, loss = self.node_capacitance(sizes, tune)
+        frequency = np.array([equations.resonance_frequency(half_inductance, c, rs)
+                              for c in capacitance])
+        series = self.series_loss(sizes, capacitance, frequency)
+        return capacitance, loss + series, frequency, series
+
+    def swing_at(self, sizes, capacitance, loss):
+        """Differential peak at each point of a node capacitance and loss, V."""
+        half_inductance = sizes.inductance / 2
+        rs = equations.series_resistance(half_inductance, sizes.quality[self.corner.name],
+                                         sizes.frequency)
+        swings = []
+        for c, g in zip(capacitance, loss):
+            tank = equations.HalfTank(half_inductance, c, rs, sizes.frequency)
+            conductance = equations.startup_transconductance(1.0, tank) + g
+            swings.append(self.amplitude(sizes.pair_width, sizes.tail_current, conductance))
+        return np.array(swings)
+
+    def oscillation_frequency(self, sizes, capacitance):
+        """Eq. 5 on node capacitances averaged over the swing, Hz."""
+        half_inductance = sizes.inductance / 2
+        rs = equations.series_resistance(half_inductance, sizes.quality[self.corner.name],
+                                         sizes.frequency)
+        return np.array([equations.resonance_frequency(half_inductance, c, rs)
+                         for c in capacitance])
+
+    def evaluate(self, sizes, amplitude_at=(), oscillating=True):
+        """Figures at one corner over TUNE_POINTS. Alpha is small-signal. The
+        frequency is taken in oscillation, on the pair and varactor averaged
+        over the predicted swing, unless oscillating is false, when it stays
+        the small-signal eq. 5 and no swing is computed beyond amplitude_at."""
         corner = self.corner
         if corner.name not in sizes.quality:
             raise DesignError(f"sizes: no spiral Q for corner {corner.name}")
@@ -257,10 +370,8 @@ class CoreModel:
         half_inductance = sizes.inductance / 2
         rs = equations.series_resistance(half_inductance, sizes.quality[corner.name],
                                          sizes.frequency)
-        capacitance, loss = self.node_capacitance(sizes, TUNE_POINTS)
+        capacitance, loss, small_signal, series = self.small_signal(sizes, TUNE_POINTS)
 
-        frequency = np.array([equations.resonance_frequency(half_inductance, c, rs)
-                              for c in capacitance])
         alpha = np.array([
             equations.loop_gain(gm - gds, equations.HalfTank(half_inductance, c, rs,
                                                              sizes.frequency), g)
@@ -271,14 +382,21 @@ class CoreModel:
                               gate_source=vgs, gm=gm, gds=gds,
                               pair_capacitance=pair_capacitance, tune=TUNE_POINTS.copy(),
                               capacitance=capacitance, node_loss=loss,
-                              frequency=frequency, alpha=alpha)
+                              frequency=small_signal, alpha=alpha,
+                              small_signal_frequency=small_signal, series_loss=series)
+        if oscillating:
+            result.swing = self.swing_at(sizes, capacitance, loss)
+            result.oscillating_capacitance = self.oscillating_capacitance_at(
+                sizes, TUNE_POINTS, result.swing)
+            result.frequency = self.oscillation_frequency(sizes, result.oscillating_capacitance)
         for tune in amplitude_at:
             index = int(np.argmin(np.abs(TUNE_POINTS - tune)))
-            tank = equations.HalfTank(half_inductance, capacitance[index], rs,
-                                      sizes.frequency)
-            conductance = equations.startup_transconductance(1.0, tank) + loss[index]
-            result.amplitude[float(TUNE_POINTS[index])] = self.amplitude(
-                width, sizes.tail_current, conductance)
+            if result.swing is not None:
+                swing = float(result.swing[index])
+            else:
+                swing = float(self.swing_at(sizes, capacitance[index:index + 1],
+                                            loss[index:index + 1])[0])
+            result.amplitude[float(TUNE_POINTS[index])] = swing
         return result
 
     # ---------------------------------------------------------------------
@@ -293,6 +411,15 @@ class CoreModel:
         the source above the lower drain, and a gate below the source is read
         as VGS = 0, where the device is off.
         """
+        phase, gates, drains, source, (one, two), beyond = self._common_source(
+            width, tail_current, amplitude)
+        fundamental = 2 / DESCRIBING_POINTS * np.sum((two - one) / 2 * np.sin(phase), axis=-1)
+        return np.where(beyond, np.nan, fundamental)
+
+    def _common_source(self, width, tail_current, amplitude):
+        """Phases, gate and drain voltages of both devices, the common source
+        that carries the tail current at each phase, the drain currents, and
+        a flag for swings whose source would lie above the swept VSB."""
         vdd = self.corner.vdd
         amplitude = np.atleast_1d(np.asarray(amplitude, dtype=float))
         phase = 2 * math.pi * (np.arange(DESCRIBING_POINTS) + 0.5) / DESCRIBING_POINTS
@@ -320,13 +447,49 @@ class CoreModel:
         excess_high = at_high.sum(axis=0) - tail_current
         span = np.where(excess_low != excess_high, excess_low - excess_high, 1.0)
         weight = np.clip(excess_low / span, 0.0, 1.0)
-        one, two = at_low + weight * (at_high - at_low)
-        fundamental = 2 / DESCRIBING_POINTS * np.sum((two - one) / 2 * np.sin(phase), axis=-1)
+        currents = at_low + weight * (at_high - at_low)
+        source = low + weight * (high - low)
 
         # Too much current with the source at the top of the swept VSB means the
         # source belongs above the tables, so that swing is returned as nan.
         beyond = (excess_high > 0).any(axis=-1)
-        return np.where(beyond, np.nan, fundamental)
+        return phase, gates, drains, source, currents, beyond
+
+    def oscillating_capacitance(self, width, tail_current, amplitude):
+        """Pair capacitance per node averaged over a differential swing of this peak, F.
+
+        The node carries the drain of one device and the gate of the other.
+        Each part is read from the tables at that device's voltages of each
+        phase, with the common source solved as in differential_current().
+        The charging current C(v) dv/dt is taken at its fundamental, so the
+        describing-function capacitance is the cos^2-weighted mean,
+        (1/pi) integral of C(theta) cos^2(theta) over the period. At zero
+        swing it is the rest value of cross_coupled_capacitance().
+        """
+        if not (math.isfinite(amplitude) and amplitude >= 0):
+            raise DesignError(f"{self.corner.name}: swing {amplitude!r} V is not a "
+                              f"differential peak")
+        if amplitude == 0:
+            return self.pair_state(width, tail_current)[3]
+        key = (round(width, 9), round(tail_current, 12), round(amplitude, 4))
+        if key not in self._oscillating:
+            self._oscillating[key] = self._averaged_pair(width, tail_current, amplitude)
+        return self._oscillating[key]
+
+    def _averaged_pair(self, width, tail_current, amplitude):
+        phase, gates, drains, source, _, beyond = self._common_source(
+            width, tail_current, amplitude)
+        if beyond.any():
+            raise DesignError(f"{self.corner.name}: a {amplitude:.3f} V swing puts the pair's "
+                              f"sources above the swept VSB")
+        source = np.broadcast_to(source, gates.shape)
+        gate_source = np.maximum(gates - source, 0)
+        drain_source = np.maximum(drains - source, 0)
+        drain_side, gate_side = self.nmos.node_capacitance_parts(gate_source, drain_source,
+                                                                  source)
+        # node P is the drain of the first device and the gate of the second
+        node = (drain_side[0] + gate_side[1])[0] * width
+        return float(2 * np.mean(node * np.cos(phase) ** 2))
 
     def amplitude_ceiling(self):
         top = self.nmos.limits()["vgs"][1]

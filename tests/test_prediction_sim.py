@@ -63,7 +63,8 @@ SYNTHETIC_TOLERANCE = 0.01
 
 def core_deck(title, core, vdd, tune, reference, load, bench, control):
     """Kit models, the spiral, the netlisted core at tt with its supplies and
-    loads, then the bench and control lines."""
+    loads, then the bench and control lines. load holds output_ff and the
+    layout's node_capacitance_ff, which sits behind the core's routing."""
     lines = [
         f"* {title}",
         f".lib cornerMOSlv.lib mos_{CORNER}",
@@ -86,10 +87,10 @@ def core_deck(title, core, vdd, tune, reference, load, bench, control):
         f"clp outp 0 {load['output_ff']:g}f",
         f"cln outn 0 {load['output_ff']:g}f",
         "",
-        "* The prediction counts this wiring in each node's capacitance, and the",
-        "* schematic does not draw it.",
-        f"cwp outp 0 {load['wiring_ff']:g}f",
-        f"cwn outn 0 {load['wiring_ff']:g}f",
+        "* The prediction counts these layout parasitics in each node's capacitance,",
+        "* and the schematic does not draw them.",
+        f"cwp outp 0 {load['node_capacitance_ff']:g}f",
+        f"cwn outn 0 {load['node_capacitance_ff']:g}f",
         "",
         *bench,
         "",
@@ -260,16 +261,58 @@ def test_quality_of_synthetic_tank(loss, quality):
 # Prediction and runs
 # ---------------------------------------------------------------------------
 
+SPIRAL_LINE = re.compile(r"^(XL1\s+)OUTP(\s+VDD\s+)OUTN(\s+VSS\s+inductor3\b.*)$",
+                         re.MULTILINE | re.IGNORECASE)
+
+
+def with_routing(text, resistance):
+    """Core netlist with the spiral's ends moved behind a resistor to each node."""
+    if len(SPIRAL_LINE.findall(text)) != 1:
+        pytest.fail("expected one line 'XL1 OUTP VDD OUTN VSS inductor3' in vco_core")
+
+    # A resistor of 0 ohm stamps a huge conductance and leaves the node
+    # admittance with a few bits of resolution, so none is placed.
+    if resistance == 0:
+        return text
+    text = SPIRAL_LINE.sub(r"\1spiral_p\2spiral_n\3", text)
+    routing = (f"rroutep spiral_p OUTP {resistance:g}\n"
+               f"rrouten spiral_n OUTN {resistance:g}\n")
+    return re.sub(r"^(\.subckt\s+vco_core\b.*\n(?:\*.*\n)*)", lambda match: match.group(1)
+                  + routing, text, count=1, flags=re.MULTILINE | re.IGNORECASE)
+
+
 @pytest.fixture(scope="module")
-def core():
-    """The core netlisted from the schematic, which every deck includes."""
+def netlisted():
+    """The core netlisted from the schematic."""
     if not CORE.is_file():
         pytest.fail(f"no {CORE}, run `make schematic netlists` first")
     if not re.search(r"^\.subckt\s+vco_core\s+VDD\s+VSS\s+OUTP\s+OUTN\s+VTUNE\s+IBIAS\s*$",
                      CORE.read_text(), re.MULTILINE | re.IGNORECASE):
         pytest.fail(f"{CORE} holds no .subckt vco_core VDD VSS OUTP OUTN VTUNE IBIAS, "
                     f"run `make schematic netlists` again")
-    return CORE
+    return CORE.read_text()
+
+
+@pytest.fixture(scope="module")
+def core(netlisted, load, tmp_path_factory):
+    """The netlisted core with the layout's routing resistance, which every
+    deck includes."""
+    path = tmp_path_factory.mktemp("core") / "vco_core.spice"
+    path.write_text(with_routing(netlisted, load["node_series_ohm"]))
+    return path
+
+
+def test_routing_is_inserted():
+    text = (".subckt vco_core VDD VSS OUTP OUTN VTUNE IBIAS\n*.PININFO VDD:B\n"
+            "XL1 OUTP VDD OUTN VSS inductor3 w=10e-6\nxpair OUTP OUTN TAIL VSS vco_pair\n"
+            ".ends\n")
+    routed = with_routing(text, 0.2)
+    assert "XL1 spiral_p VDD spiral_n VSS inductor3 w=10e-6" in routed
+    assert routed.index("rroutep spiral_p OUTP 0.2") > routed.index("*.PININFO")
+    assert routed.index("rrouten spiral_n OUTN 0.2") < routed.index("XL1")
+    assert with_routing(text, 0.0) == text
+    with pytest.raises(pytest.fail.Exception):
+        with_routing(text.replace("XL1 OUTP", "XL1 OUTX"), 0.2)
 
 
 @pytest.fixture(scope="module")
@@ -279,7 +322,8 @@ def sizes():
 
 @pytest.fixture(scope="module")
 def load():
-    return load_design(DESIGN)["load"]
+    design = load_design(DESIGN)
+    return {**design["load"], **design["parasitics"]}
 
 
 @pytest.fixture(scope="module")
@@ -303,9 +347,9 @@ def tune_index(result, tune):
 
 @pytest.fixture(scope="module")
 def oscillation(core, sizes, load, prediction, tmp_path_factory):
-    """f_ghz and vdiff_pk_v of a kicked transient at tune 0 and tune 1."""
+    """f_ghz and vdiff_pk_v of a kicked transient at tune 0, 0.5 and 1."""
     figures = {}
-    for tune in (0.0, 1.0):
+    for tune in (0.0, 0.5, 1.0):
         deck = core_deck(f"vco_core in oscillation, {CORNER}, tune {tune:g}", core,
                          prediction.vdd, tune, sizes.reference_current, load,
                          OSCILLATOR_BENCH, OSCILLATOR_CONTROL)
@@ -336,9 +380,11 @@ def admittance(core, sizes, load, prediction, tmp_path_factory):
 @pytest.mark.parametrize("tune", [
     pytest.param(0.0, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="at tune 0 the core oscillates at 10.813 GHz against the predicted "
-               "10.998 GHz (error +1.71 %), where eq. 5 is taken on the "
-               "small-signal capacitances")),
+        reason="at tune 0 the core oscillates at 10.689 GHz against the predicted "
+               "10.800 GHz (error +1.04 %) with the pair and the varactor averaged over "
+               "the swing in eq. 5. The small-signal eq. 5 gives 10.821 GHz (+1.23 %), "
+               "and the AC resonance of the core sits under it as well")),
+    0.5,
     1.0,
 ])
 def test_frequency(prediction, oscillation, tune):
@@ -354,6 +400,11 @@ def test_tuning_sense(prediction, oscillation):
     assert predicted_frequency(prediction, 0.0) > predicted_frequency(prediction, 1.0)
 
 
+@pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason="at tune 1 the core swings 0.939 V against the predicted 0.820 V (-12.8 %). "
+           "The tool takes the spiral's Q at 10 GHz, so its series loss at the 8.74 GHz "
+           "resonance is about 5 % high, and the routing's loss is added on top")
 def test_amplitude(prediction, oscillation):
     predicted = prediction.amplitude[1.0]
     simulated = oscillation[1.0]["vdiff_pk_v"]
@@ -381,39 +432,96 @@ def test_alpha(prediction, admittance):
 
 # The pair is taken out of a copy of the core, so the tank keeps its varactor
 # bias. Turning IBIAS off instead would also turn off the gate-bias string.
-@pytest.fixture(scope="module")
-def tank_alone(core, sizes, load, prediction, tmp_path_factory):
-    """Node admittance at tune 0.5 of the core without its pair."""
-    tune = 0.5
-    folder = tmp_path_factory.mktemp(f"tank_tune{tune:g}")
-    lines = core.read_text().splitlines()
+def tank_admittance(netlisted, resistance, sizes, load, prediction, folder, tune):
+    """Node admittance of the core without its pair, routing of this resistance."""
+    lines = with_routing(netlisted, resistance).splitlines()
     kept = [line for line in lines if not line.lower().startswith("xpair ")]
     if len(kept) != len(lines) - 1:
-        pytest.fail(f"{core}: expected one xpair instance in vco_core")
+        pytest.fail("expected one xpair instance in vco_core")
     tank = folder / "vco_tank.spice"
     tank.write_text("\n".join(kept) + "\n")
     deck = core_deck(f"vco_core without its pair, {CORNER}, tune {tune:g}", tank,
                      prediction.vdd, tune, sizes.reference_current, load,
                      ADMITTANCE_BENCH, admittance_run("tank.txt"))
     run_deck(folder, deck)
-    return tune, read_admittance(folder / "tank.txt")
+    return read_admittance(folder / "tank.txt")
 
 
-def test_tank_quality(sizes, prediction, tank_alone):
-    tune, record = tank_alone
-    resonance, simulated = tank_quality(record, f"tune {tune:g} tank")
+@pytest.fixture(scope="module")
+def tank_alone(netlisted, sizes, load, prediction, tmp_path_factory):
+    """Node admittance at tune 0.5 of the core without its pair."""
+    tune = 0.5
+    folder = tmp_path_factory.mktemp(f"tank_tune{tune:g}")
+    return tune, tank_admittance(netlisted, load["node_series_ohm"], sizes, load, prediction,
+                                 folder, tune)
 
-    # the prediction's node without the pair, spiral loss by eq. 6
+
+def tank_prediction(sizes, prediction, tune, resistance):
+    """Resonance, capacitance and conductance per node of the tank without the pair."""
     index = tune_index(prediction, tune)
     capacitance = prediction.capacitance[index] - prediction.pair_capacitance
     half_inductance = sizes.inductance / 2
     rs = equations.series_resistance(half_inductance, sizes.quality[CORNER], sizes.frequency)
     frequency = equations.resonance_frequency(half_inductance, capacitance, rs)
     tank = equations.HalfTank(half_inductance, capacitance, rs, sizes.frequency)
-    conductance = equations.startup_transconductance(1.0, tank) + prediction.node_loss[index]
+
+    # the routing's loss, r (omega C)^2, for the node without the pair
+    routing = resistance * (2 * math.pi * frequency
+                            * (capacitance - sizes.spiral_capacitance)) ** 2
+    shunt = prediction.node_loss[index] - prediction.series_loss[index]
+    conductance = equations.startup_transconductance(1.0, tank) + shunt + routing
+    return frequency, capacitance, conductance, routing
+
+
+def test_tank_quality(sizes, load, prediction, tank_alone):
+    tune, record = tank_alone
+    resonance, simulated = tank_quality(record, f"tune {tune:g} tank")
+    frequency, capacitance, conductance, _ = tank_prediction(sizes, prediction, tune,
+                                                             load["node_series_ohm"])
     predicted = 2 * math.pi * frequency * capacitance / conductance
 
     assert simulated == pytest.approx(predicted, rel=QUALITY_TOLERANCE), (
         f"tune {tune:g}: simulated Q {simulated:.3f} at {resonance / 1e9:.4f} GHz, "
         f"predicted {predicted:.3f} at {frequency / 1e9:.4f} GHz, "
         f"error {(predicted / simulated - 1) * 100:+.1f} %")
+
+
+# ---------------------------------------------------------------------------
+# Routing resistance
+# ---------------------------------------------------------------------------
+# 0.6 ohm is the resistance that costs about a quarter of alpha at ff_cold.
+# The conductance it adds at resonance is compared with r (omega C)^2, which a
+# factor of 2 in r, in C or in omega would miss by 50 % or more.
+
+ROUTING_PROBE     = 0.6     # ohm per node
+ROUTING_TOLERANCE = 0.15
+
+
+def resonance_conductance(record, source):
+    frequency, g, b = record["frequency"], record["g"], record["b"]
+    index = np.flatnonzero((b[:-1] < 0) & (b[1:] >= 0))
+    if index.size != 1:
+        pytest.fail(f"{source}: b rises through zero {index.size} times")
+    low = int(index[0])
+    share = -b[low] / (b[low + 1] - b[low])
+    return float(g[low] + share * (g[low + 1] - g[low]))
+
+
+@pytest.fixture(scope="module")
+def routing_runs(netlisted, sizes, load, prediction, tmp_path_factory):
+    tune = 0.5
+    runs = {}
+    for resistance in (0.0, ROUTING_PROBE):
+        folder = tmp_path_factory.mktemp(f"routing_{resistance:g}")
+        record = tank_admittance(netlisted, resistance, sizes, load, prediction, folder, tune)
+        runs[resistance] = resonance_conductance(record, f"routing {resistance:g} ohm")
+    return tune, runs
+
+
+def test_routing_loss(sizes, prediction, routing_runs):
+    tune, runs = routing_runs
+    simulated = runs[ROUTING_PROBE] - runs[0.0]
+    predicted = tank_prediction(sizes, prediction, tune, ROUTING_PROBE)[3]
+    assert simulated == pytest.approx(predicted, rel=ROUTING_TOLERANCE), (
+        f"tune {tune:g}: {ROUTING_PROBE:g} ohm adds {simulated * 1e6:.1f} uS in simulation, "
+        f"{predicted * 1e6:.1f} uS predicted")

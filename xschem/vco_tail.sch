@@ -12,8 +12,8 @@ C {iopin.sym} -140 -200 0 0 {name=p1 lab=TAIL}
 C {iopin.sym} -140 -170 0 0 {name=p2 lab=IBIAS}
 C {iopin.sym} -140 -140 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 0 0 0 {name=M1
-l=0.5u
-w=68u
+l=1u
+w=124u
 ng=40
 m=1
 model=sg13_lv_nmos
@@ -24,8 +24,8 @@ C {lab_pin.sym} 60 0 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 100 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=M2
-l=0.5u
-w=3.4u
+l=1u
+w=6.2u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -36,8 +36,8 @@ C {lab_pin.sym} 260 0 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 300 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 160 0 0 {name=MD1
-l=0.5u
-w=1.7u
+l=1u
+w=3.1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -48,8 +48,8 @@ C {lab_pin.sym} 60 160 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 190 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 160 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 160 0 0 {name=MD2
-l=0.5u
-w=1.7u
+l=1u
+w=3.1u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -5,6 +5,7 @@
 import json
 import math
 import re
+from dataclasses import replace
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +16,7 @@ import pytest
 from chainsizer import equations
 from chainsizer.corners import corner_by_name, load_corners
 from chainsizer.sizing import Flow, load_design
-from chainsizer.vco import CoreModel, Sizes
+from chainsizer.vco import CoreModel, DesignError, Sizes
 
 from figures import parse
 
@@ -111,10 +112,118 @@ def test_alpha_is_eq6_by_hand(printed, swept_tables, corner):
     tank = equations.HalfTank(half, capacitance, rs, sizes.frequency)
     assert tank.quality == pytest.approx(sizes.quality[corner])
 
+    # routing in series with the node less the spiral, r (omega0 C)^2 at eq. 5
+    resonance = math.sqrt(1 - rs ** 2 * capacitance / half) / (
+        2 * math.pi * math.sqrt(half * capacitance))
+    routing = sizes.series_resistance * (
+        2 * math.pi * resonance * (capacitance - sizes.spiral_capacitance)) ** 2
+
     # eq. 6 at alpha 1 is the tank's own loss, rs C / (L/2)
-    loss = rs * capacitance / half + varactor.real + sizes.node_conductance
+    loss = rs * capacitance / half + varactor.real + sizes.node_conductance + routing
     alpha = (figures["gm_ms"] - figures["gds_ms"]) * 1e-3 / loss
     assert figures["alpha_tune0.5"] == pytest.approx(alpha, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Routing resistance
+# ---------------------------------------------------------------------------
+# At resonance omega^2 = 1 / (L C), so r (omega C')^2 is r C'^2 / (L C), with
+# C' the capacitance behind the routing. That is nearly r C / L, as if r were
+# in series with the spiral's own Rs. At ff_cold, with the spiral's Q of 26.8,
+# 0.6 ohm a node adds about a quarter to the tank's loss.
+
+def test_routing_loss_by_hand(swept_tables):
+    sizes = committed_sizes()
+    model = corner_model(swept_tables, "ff_cold", sizes)
+    plain = model.evaluate(replace(sizes, series_resistance=0.0), oscillating=False)
+    routed = model.evaluate(replace(sizes, series_resistance=0.6), oscillating=False)
+    index = int(np.argmin(np.abs(plain.tune - 0.5)))
+
+    half = sizes.inductance / 2
+    behind = plain.capacitance[index] - sizes.spiral_capacitance
+    added = routed.node_loss[index] - plain.node_loss[index]
+    assert added == pytest.approx(0.6 * behind ** 2 / (half * plain.capacitance[index]),
+                                  rel=0.02)
+
+    rs = equations.series_resistance(half, sizes.quality["ff_cold"], sizes.frequency)
+    spiral = rs * plain.capacitance[index] / half
+    tank = spiral + plain.node_loss[index]
+    assert routed.alpha[index] / plain.alpha[index] == pytest.approx(tank / (tank + added))
+    assert 0.2 < added / spiral < 0.3
+
+
+# The plan's quarter counts the spiral's loss alone. At mid tuning the
+# varactor's channel adds 0.35 mS at ff_cold, so the same 0.6 ohm costs less.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="0.6 ohm a node lowers alpha at ff_cold, tune 0.5, from 5.49 to "
+                          "4.70 (0.856 of it), not by a quarter")
+def test_routing_costs_a_quarter_of_alpha_at_ff_cold(swept_tables):
+    sizes = committed_sizes()
+    model = corner_model(swept_tables, "ff_cold", sizes)
+    plain = model.evaluate(replace(sizes, series_resistance=0.0), oscillating=False)
+    routed = model.evaluate(replace(sizes, series_resistance=0.6), oscillating=False)
+    index = int(np.argmin(np.abs(plain.tune - 0.5)))
+    assert 0.7 < routed.alpha[index] / plain.alpha[index] < 0.8
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.6), (0.6, 0.2)])
+def test_more_routing_less_alpha(swept_tables, order):
+    sizes = committed_sizes()
+    model = corner_model(swept_tables, "tt", sizes)
+    alphas = {value: model.evaluate(replace(sizes, series_resistance=value),
+                                    oscillating=False).alpha.min() for value in order}
+    assert alphas[0.6] < alphas[0.2]
+
+
+# ---------------------------------------------------------------------------
+# Capacitance in oscillation
+# ---------------------------------------------------------------------------
+
+def test_pair_parts_add_up_to_the_node(swept_tables):
+    model = corner_model(swept_tables, "tt")
+    for gate, drain, source in ((0.6, 0.6, 0.6), (1.1, 0.2, 0.3), (0.1, 1.4, 0.5)):
+        drain_side, gate_side = model.nmos.node_capacitance_parts(gate, drain, source)
+        assert drain_side + gate_side == pytest.approx(
+            model.nmos.cross_coupled_capacitance(gate, drain, source), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pair_at_no_swing_is_the_rest_value(swept_tables, corner):
+    sizes = committed_sizes()
+    model = corner_model(swept_tables, corner, sizes)
+    rest = model.pair_state(sizes.pair_width, sizes.tail_current)[3]
+    assert model.oscillating_capacitance(sizes.pair_width, sizes.tail_current, 0.0) == rest
+    small = model.oscillating_capacitance(sizes.pair_width, sizes.tail_current, 0.002)
+    assert small == pytest.approx(rest, rel=1e-3, abs=0)
+
+
+def test_varactor_at_no_swing_is_the_small_signal_value(swept_tables):
+    sizes = committed_sizes()
+    model = corner_model(swept_tables, "tt", sizes)
+    vtune = np.array([0.0, 0.6, 1.2])
+    omega = 2 * math.pi * sizes.frequency
+    small_signal = model.varactor_admittance(sizes, vtune, omega).imag / omega
+    averaged = model.oscillating_varactor_capacitance(sizes, vtune, omega, 0.0)
+    assert averaged == pytest.approx(small_signal, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("swing", [float("nan"), -0.1, float("inf")])
+def test_swing_that_is_not_a_peak_fails(swept_tables, swing):
+    sizes = committed_sizes()
+    model = corner_model(swept_tables, "tt", sizes)
+    with pytest.raises(DesignError, match="not a differential peak|not differential peaks"):
+        model.oscillating_capacitance(sizes.pair_width, sizes.tail_current, swing)
+    with pytest.raises(DesignError, match="not differential peaks"):
+        model.oscillating_varactor_capacitance(sizes, np.array([0.6]),
+                                               2 * math.pi * sizes.frequency, swing)
+
+
+# 0.1 mA in a 1600 um pair would put its sources above the swept 1 V of VSB.
+def test_swing_beyond_the_tables_fails(swept_tables):
+    model = corner_model(swept_tables, "ff_cold")
+    with pytest.raises(DesignError, match="above the swept VSB"):
+        model.oscillating_capacitance(WIDEST_PAIR * 4, 1e-4, 1.0)
+    assert model.oscillating_capacitance(WIDEST_PAIR * 4, 20e-3, 1.0) > 0
 
 
 # ---------------------------------------------------------------------------
@@ -169,6 +278,20 @@ BROKEN = [
      "sizes: spiral_node_ff must lie between 0 and node_capacitance_ff"),
     ("negative shunt",    edited(set_value("tank", "node_conductance_us", value=-1)), "tt",
      "sizes: node_conductance must be zero or positive"),
+    ("no routing",        edited(lambda data: data["tank"].pop("node_series_ohm")), "tt",
+     "sizes: missing or garbled entry .*'node_series_ohm'"),
+    ("routing as text",   edited(set_value("tank", "node_series_ohm", value="0.2 ohm")), "tt",
+     "sizes: missing or garbled entry"),
+    ("negative routing",  edited(set_value("tank", "node_series_ohm", value=-0.001)), "tt",
+     "sizes: node_series_ohm must be zero or positive"),
+    ("no parasitics",     edited(lambda data: data["tank"].pop("parasitic_node_ff")), "tt",
+     "sizes: missing or garbled entry .*'parasitic_node_ff'"),
+    ("negative parasitics", edited(set_value("tank", "parasitic_node_ff", value=-0.001)), "tt",
+     "sizes: parasitic_node_ff must lie between 0 and"),
+    ("parasitics past node", edited(lambda data: data["tank"].update(
+        parasitic_node_ff=data["tank"]["node_capacitance_ff"]
+        - data["tank"]["spiral_node_ff"] + 0.001)), "tt",
+     "sizes: parasitic_node_ff must lie between 0 and"),
     ("unknown corner",    edited(lambda data: None),                     "nokit",
      "no corner 'nokit'; known: tt, ss_hot, ff_cold"),
     ("missing limits",    edited(set_value("limits", value="signoff/absent.limits.toml")), "tt",
@@ -201,8 +324,11 @@ WIDE_PAIR    = 200.0        # um
 WIDEST_PAIR  = 400.0        # um, sources pass the swept VSB at ff_cold
 
 
-def corner_model(tables, corner):
-    return CoreModel(tables, corner_by_name(load_corners(LIMITS), corner), 0.13, [0.3])
+def corner_model(tables, corner, sizes=None):
+    if sizes is None:
+        return CoreModel(tables, corner_by_name(load_corners(LIMITS), corner), 0.13, [0.3])
+    return CoreModel(tables, corner_by_name(load_corners(LIMITS), corner), sizes.pair_length,
+                     [section.length for section in sizes.sections])
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -7,15 +7,18 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from chainsizer import equations
+from chainsizer.corners import corner_by_name, load_corners
 from chainsizer.measure import NEGR_COLUMNS, MeasureError, negr_figures, read_record
 from chainsizer.predict import load_sizes, predict
 from chainsizer.sizing import load_design
+from chainsizer.vco import CoreModel
 
 ROOT   = Path(__file__).resolve().parents[1]
 SIZES  = ROOT / "design" / "vco_sizes.json"
@@ -525,3 +528,175 @@ def test_routing_loss(sizes, prediction, routing_runs):
     assert simulated == pytest.approx(predicted, rel=ROUTING_TOLERANCE), (
         f"tune {tune:g}: {ROUTING_PROBE:g} ohm adds {simulated * 1e6:.1f} uS in simulation, "
         f"{predicted * 1e6:.1f} uS predicted")
+
+
+# ---------------------------------------------------------------------------
+# Capacitance in oscillation
+# ---------------------------------------------------------------------------
+# Each node is driven with a sine about VDD, and the current's component in
+# quadrature with the swing, over its last ten periods, gives the averaged
+# capacitance C = I_quadrature / (omega A / 2). Halving or doubling the
+# describing-function average is off by 50 % or more.
+
+DRIVE          = 10e9       # Hz
+DRIVE_PERIODS  = 10
+DRIVE_SAMPLES  = 4000
+PAIR_TOLERANCE = 0.03
+VARACTOR_TOLERANCE = 0.03
+SWING_TOLERANCE    = 0.25   # of the change from rest
+
+
+def quadrature_capacitance(path, amplitude):
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 100:
+        pytest.fail(f"{path}: expected columns time and ip, got shape {data.shape}")
+    time, current = data[:, 0], data[:, 1]
+    stop = time[-1]
+    grid = np.linspace(stop - DRIVE_PERIODS / DRIVE, stop, DRIVE_SAMPLES, endpoint=False)
+    sampled = np.interp(grid, time, current)
+    quadrature = 2 * np.mean(sampled * np.cos(2 * math.pi * DRIVE * grid))
+    return float(quadrature / (2 * math.pi * DRIVE * amplitude / 2))
+
+
+def drive_deck(title, circuit, stop, start):
+    return "\n".join([
+        f"* {title}",
+        f".lib cornerMOSlv.lib mos_{CORNER}",
+        ".lib cornerCAP.lib cap_typ",
+        ".lib cornerRES.lib res_typ",
+        f".temp {TEMPERATURE}",
+        *circuit,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran 0.5p {stop} {start}",
+        "let ip = -i(vp)",
+        "wrdata drive.txt ip",
+        "quit",
+        ".endc",
+        ".end",
+        ""])
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_quadrature_of_a_known_capacitor(tmp_path):
+    amplitude, capacitance = 1.0, 100e-15
+    time = np.linspace(0, 3e-9, 6001)
+    current = capacitance * 2 * math.pi * DRIVE * amplitude / 2 * np.cos(2 * math.pi * DRIVE * time)
+    current += 1e-3 * np.sin(2 * math.pi * DRIVE * time)
+    path = tmp_path / "drive.txt"
+    np.savetxt(path, np.column_stack([time, current]), header="time ip", comments="")
+    assert quadrature_capacitance(path, amplitude) == pytest.approx(capacitance, rel=1e-3,
+                                                                    abs=0)
+    path.write_text("time ip\n")
+    with pytest.raises(pytest.fail.Exception):
+        quadrature_capacitance(path, amplitude)
+
+
+@pytest.fixture(scope="module")
+def tt_model(swept_tables, sizes):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        corner = corner_by_name(load_corners("signoff/vco.limits.toml"), CORNER)
+    return CoreModel(swept_tables, corner, sizes.pair_length,
+                     [section.length for section in sizes.sections])
+
+
+# The swing of tt at tune 0 sets the top of the range. Away from it the
+# driven pair's capacitance moves more than the tables say, because the
+# pair's own source capacitance lets the common source lag the swing, which
+# the quasi-static solve of the source leaves out.
+@pytest.mark.parametrize("amplitude", [
+    pytest.param(0.6, marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="driven pair 79.7 fF against 89.4 fF from the tables (-11 %)")),
+    1.1,
+    pytest.param(1.4, marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="driven pair 101.7 fF against 94.3 fF from the tables (+8 %)")),
+])
+def test_pair_capacitance_in_oscillation(sizes, prediction, tt_model, amplitude,
+                                         tmp_path_factory):
+    vdd = prediction.vdd
+    device = (f"sg13_lv_nmos w={sizes.pair_width:g}u l={sizes.pair_length:g}u "
+              f"ng={sizes.pair_fingers}")
+    circuit = [f"xm1 outp outn tail 0 {device}",
+               f"xm2 outn outp tail 0 {device}",
+               f"itail tail 0 {sizes.tail_current:g}",
+               f"vp outp 0 dc {vdd:g} sin({vdd:g} {amplitude / 2:g} {DRIVE:g})",
+               f"vn outn 0 dc {vdd:g} sin({vdd:g} {-amplitude / 2:g} {DRIVE:g})"]
+    folder = tmp_path_factory.mktemp(f"pair_{amplitude:g}")
+    run_deck(folder, drive_deck(f"pair driven at {amplitude:g} V", circuit, "3n", "0"))
+    simulated = quadrature_capacitance(folder / "drive.txt", amplitude)
+    predicted = tt_model.oscillating_capacitance(sizes.pair_width, sizes.tail_current,
+                                                 amplitude)
+    assert simulated == pytest.approx(predicted, rel=PAIR_TOLERANCE, abs=0), (
+        f"{amplitude:g} V: driven pair {simulated * 1e15:.2f} fF, tables "
+        f"{predicted * 1e15:.2f} fF")
+
+
+# The gate settles through its bias resistor for 20 ns before the count.
+VARACTOR_SECTIONS = (0, 2)
+VARACTOR_SWINGS   = (0.02, 1.0)
+
+
+@pytest.fixture(scope="module")
+def varactor_runs(sizes, prediction, tt_model, tmp_path_factory):
+    """Driven and tabulated capacitance of sections 1 and 3 at tune 0.5, F."""
+    vdd, tune = prediction.vdd, 0.5
+    varactor = CORE.parent / "vco_varactor.spice"
+    if not varactor.is_file():
+        pytest.fail(f"no {varactor}, run `make schematic netlists` first")
+    resistor = re.search(r"^XRG1P\s+\S+\s+\S+\s+\S+\s+rppd\s+(.*)$",
+                         CORE.read_text(), re.MULTILINE)
+    if resistor is None:
+        pytest.fail(f"{CORE} holds no XRG1P rppd gate resistor")
+    omega = 2 * math.pi * DRIVE
+    figures = {}
+    for index in VARACTOR_SECTIONS:
+        section = sizes.sections[index]
+        one = replace(sizes, sections=[section])
+        for amplitude in VARACTOR_SWINGS:
+            circuit = [varactor.read_text(),
+                       "xvar g vtune vdd 0 vco_varactor",
+                       f"xcc g outp cap_cmim w={section.coupling_side:g}e-6 "
+                       f"l={section.coupling_side:g}e-6",
+                       f"xrg g vg 0 rppd {resistor.group(1)}",
+                       f"vvg vg 0 dc {section.gate_bias:g}",
+                       f"vtune vtune 0 dc {tune * vdd:g}",
+                       f"vdd vdd 0 dc {vdd:g}",
+                       f"vp outp 0 dc {vdd:g} sin({vdd:g} {amplitude / 2:g} {DRIVE:g})"]
+            folder = tmp_path_factory.mktemp(f"varactor{index}_{amplitude:g}")
+            run_deck(folder, drive_deck(f"varactor section driven at {amplitude:g} V",
+                                        circuit, "30n", "20n"))
+            simulated = quadrature_capacitance(folder / "drive.txt", amplitude)
+            predicted = float(tt_model.oscillating_varactor_capacitance(
+                one, np.array([tune * vdd]), omega, amplitude)[0])
+            figures[index, amplitude] = simulated, predicted
+    return figures
+
+
+@pytest.mark.parametrize("index, amplitude", [
+    (0, 0.02),
+    (0, 1.0),
+    pytest.param(2, 0.02, marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="section 3 at rest: driven 25.46 fF against 24.65 fF from the tables "
+               "(-3.2 %)")),
+    (2, 1.0),
+], ids=["section 1 at rest", "section 1 at 1 V", "section 3 at rest", "section 3 at 1 V"])
+def test_varactor_capacitance_in_oscillation(varactor_runs, index, amplitude):
+    simulated, predicted = varactor_runs[index, amplitude]
+    assert simulated == pytest.approx(predicted, rel=VARACTOR_TOLERANCE, abs=0), (
+        f"section {index + 1} at {amplitude:g} V: driven {simulated * 1e15:.2f} fF, "
+        f"tables {predicted * 1e15:.2f} fF")
+
+
+@pytest.mark.parametrize("index", VARACTOR_SECTIONS, ids=["section 1", "section 3"])
+def test_varactor_swing_in_oscillation(varactor_runs, index):
+    low, high = VARACTOR_SWINGS
+    simulated = varactor_runs[index, high][0] - varactor_runs[index, low][0]
+    predicted = varactor_runs[index, high][1] - varactor_runs[index, low][1]
+    assert simulated == pytest.approx(predicted, rel=SWING_TOLERANCE, abs=0), (
+        f"section {index + 1}: the swing moves it {simulated * 1e15:+.2f} fF driven, "
+        f"{predicted * 1e15:+.2f} fF from the tables")

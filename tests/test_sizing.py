@@ -111,17 +111,23 @@ def test_committed_sizes_follow_the_inputs(flow, sized):
     sizes = chosen.sizes
     design = flow.design
 
-    # node capacitance holds the 15 fF load and the spiral's shunt
+    # node capacitance holds the 15 fF load, the layout parasitics and the
+    # spiral's shunt, and the routing resistance is carried beside it
     load = design["load"]
+    parasitics = design["parasitics"]
     assert load["output_ff"] == 15
     geometry = Geometry(sizes.spiral["w_um"], sizes.spiral["s_um"], sizes.spiral["d_um"],
                         sizes.spiral["turns"])
     spiral = Spiral(geometry, read_itf(), sizes.frequency)
     shunt = spiral.node_admittance(sizes.frequency)
     assert sizes.node_capacitance == pytest.approx(
-        (load["output_ff"] + load["wiring_ff"]) * 1e-15
-        + shunt.imag / (2 * math.pi * sizes.frequency))
-    assert sizes.spiral_capacitance == pytest.approx(shunt.imag / (2 * math.pi * sizes.frequency))
+        (load["output_ff"] + parasitics["node_capacitance_ff"]) * 1e-15
+        + shunt.imag / (2 * math.pi * sizes.frequency), abs=0)
+    assert sizes.parasitic_capacitance == pytest.approx(
+        parasitics["node_capacitance_ff"] * 1e-15, abs=0)
+    assert sizes.series_resistance == parasitics["node_series_ohm"]
+    assert sizes.spiral_capacitance == pytest.approx(
+        shunt.imag / (2 * math.pi * sizes.frequency), abs=0)
     assert sizes.node_conductance == pytest.approx(shunt.real)
 
     # L at tt and Q at every corner from the spiral model
@@ -310,7 +316,7 @@ class StubModel:
     def __init__(self, alpha):
         self.alpha = alpha
 
-    def evaluate(self, sizes, amplitude_at=()):
+    def evaluate(self, sizes, amplitude_at=(), oscillating=True):
         return SimpleNamespace(alpha=np.array([self.alpha + 1.0, self.alpha, self.alpha + 0.5]))
 
 
@@ -444,8 +450,28 @@ BROKEN = [
      "amplitude.margin: expected a number"),
     ("zero",             put("pair", "length_um", 0),
      "pair.length_um: must be positive"),
-    ("negative",         put("load", "wiring_ff", -20),
-     "load.wiring_ff: must be positive"),
+    ("negative",         put("parasitics", "node_capacitance_ff", -45),
+     "parasitics.node_capacitance_ff: must be positive"),
+    ("no parasitics",    lambda data: data.pop("parasitics"),
+     "parasitics: missing"),
+    ("parasitics text",  lambda data: data.update(parasitics="45 fF"),
+     "parasitics: expected a mapping"),
+    ("series as text",   put("parasitics", "node_series_ohm", "0.2 ohm"),
+     "parasitics.node_series_ohm: expected a number"),
+    ("series just under zero", put("parasitics", "node_series_ohm", -0.001),
+     "parasitics.node_series_ohm: must be positive"),
+    ("series nan",       put("parasitics", "node_series_ohm", float("nan")),
+     "parasitics.node_series_ohm: expected a number, got nan"),
+    ("no series",        drop("parasitics", "node_series_ohm"),
+     "parasitics.node_series_ohm: missing"),
+    ("no source",        drop("parasitics", "source"),
+     "parasitics.source: missing"),
+    ("blank source",     put("parasitics", "source", "  "),
+     "parasitics.source: empty"),
+    ("source a number",  put("parasitics", "source", 3),
+     "parasitics.source: expected str"),
+    ("old wiring key",   put("load", "wiring_ff", 20),
+     "load: unknown key 'wiring_ff'"),
     ("negative in list", put("tank", "spirals", [SPIRAL, dict(SPIRAL, w_um=-6.0)]),
      r"tank.spirals\[1\].w_um: must be positive"),
     ("zero whole",       put("tail", "mirror_ratio", 0),
@@ -490,6 +516,18 @@ def test_broken_design(tmp_path, change, message):
     change(data)
     with pytest.raises(DesignError, match=message):
         load_design(write(tmp_path, data))
+
+
+def test_parasitics_at_zero(tmp_path):
+    data = committed_data()
+    data["parasitics"].update(node_capacitance_ff=0, node_series_ohm=0)
+    parasitics = load_design(write(tmp_path, data))["parasitics"]
+    assert parasitics["node_capacitance_ff"] == 0 and parasitics["node_series_ohm"] == 0
+
+
+def test_parasitics_are_named_as_an_estimate():
+    source = load_design(DESIGN)["parasitics"]["source"]
+    assert "estimate" in source and "not a measurement" in source
 
 
 def test_missing_design_file(tmp_path):
@@ -607,16 +645,45 @@ def test_gate_bias_branches_come_out_of_the_power_budget(flow):
 
 
 # ---------------------------------------------------------------------------
-# Window without the wiring estimate
+# Window without the layout parasitics
 # ---------------------------------------------------------------------------
 
-def test_window_bottom_holds_without_wiring(flow, baseline):
+def test_window_bottom_holds_without_parasitics(flow, baseline):
     candidate = committed_candidate()
     flow.check(candidate)
     lowest = flow.f_low + 0.5 * flow.design["frequency"]["low_margin_ghz"] * 1e9
     assert candidate.schematic.f_min <= lowest
-    # the wiring only lowers the range
+    # the parasitics only lower the range
     assert candidate.schematic.f_min > candidate.results["tt"].f_min
+
+
+# ---------------------------------------------------------------------------
+# Routing resistance and the swing in sizing
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("resistance, fails", [(0.0, False), (0.6, True)],
+                         ids=["without routing", "0.6 ohm"])
+def test_routing_resistance_counts_in_start_up(flow, baseline, resistance, fails):
+    # The committed design has alpha 2.26 at ss_hot against 2.21 needed, and
+    # 0.6 ohm a node in place of 0.2 ohm takes more than that margin.
+    sizes = committed_candidate().sizes
+    sizes.series_resistance = resistance
+    ratio, corner = flow.worst_alpha(sizes)
+    committed = min(result.alpha.min() for result in baseline.values()) / flow.alpha_needed
+    if fails:
+        assert ratio < 1 < committed
+    else:
+        assert ratio > committed
+
+
+def test_top_of_the_window_is_set_in_oscillation(flow, baseline):
+    typical = baseline["tt"]
+    index = int(np.argmin(typical.tune))
+    # the swing lowers the top of the range, which the fixed capacitor absorbs
+    assert typical.frequency[index] < typical.small_signal_frequency[index]
+    assert typical.oscillating_capacitance[index] > typical.capacitance[index]
+    rest_of_margin = 0.5 * flow.design["frequency"]["high_margin_ghz"] * 1e9
+    assert typical.f_max >= flow.f_high - rest_of_margin
 
 
 @pytest.mark.parametrize("current_ua, fails", [(250.0, False), (256.0, True)],

@@ -11,7 +11,7 @@ limits: signoff/vco.limits.toml
 
 power:
   limit_mw:         1.8
-  design_mw:        1.59        # at rest, eq. 1 at the highest supply of the corners
+  design_mw:        1.56        # at rest, eq. 1 at the highest supply of the corners
   oscillation_rise: 1.10        # supply current in oscillation over rest, ff_cold
 
 frequency:
@@ -19,7 +19,7 @@ frequency:
   low_ghz:          9.5
   high_ghz:         10.5
   low_margin_ghz:   0.15        # below the window at tt
-  high_margin_ghz:  0.5
+  high_margin_ghz:  0.3
   span_ghz:         0.8
   span_margin_ghz:  0.1
 
@@ -42,7 +42,13 @@ tank:
 
 load:
   output_ff:        15          # LO buffer input with its wiring, each output
-  wiring_ff:        20          # per node
+
+parasitics:
+  node_capacitance_ff: 45
+  node_series_ohm:     0.2
+  source: >-
+    Floorplan estimate of the chainsizer architecture, section 11, and not a
+    measurement. No extraction of the drawn core has been read yet.
 
 pair:
   length_um:        0.13
@@ -51,7 +57,7 @@ pair:
   room_share:       0.5         # of the width between start-up and the fixed cap's room
 
 tail:
-  length_um:        0.5
+  length_um:        1.0
   mirror_ratio:     20
   reference_fingers: 2
   gm_over_id:       8.0         # S/A at tt, sets the tail width

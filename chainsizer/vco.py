@@ -305,8 +305,8 @@ class CoreModel:
     def node_capacitance(self, sizes, tune):
         """Capacitance of a tank node over tune (fractions of VDD) and the
         loss beside it: pair, fixed cap_cmim, varactor sections and the
-        lumped load, wiring and spiral, whose oxide and substrate add to the
-        varactor's loss."""
+        lumped load, layout parasitics and spiral, whose oxide and substrate
+        add to the varactor's loss."""
         omega = 2 * math.pi * sizes.frequency
         pair = self.pair_state(sizes.pair_width, sizes.tail_current)[3]
         fixed = 2 * self.mim.capacitance(sizes.fixed_side, sizes.fixed_side)

@@ -253,7 +253,7 @@ def move_span(flow, results, step):
 
 
 def move_window_low(flow, results, step):
-    # the bottom of the window is held without the wiring estimate
+    # the bottom of the window is held without the layout parasitics
     candidate = committed_candidate()
     flow.check(candidate)
     half_margin = 0.5 * flow.design["frequency"]["low_margin_ghz"] * 1e9

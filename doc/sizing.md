@@ -23,17 +23,17 @@ The steps of the flow are listed in the following table.
 | Step | Source | Result |
 |---|---|---|
 | Bias | eq. 1 at the highest supply of the corners (1.32 V) | tail and reference currents |
-| Tail mirror | gm/ID of the tail at l 0.5 um, tt | finger width of the tail and reference |
+| Tail mirror | gm/ID of the tail at l 1.0 um, tt | finger width of the tail and reference |
 | Gate bias | taps of an rppd string at whole multiples of one voltage, fed by a copy of the reference current, bypassed for a 12.5 kHz pole | NMOS copy, PMOS mirror, rppd unit and bypass cap_cmim |
 | Pair at rest | gm/ID tables with VGS = VDS = VDD - Vs and VSB = Vs | tail node, gm, gds and node capacitance at each corner |
 | Spiral | lumped model of the inductor3 geometry at 10 GHz, each corner's temperature and tm2_scale | L, Q and the shunt capacitance and conductance per node |
-| Tank loss | eq. 3 with L and Q of the spiral | Rs of the half circuit at each corner |
-| Resonance | eq. 5 and its inverse at the tt window ends with their margins | node capacitance at the top and bottom of the range |
-| Varactor | capacitance tables behind the coupling cap_cmim | section width, so that the tt window, without the wiring estimate at its bottom, and every corner's span are covered |
+| Tank loss | eq. 3 with L and Q of the spiral, and the layout's routing resistance as r (omega C)^2 | Rs of the half circuit and the routing's conductance at each corner |
+| Swing | describing function of the pair's large-signal current from the tables | amplitude at every tuning point of each corner |
+| Resonance | eq. 5 and its inverse at the tt window ends with their margins, on the node capacitance in oscillation | node capacitance at the top and bottom of the range |
+| Varactor | capacitance tables behind the coupling cap_cmim, averaged over the swing | section width, so that the tt window, without the layout parasitics at its bottom, and every corner's span are covered |
 | Fixed capacitor | node capacitance at the top less pair, varactor and the rest | side of the fixed cap_cmim |
-| Start-up | eq. 6 at the lowest small-signal resonance of each corner, varactor and spiral shunt loss included | narrowest pair that meets alpha, and the widest that leaves room for the fixed capacitor |
+| Start-up | eq. 6 at the lowest small-signal resonance of each corner, with the varactor, spiral shunt and routing loss | narrowest pair that meets alpha, and the widest that leaves room for the fixed capacitor |
 | Width | the pair centred between those two widths, in whole fingers | W and ng of the pair |
-| Swing | describing function of the pair's large-signal current from the tables | amplitude at tune 0, 0.5 and 1 of each corner |
 | Noise | eq. 8, eq. 9 and eq. 10 at tt, mid tuning | phase noise at 1 MHz and both figures of merit |
 
 The flow is run for every spiral geometry in the design file. Candidates that meet
@@ -42,6 +42,37 @@ alpha to its requirement over corners and tuning, and the first whose full
 check passes is chosen. When no candidate passes, the flow stops with "no
 solution", names the quantity and the shortfall of the nearest candidate, and
 writes nothing.
+
+Alpha is a small-signal figure and is taken on the small-signal capacitance,
+as the negr bench measures it. The frequency of eq. 5 is taken in oscillation.
+At each tuning point the predicted swing is applied to the pair and to every
+varactor section, and each capacitance is replaced by its describing-function
+average, the cos^2-weighted mean (1/pi) of C(theta) cos^2(theta) over one
+period. This is the capacitance that the fundamental of C(v) dv/dt sees.
+
+- The pair's node carries the drain of one device and the gate of the other.
+  At each phase the common source is solved as in the amplitude's describing
+  function, and the drain share (cdd, cdg, cjd and two gate-drain overlaps)
+  and the gate share (cgg, cgd, two gate-drain overlaps and the gate-source
+  overlap) are read from the tables at that device's own voltages.
+- Each varactor gate follows its node through the divider of the coupling
+  cap and the section's averaged capacitance, found in three passes. Where
+  the gate leaves the swept 0 V to 1 V of bias, the excess is moved onto
+  VTUNE with the opposite sign, which neglects the body effect of that excess.
+
+The averaging moves the pair's capacitance by about 1 fF a node and the
+varactor's by up to 13 fF a node at mid tuning, so most of the shift from the
+small-signal frequency comes from the varactor. The sizing searches hold the
+swing of their first trial, because the fixed capacitor pins the top and the
+bottom of the tt range, and the finished design is checked with the swing
+computed afresh at every point. The flow takes about 40 s where it took 4 s.
+
+The layout's series resistance between the spiral's feed and the rest of
+the node is counted as a parallel conductance r (omega C')^2, with C' the
+node capacitance less the spiral's own shunt share, at the small-signal
+resonance. At resonance that is close to adding r to the spiral's series
+loss. It is part of the node loss in alpha, in the amplitude and in
+`chainsizer predict` alike.
 
 ## 2. Device tables
 
@@ -78,19 +109,31 @@ following table.
 
 | Input | Value | Reason |
 |---|---|---|
-| design_mw | 1.59 mW at rest | times oscillation_rise stays near 1.75 mW at 1.32 V, under the 1.8 mW limit |
+| design_mw | 1.56 mW at rest | the mismatch spread of power at ff_cold stays under the 1.8 mW limit (section 7) |
 | oscillation_rise | 1.10 | supply current in oscillation over rest with the long-channel tail |
 | low_margin_ghz | 0.15 GHz | below 9.5 GHz at tt |
-| high_margin_ghz | 0.5 GHz | above 10.5 GHz at tt, because the oscillating core runs about 3 % under eq. 5 there (section 6) |
+| high_margin_ghz | 0.3 GHz | above 10.5 GHz at tt, because eq. 5 in oscillation still runs about 1 % above the oscillating core at tune 0 (section 6) |
 | span_margin_ghz | 0.1 GHz | over the 0.8 GHz span at every corner |
 | corner_margin, varactor_margin | 1.05 each | alpha of 2.21 is asked of the model at every corner |
 | amplitude margin | 1.2 | 0.48 V differential peak is asked of the model |
 | spirals | w 5 um to 10 um, d 170 um to 190 um, two turns, s 5 um beside lines over 5 um and 2.1 um otherwise | the range of inductor3 geometries that has passed the kit's DRC and LVS |
-| output_ff, wiring_ff | 15 fF, 20 fF per node | LO buffer input with its wiring, and an estimate of the core's wiring, which the schematic does not draw |
+| output_ff | 15 fF per node | LO buffer input with its wiring |
+| parasitics | 45 fF and 0.2 ohm per node | layout capacitance and routing resistance beyond the schematic's devices (see below) |
+| tail length_um | 1.0 um, tail and reference | mismatch of the mirror, which sets the spread of power |
 | gate_bias_v | 0.1 V, 0.3 V, 0.5 V | three varactor sections whose capacitance steps fall inside 0 V to 1.08 V at every corner |
 | coupling_ratio | 8 | coupling cap over the section's largest capacitance at tt |
 | bias_resistance_kohm | 7.5 kohm | rppd from each varactor gate to its bias, low for its noise, which frequency-modulates the tank |
 | gate_bias | 0.125 uA string, PMOS mirror ratio 48, l 1 um, rppd 0.5 um wide, bypass pole 12.5 kHz, squares up to 60 um | the gate-bias network from IBIAS, set by its noise at 1 MHz (doc/vco_core.md, sections 4 and 7) |
+
+The parasitics section of design/vco.yaml names the capacitance and the
+series resistance that the layout adds to each tank node, and the run that
+measured them. The tool refuses a design file without it, with a negative or
+non-numeric figure, or with an empty source. The figures committed now are
+the floorplan estimate of the chainsizer architecture (section 11), and the
+file says so. They are not a measurement, and no extraction of the drawn core
+has been read into them. They must be replaced by the figures of the
+project's extraction of vco_core, with the command and commit that produced
+them, and the sizing rerun.
 
 The spiral's L, Q and shunt elements come from its lumped model at each
 corner. The channel resistance of a real varactor is carried only as the
@@ -99,50 +142,59 @@ thousands at 10 GHz.
 
 ## 4. Sizes
 
-The sizes below were written by `make size` at commit 48d9970 and are the
-committed design/vco_sizes.json. The flow chose the spiral of w 10 um and
-d 190 um, with an alpha margin of 1.154 over 1.128 for d 180 um and 1.020 for
-w 7 um, because the wider line has the lowest loss for nearly the same
-inductance. The 6.5 um, 6 um and 5 um lines have no solution (alpha 1.94 to
-2.20 at ss_hot with the widest pair that leaves room for the fixed
-capacitor, where 2.21 is needed).
+The sizes below were written by `make design` on the design file of this
+revision and are the committed design/vco_sizes.json. The flow chose the
+spiral of w 10 um and d 190 um, with an alpha margin of 1.025 over 1.007 for
+d 180 um. Every other spiral has no solution (alpha 1.58 to 2.20 at ss_hot
+with the widest pair that leaves room for the fixed capacitor, where 2.21 is
+needed).
 
 | Device | Size |
 |---|---|
 | Spiral | inductor3, w 10 um, s 5 um, d 190 um, two turns (1.779 nH, Q 18.74 at tt, 13.26 at ss_hot, 26.82 at ff_cold) |
-| Pair, each device | w 34 um, l 0.13 um, ng 8 |
-| Tail | w 68 um, l 0.5 um, ng 40 |
-| Reference | w 3.4 um, l 0.5 um, ng 2 |
-| Varactor sections, each node | three of w 17.55 um, l 0.3 um, ng 9, at gate bias 0.1 V, 0.3 V and 0.5 V |
-| Coupling cap_cmim | 18.48 um, 18.44 um and 18.22 um a side (515 fF, 513 fF and 501 fF at tt) |
-| Fixed cap_cmim | 3.38 um a side (17.7 fF at tt) |
+| Pair, each device | w 32.8 um, l 0.13 um, ng 8 |
+| Tail | w 124 um, l 1.0 um, ng 40 |
+| Reference | w 6.2 um, l 1.0 um, ng 2 |
+| Varactor sections, each node | three of w 20.9 um, l 0.3 um, ng 11, at gate bias 0.1 V, 0.3 V and 0.5 V |
+| Coupling cap_cmim | 20.18 um, 20.12 um and 19.88 um a side (614 fF, 610 fF and 596 fF at tt) |
+| Fixed cap_cmim | 1.80 um a side (5.15 fF at tt) |
 | Gate resistors | rppd of 7.5 kohm (w 0.5 um, l 14.32 um), one to each varactor gate |
-| Gate-bias network | five rppd units of 800 kohm (l 1556.65 um), NMOS copy w 0.51 um, PMOS mirror 48 to 1, bypass 3, 1 and 1 squares |
-| Bias currents | tail 1141.4 uA, reference 57.1 uA, gate bias 6.1 uA |
+| Gate-bias network | five rppd units of 800 kohm (l 1556.65 um), NMOS copy w 0.64 um, PMOS mirror 48 to 1, bypass 3, 1 and 1 squares |
+| Bias currents | tail 1119.7 uA, reference 56.0 uA, gate bias 6.1 uA |
+
+Each change of inputs moved the sizes as listed in the following table. Each
+row is a run of `chainsizer size` on the swept tables of this worktree.
+
+| Inputs | Pair | Tail, reference | Fixed cap_cmim | Varactor, coupling caps |
+|---|---|---|---|---|
+| before: 20 fF wiring, small-signal eq. 5, 0.5 GHz top margin, tail l 0.5 um, 1.59 mW | 34.0 um | 68 um and 3.4 um, l 0.5 um | 3.38 um (17.7 fF) | 17.55 um, 18.22 um to 18.48 um |
+| previous tool with 45 fF wiring | 28.8 um | unchanged | 1.89 um | 21.45 um, 20.15 um to 20.44 um |
+| 45 fF and 0.2 ohm, eq. 5 in oscillation, 0.5 GHz top margin | no solution: pair gm, alpha 2.20 after rounding where 2.21 is needed | | | |
+| as above with a 0.3 GHz top margin | 32.0 um | unchanged | 1.97 um (6.1 fF) | 20.9 um, 19.88 um to 20.18 um |
+| as above with the tail at l 1.0 um and 1.56 mW (committed) | 32.8 um | 124 um and 6.2 um, l 1.0 um | 1.80 um (5.15 fF) | 20.9 um, 19.88 um to 20.18 um |
 
 The tool's prediction at each corner is given in the following table, from
-the same run. Amplitude is the differential peak at tune 0.5, and alpha is the
-lowest over the tuning range.
+the same run. It carries the 45 fF and 0.2 ohm of layout parasitics.
+Amplitude is the differential peak at tune 0.5, and alpha is the lowest over
+the tuning range.
 
 | Corner | f_min (GHz) | f_max (GHz) | Span (GHz) | Centre (GHz) | Lowest alpha | Amplitude (V) |
 |---|---|---|---|---|---|---|
-| tt | 9.048 | 10.998 | 1.950 | 10.023 | 3.69 | 1.122 |
-| ss_hot | 9.164 | 11.021 | 1.856 | 10.093 | 2.54 | 0.887 |
-| ff_cold | 8.960 | 10.942 | 1.982 | 9.951 | 5.12 | 1.388 |
+| tt | 8.742 | 10.800 | 2.059 | 9.771 | 3.23 | 1.020 |
+| ss_hot | 8.904 | 10.900 | 1.996 | 9.902 | 2.26 | 0.819 |
+| ff_cold | 8.599 | 10.656 | 2.057 | 9.628 | 4.41 | 1.239 |
 
-The window at tt must also hold without the 20 fF wiring estimate, because
-the schematic carries none. The flow sets the top of the range with the
-estimate and reaches the bottom without it. Without it the tt range is
-predicted at 9.322 GHz to 11.500 GHz.
+The window at tt must also hold without the parasitics, because the
+schematic carries none. The flow sets the top of the range with them and
+reaches the bottom without them. Without them the tt range is predicted at
+9.335 GHz to 11.903 GHz. The fixed capacitor is 0.66 um over the smallest
+cap_cmim side of 1.14 um, and each further fF of layout capacitance a node
+takes about 0.5 fF of it (two plates of the differential cap per node).
 
-At tt and mid tuning the report gives a loaded Q of 10.20, a Leeson phase noise
-of -107.9 dBc/Hz at 1 MHz with a noise factor of 2, a FOM of -186.6 dBc/Hz and
-a FOM_T of -192.1 dBc/Hz. These are the tool's estimates with an assumed noise
-factor. The noise bench gives -105.6 dBc/Hz at tt with the simulated noise
-factor of 7.1 (doc/vco_core.md, section 7).
-Each node holds 46.3 fF besides the pair, the varactor and the fixed
-capacitor: the 15 fF load, 20 fF of wiring and 11.3 fF of the spiral's shunt
-elements.
+At tt and mid tuning the report gives a loaded Q of 10.11, a Leeson phase
+noise of -107.5 dBc/Hz at 1 MHz with a noise factor of 2, a FOM of
+-186.0 dBc/Hz and a FOM_T of -192.3 dBc/Hz. These are the tool's estimates
+with an assumed noise factor.
 
 ## 5. Paper figures
 
@@ -163,40 +215,92 @@ paper's figure.
 
 Each kind of figure that the tool reports is compared at one point with a
 direct ngspice run or a hand calculation by the unit tests. The comparisons
-are listed in the following table, with the test that makes each one at
-commit ba9829e.
+are listed in the following table. The figures are from the committed sizes.
 
 | Figure | Tool | Second figure | Test |
 |---|---|---|---|
 | gm/ID lookup, tt nmos between grid points | ids +0.68 %, gm +0.23 %, gds +0.15 % | direct operating point | tests/test_gmid.py |
-| Pair node capacitance, tt, 40 um | -0.91 % | AC run of the cross-coupled pair, 112.0 fF | tests/test_gmid.py |
+| Pair node capacitance at rest, tt, 40 um | -0.91 % | AC run of the cross-coupled pair, 112.0 fF | tests/test_gmid.py |
+| Pair capacitance in oscillation, tt, 1.1 V swing | 92.51 fF | pair driven by a differential sine, 92.74 fF | tests/test_prediction_sim.py |
+| Pair capacitance in oscillation, tt, 0.6 V and 1.4 V | 89.4 fF and 94.3 fF | driven pair, 79.7 fF and 101.7 fF | tests/test_prediction_sim.py, listed misses |
+| Varactor section in oscillation, tt, tune 0.5, 1 V swing, change from rest | within 25 % of the driven section (-3.5 fF against -3.8 fF for section 1) | section driven by a sine behind its coupling cap | tests/test_prediction_sim.py |
+| Varactor section 3 at rest, tt, tune 0.5 | 24.65 fF | driven section, 25.46 fF | tests/test_prediction_sim.py, a listed miss at 3 % |
+| Routing loss, 0.6 ohm, tt, tune 0.5, core without its pair | 107.8 uS | AC run of the core with and without the resistors, 110.2 uS | tests/test_prediction_sim.py |
+| Routing loss, 0.6 ohm, ff_cold, tune 0.5 | r (omega C')^2 | r C'^2 / (L C) by hand, within 2 % | tests/test_predict.py |
 | Pair gm - gds, tt, 40 um | +0.86 % | AC run of the pair, 5.71 mS | tests/test_gmid.py |
 | Eq. 4 | 0.441 V | ideal-switch transient, 0.4408 V | tests/test_eq4_switch.py |
 | Describing-function amplitude, 200 um pair, Rp_half 350 ohm | 0.515 V at tt | eq. 4, 0.524 V | tests/test_predict.py |
-| f at tune 1, tt | 9.048 GHz | transient of the netlisted core, 9.015 GHz | tests/test_prediction_sim.py |
-| f at tune 0, tt | 10.998 GHz | transient of the netlisted core, 10.653 GHz | tests/test_prediction_sim.py, a listed miss |
-| Amplitude at tune 1, tt | 1.077 V | transient of the netlisted core, 1.094 V | tests/test_prediction_sim.py |
-| alpha at tune 0.5, tt | 5.23 | AC run of the core with IBIAS on and off, 5.05 | tests/test_prediction_sim.py |
-| Tank Q at tune 0.5, tt, without the pair | 18.23 | AC run of the core without its pair, 17.88 | tests/test_prediction_sim.py |
+| f at tune 0, tt | 10.800 GHz | transient of the netlisted core, 10.689 GHz (+1.04 %) | tests/test_prediction_sim.py, a listed miss at 1 % |
+| f at tune 0.5 and 1, tt | 9.994 GHz and 8.742 GHz | transient of the netlisted core, within 1 % | tests/test_prediction_sim.py |
+| Amplitude at tune 1, tt | 0.820 V | transient of the netlisted core, 0.939 V (-12.8 %) | tests/test_prediction_sim.py, a listed miss at 10 % |
+| alpha at tune 0.5, tt | from the prediction | AC run of the core with IBIAS on and off, within 10 % | tests/test_prediction_sim.py |
+| Tank Q at tune 0.5, tt, without the pair | from the prediction | AC run of the core without its pair, within 10 % | tests/test_prediction_sim.py |
 | Gate-bias taps, tt | 0.1, 0.3 and 0.5 V | operating point of vco_bias, within 3 % | tests/test_schematic.py |
 | Bypass poles, tt | nodal calculation of the string | AC run of vco_bias, within 5 % | tests/test_schematic.py |
 
 The transient and AC runs of the core use the netlist that xschem writes from
 the core's schematic, with the kit's devices, the project's inductor3
-subcircuit for the spiral, and ideal capacitors for the 15 fF load and the
-20 fF wiring estimate per node. With eq. 5 on small-signal capacitance, the
-tool puts the top of the tt range 3.2 % above the oscillating core, while the
-bottom agrees within 0.4 %. Without the wiring capacitors, the negr bench puts
-the small-signal resonance at tune 0 1.6 % under the tool's, and the tuning
-bench puts the oscillation a further 2.1 % under that. The test that holds the
-top edge to 1 % stays in as a listed miss, and the design carries the shift as
-the wider margin above the window.
+subcircuit for the spiral, and ideal elements for the layout parasitics: the
+spiral's two ends are moved behind a 0.2 ohm resistor to each node, and
+45 fF and the 15 fF load sit on each node. A resistor of 0 ohm is never
+placed, because ngspice then leaves the node admittance with a few bits of
+resolution.
+
+Eq. 5 on the capacitance in oscillation follows the oscillating core at
+mid tuning and at tune 1, where the varactor's swing moves the frequency by
+-2 % and +0.6 %. At tune 0 it stays 1.04 % high. About 0.8 % of that is a
+small-signal difference, since the AC resonance of the core at tune 0 already
+sits under the tool's, and the high margin of 0.3 GHz carries it.
+
+The pair's average matches the driven pair at the 1.1 V swing of tt at tune 0,
+which sets the top of the range. Away from it the driven pair moves more,
+because its own source capacitance lets the common source lag the swing,
+while the tables solve the source quasi-statically.
 
 The describing function treats the tail as an ideal current source and reads
 the pair's current quasi-statically from the tables. It over-predicts the
-amplitude where the tail leaves saturation, by 29 % at ff_cold and tune 0
-(1.95 V against 1.51 V in the sign-off's startup bench). Near start-up the
-slope of the tabulated current between grid points differs from the
-tabulated gm - gds, so an amplitude close to start-up is not reliable, and
-the amplitude is returned as zero wherever the tank's loss reaches gm - gds.
-The designs sized here run at an alpha above 2.
+amplitude where the tail leaves saturation. Near start-up the slope of the
+tabulated current between grid points differs from the tabulated gm - gds,
+so an amplitude close to start-up is not reliable, and the amplitude is
+returned as zero wherever the tank's loss reaches gm - gds. The tool takes
+the spiral's Q at 10 GHz for every tuning point. At 8.74 GHz the model's
+series loss is about 5 % lower, so the predicted amplitude at tune 1 is low.
+
+## 7. Runs on the schematic
+
+The committed sizes were run on the schematic with `signoff sim`, after
+`make design` and `make schematic netlists`, on one worktree at two cores.
+The schematic carries no layout parasitics, so these runs show the core
+without its 45 fF and 0.2 ohm a node. No run on an extracted netlist was
+made. The runs are listed in the following table.
+
+| Run | Command |
+|---|---|
+| rows | `signoff sim signoff/vco.toml startup tuning negr --schematic --corner tt,ss_hot,ff_cold --samples 0 -j 2` |
+| power under mismatch | `signoff sim signoff/vco.toml startup --schematic --corner ff_cold --samples 20 -j 2` |
+| mismatch at tt | `signoff sim signoff/vco.toml startup negr --schematic --corner tt --samples 20 -j 2` |
+
+The binding figures of those runs are given in the following table. Alpha and
+amplitude are the least over tune 0, 0.5 and 1, and power the largest.
+
+| Corner | Least alpha | Largest power (mW) | f_min (GHz) | f_max (GHz) | Span (GHz) | Least amplitude (V) | f0_error (%) | alpha_error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.697 (tune 1) | 1.491 | 9.299 | 11.719 | 2.420 | 0.937 | 7.02 | 14.2 |
+| ss_hot | 2.571 (tune 1) | 1.289 | 9.590 | 11.952 | 2.362 | 0.848 | 8.07 | 14.8 |
+| ff_cold | 5.076 (tune 1) | 1.719 | 9.036 | 11.440 | 2.404 | 1.016 | 5.96 | 13.9 |
+
+The tt range of 9.299 GHz to 11.719 GHz contains 9.5 GHz to 10.5 GHz, and the
+tuning curve has no slope reversal at any corner. Under 20 fixed-seed
+mismatch samples at ff_cold and tune 0.5, power runs from 1.692 mW to
+1.771 mW (sample 4) with a mean of 1.721 mW and a standard deviation of
+0.020 mW, so the largest sample is 1.6 % under the limit. The same run with
+the tail at l 0.5 um and 1.59 mW reached 1.847 mW. At tt the 20 samples give
+alpha from 4.60 to 4.79 and amplitude from 0.918 V to 0.970 V.
+
+The prediction row misses at ss_hot on the schematic (8.07 % against 8 %),
+because the prediction carries the 45 fF of layout parasitics that the
+schematic lacks. Without them the tool's centre lies 1.05 %, 0.28 % and 1.77 %
+above the schematic's at tt, ss_hot and ff_cold, and its alpha at mid tuning
+lies within 1 % of the negr bench's. The largest device voltage, a stretch row, reads 1.750 V at
+ff_cold and tune 1. The pushing and noise benches were not run on these
+sizes.

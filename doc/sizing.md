@@ -293,14 +293,15 @@ The tt range of 9.299 GHz to 11.719 GHz contains 9.5 GHz to 10.5 GHz, and the
 tuning curve has no slope reversal at any corner. Under 20 fixed-seed
 mismatch samples at ff_cold and tune 0.5, power runs from 1.692 mW to
 1.771 mW (sample 4) with a mean of 1.721 mW and a standard deviation of
-0.020 mW, so the largest sample is 1.6 % under the limit. The same run with
-the tail at l 0.5 um and 1.59 mW reached 1.847 mW. At tt the 20 samples give
+0.020 mW, so the largest sample is 1.6 % under the limit. The sizes before
+this change (tail at l 0.5 um, 1.59 mW) had been recorded at 1.847 mW in the
+same run, which was not repeated here. At tt the 20 samples give
 alpha from 4.60 to 4.79 and amplitude from 0.918 V to 0.970 V.
 
 The prediction row misses at ss_hot on the schematic (8.07 % against 8 %),
 because the prediction carries the 45 fF of layout parasitics that the
 schematic lacks. Without them the tool's centre lies 1.05 %, 0.28 % and 1.77 %
 above the schematic's at tt, ss_hot and ff_cold, and its alpha at mid tuning
-lies within 1 % of the negr bench's. The largest device voltage, a stretch row, reads 1.750 V at
-ff_cold and tune 1. The pushing and noise benches were not run on these
-sizes.
+lies within 1 % of the negr bench's. The largest device voltage, a stretch
+row, reads 1.750 V at ff_cold and tune 1. The pushing and noise benches were
+not run on these sizes.

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+from dataclasses import replace
 from pathlib import Path
 
 from chainsizer.corners import KIT, CornerError, corner_by_name, load_corners
@@ -25,9 +26,22 @@ def load_sizes(path):
     return data, Sizes.from_json(data)
 
 
-def predict(sizes_path, corner_name, tables):
-    """CornerResult of the committed sizes at one corner of their limits file."""
+def without_parasitics(sizes):
+    """Sizes as the schematic draws them, without the layout's capacitance and
+    routing resistance."""
+    return replace(sizes, node_capacitance=sizes.node_capacitance - sizes.parasitic_capacitance,
+                   parasitic_capacitance=0.0, series_resistance=0.0)
+
+
+def predict(sizes_path, corner_name, tables, parasitics=True):
+    """CornerResult of the committed sizes at one corner of their limits file.
+
+    With parasitics false the layout's share of the node is left out, as on
+    the schematic, which draws none of it.
+    """
     data, sizes = load_sizes(sizes_path)
+    if not parasitics:
+        sizes = without_parasitics(sizes)
     if data.get("kit") != KIT:
         raise DesignError(f"{sizes_path}: sizes for kit {data.get('kit')!r}, not {KIT!r}")
     limits = data.get("limits")

@@ -280,7 +280,7 @@ class Flow:
         finger = math.ceil(reference_current / density / fingers / 0.05) * 0.05
         return {"finger_width": round(finger, 2), "reference_fingers": fingers,
                 "tail_fingers": fingers * tail["mirror_ratio"], "gate": gate,
-                "density": density}
+                "density": density, "reference_current": reference_current}
 
     def gate_bias_network(self, mirror):
         """Tap string, its current mirror and bypass for the varactor gates.
@@ -314,6 +314,13 @@ class Flow:
         # NMOS copy at the reference's gate voltage, VDS near mid-supply
         table = DeviceTable(self.tables, "tt", "nmos", network["length_um"])
         density = table("ids", mirror["gate"], self.typical.vdd / 2, 0.0)
+
+        # A copy of the reference's own length is scaled from the drawn
+        # reference instead, because the tables come from 5 um fingers and
+        # both devices are narrower. From the table the copy ran 16 % short.
+        if network["length_um"] == self.design["tail"]["length_um"]:
+            drawn = mirror["finger_width"] * mirror["reference_fingers"]
+            density = mirror["reference_current"] / drawn
         copied = current * network["pmos_ratio"]
         nmos_width = math.ceil(copied / density / DRAWN_GRID) * DRAWN_GRID
         if nmos_width < 0.15:

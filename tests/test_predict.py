@@ -175,6 +175,23 @@ def test_more_routing_less_alpha(swept_tables, order):
     assert alphas[0.6] < alphas[0.2]
 
 
+# Without the parasitics the node loses exactly their capacitance, the routing
+# loss vanishes, and the tt range moves up, as on the schematic.
+def test_prediction_without_parasitics(swept_tables, monkeypatch):
+    from chainsizer.predict import predict as predict_sizes
+
+    monkeypatch.chdir(REPOSITORY)
+    sizes = committed_sizes()
+    assert sizes.parasitic_capacitance > 0 and sizes.series_resistance > 0
+    routed = predict_sizes(SIZES, "tt", swept_tables)
+    bare = predict_sizes(SIZES, "tt", swept_tables, parasitics=False)
+    assert (routed.capacitance - bare.capacitance) * 1e15 == pytest.approx(
+        sizes.parasitic_capacitance * 1e15, rel=1e-6)
+    assert np.all(bare.series_loss == 0) and np.all(routed.series_loss > 0)
+    assert bare.f_min > routed.f_min and bare.f_max > routed.f_max
+    assert bare.alpha.min() > routed.alpha.min()
+
+
 # ---------------------------------------------------------------------------
 # Capacitance in oscillation
 # ---------------------------------------------------------------------------

@@ -635,6 +635,25 @@ def test_gate_bias_without_solution(flow, key, value, message):
         other.gate_bias_network(flow.mirror(60e-6))
 
 
+@pytest.mark.parametrize("length_um", [1.0, 0.5], ids=["reference's length", "shorter"])
+def test_gate_bias_copy_follows_the_reference(flow, swept_tables, length_um):
+    # 6 uA from a reference of 56 uA in 6.2 um is 0.664 um, rounded up to the grid
+    other = moved(flow)
+    other.design["gate_bias"]["length_um"] = length_um
+    mirror = flow.mirror(56e-6)
+    network = other.gate_bias_network(mirror)
+    copied = other.design["gate_bias"]["current_ua"] * other.design["gate_bias"]["pmos_ratio"]
+    drawn = mirror["finger_width"] * mirror["reference_fingers"]
+    scaled = math.ceil(copied * 1e-6 / 56e-6 * drawn / 0.01) * 0.01
+    if length_um == flow.design["tail"]["length_um"]:
+        assert network["nmos"]["w_um"] == pytest.approx(scaled)
+    else:
+        table = DeviceTable(swept_tables, "tt", "nmos", length_um)
+        density = float(table("ids", mirror["gate"], flow.typical.vdd / 2, 0.0))
+        assert network["nmos"]["w_um"] == pytest.approx(
+            math.ceil(copied * 1e-6 / density / 0.01) * 0.01)
+
+
 def test_gate_bias_branches_come_out_of_the_power_budget(flow):
     other = moved(flow)
     tail, reference, supply = flow.bias()
@@ -707,6 +726,9 @@ def test_gate_bias_copy_width_limit(flow, swept_tables, width_um, fails):
     network = flow.design["gate_bias"]
     table = DeviceTable(swept_tables, "tt", "nmos", network["length_um"])
     density = float(table("ids", mirror["gate"], flow.typical.vdd / 2, 0.0))
+    if network["length_um"] == flow.design["tail"]["length_um"]:
+        density = mirror["reference_current"] / (mirror["finger_width"]
+                                                 * mirror["reference_fingers"])
     other = moved(flow)
     other.design["gate_bias"]["current_ua"] = width_um * density / network["pmos_ratio"] * 1e6
     if fails:

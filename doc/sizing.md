@@ -159,7 +159,7 @@ needed).
 | Coupling cap_cmim | 20.18 um, 20.12 um and 19.88 um a side (614 fF, 610 fF and 596 fF at tt) |
 | Fixed cap_cmim | 1.80 um a side (5.15 fF at tt) |
 | Gate resistors | rppd of 7.5 kohm (w 0.5 um, l 14.32 um), one to each varactor gate |
-| Gate-bias network | five rppd units of 800 kohm (l 1556.65 um), NMOS copy w 0.64 um, PMOS mirror 48 to 1, bypass 3, 1 and 1 squares |
+| Gate-bias network | five rppd units of 800 kohm (l 1556.65 um), NMOS copy w 0.67 um, PMOS mirror 48 to 1, bypass 3, 1 and 1 squares |
 | Bias currents | tail 1119.7 uA, reference 56.0 uA, gate bias 6.1 uA |
 
 Each change of inputs moved the sizes as listed in the following table. Each
@@ -281,27 +281,30 @@ made. The runs are listed in the following table.
 | mismatch at tt | `signoff sim signoff/vco.toml startup negr --schematic --corner tt --samples 20 -j 2` |
 
 The binding figures of those runs are given in the following table. Alpha and
-amplitude are the least over tune 0, 0.5 and 1, and power the largest.
+amplitude are the least over tune 0, 0.5 and 1, power the largest, and the
+prediction errors those of the tuning bench and of the negr bench at tune 0.5.
 
 | Corner | Least alpha | Largest power (mW) | f_min (GHz) | f_max (GHz) | Span (GHz) | Least amplitude (V) | f0_error (%) | alpha_error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.697 (tune 1) | 1.491 | 9.299 | 11.719 | 2.420 | 0.937 | 7.02 | 14.2 |
-| ss_hot | 2.571 (tune 1) | 1.289 | 9.590 | 11.952 | 2.362 | 0.848 | 8.07 | 14.8 |
-| ff_cold | 5.076 (tune 1) | 1.719 | 9.036 | 11.440 | 2.404 | 1.016 | 5.96 | 13.9 |
+| tt | 3.699 (tune 1) | 1.491 | 9.312 | 11.720 | 2.408 | 0.944 | 7.09 | 14.4 |
+| ss_hot | 2.577 (tune 1) | 1.289 | 9.613 | 11.953 | 2.339 | 0.845 | 8.17 | 15.1 |
+| ff_cold | 5.077 (tune 1) | 1.719 | 9.042 | 11.442 | 2.401 | 1.020 | 6.00 | 14.1 |
 
-The tt range of 9.299 GHz to 11.719 GHz contains 9.5 GHz to 10.5 GHz, and the
+The tt range of 9.312 GHz to 11.720 GHz contains 9.5 GHz to 10.5 GHz, and the
 tuning curve has no slope reversal at any corner. Under 20 fixed-seed
 mismatch samples at ff_cold and tune 0.5, power runs from 1.692 mW to
 1.771 mW (sample 4) with a mean of 1.721 mW and a standard deviation of
 0.020 mW, so the largest sample is 1.6 % under the limit. The sizes before
 this change (tail at l 0.5 um, 1.59 mW) had been recorded at 1.847 mW in the
-same run, which was not repeated here. At tt the 20 samples give
-alpha from 4.60 to 4.79 and amplitude from 0.918 V to 0.970 V.
+same run, which was not repeated here. At tt the 20 samples give alpha from
+4.62 to 4.80 and amplitude from 0.924 V to 0.978 V.
 
-The prediction row misses at ss_hot on the schematic (8.07 % against 8 %),
+The prediction row misses at ss_hot on the schematic (8.17 % against 8 %),
 because the prediction carries the 45 fF of layout parasitics that the
-schematic lacks. Without them the tool's centre lies 1.05 %, 0.28 % and 1.77 %
-above the schematic's at tt, ss_hot and ff_cold, and its alpha at mid tuning
-lies within 1 % of the negr bench's. The largest device voltage, a stretch
-row, reads 1.750 V at ff_cold and tune 1. The pushing and noise benches were
-not run on these sizes.
+schematic lacks. The tool's own centre without them
+(`predict(..., parasitics=False)`) lies 1.0 %, 0.2 % and 1.7 % above the
+schematic's at tt, ss_hot and ff_cold. The bench's post script does not know
+which netlist it measures, so it always compares the prediction with
+parasitics. The largest device voltage, a stretch row, reads 1.746 V at
+ff_cold and tune 1. The pushing and noise benches were not run on these
+sizes.

@@ -383,8 +383,8 @@ def admittance(core, sizes, load, prediction, tmp_path_factory):
 @pytest.mark.parametrize("tune", [
     pytest.param(0.0, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="at tune 0 the core oscillates at 10.689 GHz against the predicted "
-               "10.800 GHz (error +1.04 %) with the pair and the varactor averaged over "
+        reason="at tune 0 the core oscillates at 10.690 GHz against the predicted "
+               "10.800 GHz (error +1.03 %) with the pair and the varactor averaged over "
                "the swing in eq. 5. The small-signal eq. 5 gives 10.821 GHz (+1.23 %), "
                "and the AC resonance of the core sits under it as well")),
     0.5,
@@ -405,7 +405,7 @@ def test_tuning_sense(prediction, oscillation):
 
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason="at tune 1 the core swings 0.939 V against the predicted 0.820 V (-12.8 %). "
+    reason="at tune 1 the core swings 0.937 V against the predicted 0.820 V (-12.6 %). "
            "The tool takes the spiral's Q at 10 GHz, so its series loss at the 8.74 GHz "
            "resonance is about 5 % high, and the routing's loss is added on top")
 def test_amplitude(prediction, oscillation):

@@ -230,9 +230,9 @@ are listed in the following table. The figures are from the committed sizes.
 | Pair gm - gds, tt, 40 um | +0.86 % | AC run of the pair, 5.71 mS | tests/test_gmid.py |
 | Eq. 4 | 0.441 V | ideal-switch transient, 0.4408 V | tests/test_eq4_switch.py |
 | Describing-function amplitude, 200 um pair, Rp_half 350 ohm | 0.515 V at tt | eq. 4, 0.524 V | tests/test_predict.py |
-| f at tune 0, tt | 10.800 GHz | transient of the netlisted core, 10.689 GHz (+1.04 %) | tests/test_prediction_sim.py, a listed miss at 1 % |
+| f at tune 0, tt | 10.800 GHz | transient of the netlisted core, 10.690 GHz (+1.03 %) | tests/test_prediction_sim.py, a listed miss at 1 % |
 | f at tune 0.5 and 1, tt | 9.994 GHz and 8.742 GHz | transient of the netlisted core, within 1 % | tests/test_prediction_sim.py |
-| Amplitude at tune 1, tt | 0.820 V | transient of the netlisted core, 0.939 V (-12.8 %) | tests/test_prediction_sim.py, a listed miss at 10 % |
+| Amplitude at tune 1, tt | 0.820 V | transient of the netlisted core, 0.937 V (-12.6 %) | tests/test_prediction_sim.py, a listed miss at 10 % |
 | alpha at tune 0.5, tt | from the prediction | AC run of the core with IBIAS on and off, within 10 % | tests/test_prediction_sim.py |
 | Tank Q at tune 0.5, tt, without the pair | from the prediction | AC run of the core without its pair, within 10 % | tests/test_prediction_sim.py |
 | Gate-bias taps, tt | 0.1, 0.3 and 0.5 V | operating point of vco_bias, within 3 % | tests/test_schematic.py |
@@ -248,7 +248,7 @@ resolution.
 
 Eq. 5 on the capacitance in oscillation follows the oscillating core at
 mid tuning and at tune 1, where the varactor's swing moves the frequency by
--2 % and +0.6 %. At tune 0 it stays 1.04 % high. About 0.8 % of that is a
+-2 % and +0.6 %. At tune 0 it stays 1.03 % high. About 0.8 % of that is a
 small-signal difference, since the AC resonance of the core at tune 0 already
 sits under the tool's, and the high margin of 0.3 GHz carries it.
 

@@ -225,7 +225,7 @@ are listed in the following table. The figures are from the committed sizes.
 | Pair capacitance in oscillation, tt, 0.6 V and 1.4 V | 89.4 fF and 94.3 fF | driven pair, 79.7 fF and 101.7 fF | tests/test_prediction_sim.py, listed misses |
 | Varactor section in oscillation, tt, tune 0.5, 1 V swing, change from rest | within 25 % of the driven section (-3.5 fF against -3.8 fF for section 1) | section driven by a sine behind its coupling cap | tests/test_prediction_sim.py |
 | Varactor section 3 at rest, tt, tune 0.5 | 24.65 fF | driven section, 25.46 fF | tests/test_prediction_sim.py, a listed miss at 3 % |
-| Routing loss, 0.6 ohm, tt, tune 0.5, core without its pair | 107.8 uS | AC run of the core with and without the resistors, 110.2 uS | tests/test_prediction_sim.py |
+| Routing loss, 0.6 ohm, tt, tune 0.5, core without its pair | 107.8 uS | AC run of the core with and without the resistors, 109.6 uS | tests/test_prediction_sim.py |
 | Routing loss, 0.6 ohm, ff_cold, tune 0.5 | r (omega C')^2 | r C'^2 / (L C) by hand, within 2 % | tests/test_predict.py |
 | Pair gm - gds, tt, 40 um | +0.86 % | AC run of the pair, 5.71 mS | tests/test_gmid.py |
 | Eq. 4 | 0.441 V | ideal-switch transient, 0.4408 V | tests/test_eq4_switch.py |

@@ -6,15 +6,15 @@ PYTHON ?= python3
 JOBS   ?= 2
 CELLS    := vco_pair vco_tail vco_varactor vco_bias vco_core
 BENCHES  := tb_startup tb_tuning tb_negr tb_pushing tb_noise
-DRAWN    := vco_pair vco_tail vco_varactor
+DRAWN    := vco_pair vco_tail vco_varactor vco_bias vco_core
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all tables size design models schematic netlists layout test signoff check clean \
-        varactor-cv mc crossings noise
+.PHONY: all tables size design models schematic netlists layout extraction test signoff check \
+        clean varactor-cv mc crossings noise
 
-all: size models schematic netlists layout
+all: size models schematic netlists layout extraction
 
 # ---------------------------------------------------------------------------
 # Tables and sizing
@@ -103,13 +103,27 @@ $(LAYOUTS) &: layout/*.py design/vco_sizes.json
 	$(PYTHON) layout/build.py build/gds
 
 # ---------------------------------------------------------------------------
+# Extraction
+# ---------------------------------------------------------------------------
+# Magic would see the spiral as metal shorting OUTP, OUTN and VDD, so the
+# core is extracted without it and the inductor3 instance is appended with
+# its drawn parameters.
+
+PEX := build/pex/vco_core.spice
+
+extraction: $(PEX)
+
+$(PEX): build/gds/vco_core.gds extract/*
+	$(PYTHON) extract/pex.py build/gds/vco_core.gds --out $@
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
 test: $(TABLES)
 	CHAINSIZER_TABLES=$(abspath build/tables) $(PYTHON) -m pytest -q tests
 
-signoff: size models schematic netlists layout
+signoff: size models schematic netlists layout extraction
 	signoff run signoff/vco.toml
 
 check: test signoff

@@ -29,7 +29,14 @@ def cut_varactor(data):
             "fingers, rounded down, at the same finger width.\n")
 
 
-FAULTS = {"half_tail.patch": half_tail, "cut_varactor.patch": cut_varactor}
+def spiral_spacing(data):
+    data["tank"]["spiral"]["s_um"] = 1.9
+    return ("deliberate test bug: the spiral's turns are drawn 1.9 um apart, under the\n"
+            "2.0 um TopMetal2 spacing that holds inside the inductor marker.\n")
+
+
+FAULTS = {"half_tail.patch": half_tail, "cut_varactor.patch": cut_varactor,
+          "spiral_spacing.patch": spiral_spacing}
 
 
 def patch_text(original, change):

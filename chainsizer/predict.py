@@ -3,12 +3,11 @@
 # ============================================================================
 
 import json
-from dataclasses import replace
 from pathlib import Path
 
 from chainsizer.corners import KIT, CornerError, corner_by_name, load_corners
 from chainsizer.gmid import read_manifest
-from chainsizer.vco import CoreModel, DesignError, Sizes
+from chainsizer.vco import CoreModel, DesignError, Sizes, without_parasitics
 
 TUNE_REPORTED = (0.0, 0.5, 1.0)
 
@@ -24,13 +23,6 @@ def load_sizes(path):
     if not isinstance(data, dict):
         raise DesignError(f"{path}: expected an object")
     return data, Sizes.from_json(data)
-
-
-def without_parasitics(sizes):
-    """Sizes as the schematic draws them, without the layout's capacitance and
-    routing resistance."""
-    return replace(sizes, node_capacitance=sizes.node_capacitance - sizes.parasitic_capacitance,
-                   parasitic_capacitance=0.0, series_resistance=0.0)
 
 
 def predict(sizes_path, corner_name, tables, parasitics=True):

@@ -14,7 +14,7 @@ from chainsizer import equations
 from chainsizer.corners import KIT, CornerError, load_corners
 from chainsizer.gmid import DeviceTable, MimTable, VaractorTable, read_manifest
 from chainsizer.spiral import Geometry, Spiral, SpiralError, read_itf
-from chainsizer.vco import CoreModel, DesignError, Section, Sizes
+from chainsizer.vco import CoreModel, DesignError, Section, Sizes, without_parasitics
 
 GENERATOR = "python3 -m chainsizer size design/vco.yaml"
 ROOM_TEMPERATURE = 300.15
@@ -41,13 +41,14 @@ SCHEMA = {
     "power": {"limit_mw": float, "design_mw": float, "oscillation_rise": float},
     "frequency": {"centre_ghz": float, "low_ghz": float, "high_ghz": float,
                   "low_margin_ghz": float, "high_margin_ghz": float, "span_ghz": float,
-                  "span_margin_ghz": float},
+                  "span_margin_ghz": float, "bottom_without_parasitics": bool},
     "loop_gain": {"alpha": float, "corner_margin": float, "varactor_margin": float},
     "amplitude": {"min_v": float, "margin": float},
     "noise": {"noise_factor": float, "offset_mhz": float},
     "tank": {"spirals": list},
     "load": {"output_ff": float},
-    "parasitics": {"node_capacitance_ff": float, "node_series_ohm": float, "source": str},
+    "parasitics": {"node_capacitance_ff": float, "node_series_ohm": float, "sections": list,
+                   "source": str},
     "pair": {"length_um": float, "finger_width_um": float, "finger_multiple": int,
              "room_share": float},
     "tail": {"length_um": float, "mirror_ratio": int, "reference_fingers": int,
@@ -77,8 +78,10 @@ def rppd_length(ohm, width):
 
 # Zero is allowed for these margins, every other number must be positive
 MAY_BE_ZERO = {"low_margin_ghz", "high_margin_ghz", "span_margin_ghz", "output_ff",
-               "node_capacitance_ff", "node_series_ohm", "headroom_v", "room_share"}
+               "node_capacitance_ff", "node_series_ohm", "headroom_v", "room_share",
+               "coupling_ff", "gate_ff"}
 SPIRAL = {"w_um": float, "s_um": float, "d_um": float, "turns": int}
+SECTION_PARASITICS = {"coupling_ff": float, "gate_ff": float}
 
 
 def _check(value, kind, where, zero=False):
@@ -150,6 +153,12 @@ def load_design(path):
 
     if not design["parasitics"]["source"].strip():
         raise DesignError("parasitics.source: empty, name the run that measured them")
+    sections = [_validate(entry, SECTION_PARASITICS, f"parasitics.sections[{index}]")
+                for index, entry in enumerate(design["parasitics"]["sections"])]
+    if len(sections) != len(gates):
+        raise DesignError(f"parasitics.sections: {len(sections)} entries for "
+                          f"{len(gates)} varactor sections")
+    design["parasitics"]["sections"] = sections
 
     frequency = design["frequency"]
     if not frequency["low_ghz"] < frequency["centre_ghz"] < frequency["high_ghz"]:
@@ -235,6 +244,7 @@ class Flow:
                                  + parasitics["node_capacitance_ff"]) * 1e-15
         self.parasitic = parasitics["node_capacitance_ff"] * 1e-15
         self.series_resistance = parasitics["node_series_ohm"]
+        self.bottom_without_parasitics = frequency["bottom_without_parasitics"]
         fixed = design["fixed_capacitor"]
         self.fixed_min_side = max(fixed["min_side_um"], math.sqrt(fixed["min_area_um2"]))
 
@@ -383,13 +393,16 @@ class Flow:
         varactor = self.design["varactor"]
         typical_mim = self.mim["tt"]
         sections = []
-        for gate, peak in zip(varactor["gate_bias_v"], self.section_peak):
+        layout = self.design["parasitics"]["sections"]
+        for gate, peak, parasitic in zip(varactor["gate_bias_v"], self.section_peak, layout):
             coupling = varactor["coupling_ratio"] * peak * section_width
             sections.append(Section(
                 width=section_width,
                 fingers=max(1, round(section_width / varactor["finger_width_um"])),
                 length=varactor["length_um"], gate_bias=gate,
-                coupling_side=float(typical_mim.square_side(coupling))))
+                coupling_side=float(typical_mim.square_side(coupling)),
+                coupling_parasitic=parasitic["coupling_ff"] * 1e-15,
+                gate_parasitic=parasitic["gate_ff"] * 1e-15))
         pair = self.design["pair"]
         tail = self.design["tail"]
         geometry = tank.geometry
@@ -474,22 +487,29 @@ class Flow:
             trial.fixed_side = float(typical.mim.square_side(fixed))
             return trial
 
+        def reach(trial, high):
+            """Node capacitance at tune 1 that must reach the bottom."""
+            if not self.bottom_without_parasitics:
+                return high
+            return self.node_capacitance_at(typical, without_parasitics(trial), [1.0],
+                                            swings["tt"][1:])[0]
+
         width = 10.0
         for _ in range(4):
             trial = placed(width)
             if not swings:
                 swings.update(self.swings_for(trial))
             low, high = self.node_capacitance_at(typical, trial, [0.0, 1.0], swings["tt"])
-            width *= (bottom + self.parasitic - top) / (high - low)
+            width *= (bottom + high - reach(trial, high) - top) / (high - low)
         for _ in range(TUNING_STEPS):
             trial = placed(width)
             shortest = min(self.span(model, trial, swings[name]) / self.span_needed
                            for name, model in self.models.items())
             low, high = self.node_capacitance_at(typical, trial, [0.0, 1.0], swings["tt"])
-            if shortest >= 1 and high - self.parasitic >= bottom * 0.999:
+            reached = reach(trial, high)
+            if shortest >= 1 and reached >= bottom * 0.999:
                 return trial
-            width *= max(1.02, min(1.5, 1 / min(shortest, 1)),
-                         bottom / (high - self.parasitic))
+            width *= max(1.02, min(1.5, 1 / min(shortest, 1)), bottom / reached)
         raise NoSolution("span", f"no varactor width gives {self.span_needed / 1e9:.2f} GHz "
                          f"at every corner with L {inductance * 1e9:.2f} nH")
 
@@ -619,19 +639,19 @@ class Flow:
         for name, model in self.models.items():
             candidate.results[name] = model.evaluate(sizes, amplitude_at=tune_points)
 
-        # half of each window margin may go to rounding, the bottom is held
-        # without the layout parasitics
+        # half of each window margin may go to rounding
         typical = candidate.results["tt"]
-        bare = replace(sizes, node_capacitance=sizes.node_capacitance - self.parasitic,
-                       parasitic_capacitance=0.0, series_resistance=0.0)
-        candidate.schematic = self.models["tt"].evaluate(bare)
+        candidate.schematic = self.models["tt"].evaluate(without_parasitics(sizes))
         frequency = self.design["frequency"]
         lowest_allowed = self.f_low + 0.5 * frequency["low_margin_ghz"] * 1e9
         highest_allowed = self.f_high - 0.5 * frequency["high_margin_ghz"] * 1e9
-        lowest = candidate.schematic.f_min
+        if self.bottom_without_parasitics:
+            lowest, where = candidate.schematic.f_min, "without"
+        else:
+            lowest, where = typical.f_min, "with"
         if lowest > lowest_allowed or typical.f_max < highest_allowed:
             miss = max(lowest / lowest_allowed, highest_allowed / typical.f_max) - 1
-            raise NoSolution("tuning window", f"tt covers {lowest / 1e9:.3f} GHz without "
+            raise NoSolution("tuning window", f"tt covers {lowest / 1e9:.3f} GHz {where} "
                              f"layout parasitics to {typical.f_max / 1e9:.3f} GHz with them, after "
                              f"rounding to whole fingers", miss)
         if self.fixed_min_side > sizes.fixed_side:
@@ -745,7 +765,9 @@ def sizes_json(sizes, design, mirror, gate_bias):
                       "l_um": sizes.tail_length},
         "varactor": [{"w_um": section.width, "ng": section.fingers, "l_um": section.length,
                       "gate_bias_v": section.gate_bias,
-                      "coupling_side_um": section.coupling_side}
+                      "coupling_side_um": section.coupling_side,
+                      "coupling_parasitic_ff": round(section.coupling_parasitic * 1e15, 3),
+                      "gate_parasitic_ff": round(section.gate_parasitic * 1e15, 3)}
                      for section in sizes.sections],
         "varactor_bias": {"resistance_kohm": sizes.bias_resistance / 1e3},
         "gate_bias": gate_bias,
@@ -823,7 +845,9 @@ def report(chosen, candidates, extra, design, flow):
                  [f"varactor{index}_ng", section.fingers],
                  [f"varactor{index}_gate_v", f"{section.gate_bias:.2f}"],
                  [f"coupling{index}_side_um", f"{section.coupling_side:.2f}"],
-                 [f"coupling{index}_tt_ff", f"{coupling * 1e15:.1f}"]]
+                 [f"coupling{index}_tt_ff", f"{coupling * 1e15:.1f}"],
+                 [f"coupling{index}_parasitic_ff", f"{section.coupling_parasitic * 1e15:.1f}"],
+                 [f"gate{index}_parasitic_ff", f"{section.gate_parasitic * 1e15:.1f}"]]
     rows += [["pair_gm_over_id_tt", f"{typical.gm / (sizes.tail_current / 2):.2f}"],
              ["pair_node_ff_tt", f"{typical.pair_capacitance * 1e15:.1f}"],
              ["other_node_ff", f"{sizes.node_capacitance * 1e15:.1f}"],
@@ -866,8 +890,7 @@ def report(chosen, candidates, extra, design, flow):
            "node_osc_fF", "f_ss_GHz", "f_osc_GHz", "series_loss_uS"], rows)
 
     bare = chosen.schematic
-    table(f"Window at tt without the {flow.parasitic * 1e15:g} fF and "
-          f"{flow.series_resistance:g} ohm of layout parasitics, as on the schematic",
+    table("Window at tt without the layout parasitics, as on the schematic",
           ["quantity", "value"], [
         ["f_min_ghz", f"{bare.f_min / 1e9:.3f}"], ["f_max_ghz", f"{bare.f_max / 1e9:.3f}"],
         ["centre_ghz", f"{bare.centre / 1e9:.3f}"]])

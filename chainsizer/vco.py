@@ -3,7 +3,7 @@
 # ============================================================================
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -34,6 +34,8 @@ class Section:
     length: float               # um
     gate_bias: float            # V
     coupling_side: float        # um, square cap_cmim
+    coupling_parasitic: float = 0.0   # F, layout's, across the coupling cap
+    gate_parasitic: float = 0.0       # F, layout's, gate net to AC ground
 
 
 @dataclass
@@ -91,7 +93,9 @@ class Sizes:
                 bias_resistance=float(data["varactor_bias"]["resistance_kohm"]) * 1e3,
                 sections=[Section(width=float(s["w_um"]), fingers=int(s["ng"]),
                                   length=float(s["l_um"]), gate_bias=float(s["gate_bias_v"]),
-                                  coupling_side=float(s["coupling_side_um"]))
+                                  coupling_side=float(s["coupling_side_um"]),
+                                  coupling_parasitic=float(s["coupling_parasitic_ff"]) * 1e-15,
+                                  gate_parasitic=float(s["gate_parasitic_ff"]) * 1e-15)
                           for s in data["varactor"]])
         except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise DesignError(f"sizes: missing or garbled entry ({error!r})") from None
@@ -124,7 +128,20 @@ class Sizes:
                 if not (math.isfinite(value) and value > 0):
                     raise DesignError(f"sizes: varactor section {index} {name} must be "
                                       f"positive, got {value}")
+            for name in ("coupling_parasitic", "gate_parasitic"):
+                value = getattr(section, name)
+                if not (math.isfinite(value) and value >= 0):
+                    raise DesignError(f"sizes: varactor section {index} {name}_ff must be "
+                                      f"zero or positive, got {value * 1e15:g}")
         return sizes
+
+
+def without_parasitics(sizes):
+    """The same sizes with every layout parasitic taken out, as on the schematic."""
+    sections = [replace(section, coupling_parasitic=0.0, gate_parasitic=0.0)
+                for section in sizes.sections]
+    return replace(sizes, node_capacitance=sizes.node_capacitance - sizes.parasitic_capacitance,
+                   parasitic_capacitance=0.0, series_resistance=0.0, sections=sections)
 
 
 # ---------------------------------------------------------------------------
@@ -244,9 +261,11 @@ class CoreModel:
             density, conductance = self.section_density(section, vtune)
             capacitance = density * section.width
             loss = conductance * section.width
-            gate = loss + 1j * omega * capacitance + 1 / sizes.bias_resistance
-            coupling = 1j * omega * self.mim.capacitance(section.coupling_side,
-                                                         section.coupling_side)
+            gate = (loss + 1j * omega * (capacitance + section.gate_parasitic)
+                    + 1 / sizes.bias_resistance)
+            coupling = 1j * omega * (self.mim.capacitance(section.coupling_side,
+                                                          section.coupling_side)
+                                     + section.coupling_parasitic)
             total += coupling * gate / (coupling + gate)
         return total
 
@@ -273,18 +292,21 @@ class CoreModel:
         for section in sizes.sections:
             table = self.varactors[section.length]
             density, conductance = self.section_density(section, vtune)
-            coupling = self.mim.capacitance(section.coupling_side, section.coupling_side)
+            coupling = (self.mim.capacitance(section.coupling_side, section.coupling_side)
+                        + section.coupling_parasitic)
             capacitance = density * section.width
             low, high = table.vgate[0], table.vgate[-1]
             for _ in range(VARACTOR_PASSES):
-                gate_swing = amplitude / 2 * coupling / (coupling + capacitance)
+                gate_swing = amplitude / 2 * coupling / (coupling + capacitance
+                                                         + section.gate_parasitic)
                 gate = section.gate_bias + gate_swing[:, None] * np.sin(phase)[None, :]
                 shifted = vtune[:, None] + np.maximum(low - gate, 0) \
                     - np.maximum(gate - high, 0)
                 shifted = np.clip(shifted, table.vtune[0], table.vtune[-1])
                 samples = table("capacitance", np.clip(gate, low, high), shifted)
                 capacitance = samples @ weight * section.width
-            admittance = (conductance * section.width + 1j * omega * capacitance
+            admittance = (conductance * section.width
+                          + 1j * omega * (capacitance + section.gate_parasitic)
                           + 1 / sizes.bias_resistance)
             total += 1j * omega * coupling * admittance / (1j * omega * coupling + admittance)
         return total.imag / omega

@@ -93,6 +93,91 @@ def parasitics(netlist, net):
 
 
 # ---------------------------------------------------------------------------
+# Split of the parasitics in the differential half circuit
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Split:
+    """Parasitic capacitance of one tank net and its varactor gate nets, F."""
+    net: str
+    node: float                # to AC ground, twice to the other side
+    coupling: list             # tank net to each gate net, in parallel with its cap_cmim
+    gate: list                 # each gate net to everything but its own tank net
+    gates: list                # gate net names, section order
+
+
+def gate_nets(net, sections):
+    """Gate nets of the varactor sections on a tank net (G1P.. on OUTP, G1N.. on OUTN)."""
+    if isinstance(sections, bool) or not isinstance(sections, int) or sections < 1:
+        raise TankError(f"sections must be a whole number of at least 1, got {sections!r}")
+    return [f"G{index}{net[-1].upper()}" for index in range(1, sections + 1)]
+
+
+def split_parasitics(netlist, net, sections):
+    """Tank net's own capacitance, its coupling to each gate net and each gate
+    net's capacitance, from the parasitic capacitors of the netlist.
+
+    The other tank net and its gate nets swing the other way, so a capacitor
+    from the tank net to them counts twice. A gate net's capacitors count once
+    whatever lies at their far end, because its neighbours and the other side
+    follow their own tank nets through large coupling caps, and the figures
+    stay an upper bound.
+    """
+    if net not in TANK:
+        raise TankError(f"{net} is not a tank net ({' '.join(TANK)})")
+    other = [name for name in TANK if name != net][0]
+    own_gates = gate_nets(net, sections)
+    far_side = [other] + gate_nets(other, sections)
+    nodes = {node for element in netlist.elements for node in element.nodes}
+    for name in [net] + own_gates:
+        if not any(on_net(node, name) for node in nodes):
+            raise TankError(f"the netlist has no node of {name}, so its {sections} "
+                            f"varactor sections cannot be split")
+
+    def gate_of(node):
+        return next((index for index, name in enumerate(own_gates) if on_net(node, name)),
+                    None)
+
+    own = 0.0
+    coupling = [0.0] * sections
+    gate = [0.0] * sections
+    for element in netlist.elements:
+        if element.kind != "C":
+            continue
+        if len(element.nodes) != 2:
+            raise TankError(f"capacitor {element.name} has {len(element.nodes)} nodes")
+        first, second = element.nodes
+        on_tank = [on_net(first, net), on_net(second, net)]
+        if all(on_tank):
+            continue
+        if any(on_tank):
+            far = second if on_tank[0] else first
+            index = gate_of(far)
+            if index is not None:
+                coupling[index] += element.value
+            elif any(on_net(far, name) for name in far_side):
+                own += 2 * element.value
+            else:
+                own += element.value
+            continue
+        for near, far in ((first, second), (second, first)):
+            index = gate_of(near)
+            if index is not None and gate_of(far) != index:
+                gate[index] += element.value
+    return Split(net, own, coupling, gate, own_gates)
+
+
+def section_count(sizes=SIZES):
+    try:
+        count = len(json.loads(Path(sizes).read_text())["varactor"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TankError(f"cannot read the varactor sections from {sizes}: {error}") from None
+    if count < 1:
+        raise TankError(f"{sizes} lists no varactor section")
+    return count
+
+
+# ---------------------------------------------------------------------------
 # Simulation deck
 # ---------------------------------------------------------------------------
 
@@ -413,6 +498,18 @@ def tank_figures(path, work, corner=CORNER, tune=TUNE, frequency=FREQUENCY, limi
     return figures
 
 
+def split_lines(netlist, sections):
+    lines = []
+    for net in TANK:
+        split = split_parasitics(netlist, net, sections)
+        key = net.lower()
+        lines.append(f"{key}_own_ff = {split.node * 1e15:.3f}")
+        for name, coupling, gate in zip(split.gates, split.coupling, split.gate):
+            lines.append(f"{key}_{name.lower()}_coupling_ff = {coupling * 1e15:.3f}")
+            lines.append(f"{key}_{name.lower()}_gate_ff = {gate * 1e15:.3f}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="tank.py", description="Tank-node parasitics of the extracted vco_core.")
@@ -421,10 +518,18 @@ def main(argv=None):
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--tune", type=float, default=TUNE)
     parser.add_argument("--frequency", type=float, default=FREQUENCY)
+    parser.add_argument("--sections", type=int,
+                        help="varactor sections a node (default: from the sizes)")
+    parser.add_argument("--split", action="store_true",
+                        help="print the split capacitances alone, without simulation")
     args = parser.parse_args(argv)
     work = args.work or args.netlist.parent / "tank"
     try:
-        figures = tank_figures(args.netlist, work, args.corner, args.tune, args.frequency)
+        sections = args.sections if args.sections is not None else section_count()
+        netlist = read_netlist(args.netlist)
+        split = split_lines(netlist, sections)
+        figures = {} if args.split else tank_figures(args.netlist, work, args.corner,
+                                                     args.tune, args.frequency)
     except (RuntimeError, OSError) as error:
         print(f"tank.py: {error}", file=sys.stderr)
         return 1
@@ -437,6 +542,7 @@ def main(argv=None):
         print(f"{key}_series_check_ohm = {found.check_ohm:.4f}")
         print(f"{key}_series_circuit_ohm = {found.circuit_ohm:.4f}")
         print(f"{key}_series_spread_ohm = {found.spread_ohm:.4f}")
+    print("\n".join(split))
     return 0
 
 

@@ -684,3 +684,111 @@ def test_startup_on_the_extracted_core(tmp_path):
     peak = float(re.search(r"vdiff_pk\s*=\s*(\S+)", log).group(1))
     assert peak > 0.3, f"differential peak {peak:.3f} V in 15 ns to 20 ns"
     assert re.search(r"probes_end\s*=\s*\S+", log), "a probed net is missing"
+
+
+# ---------------------------------------------------------------------------
+# Split parasitics of the tank and gate nets
+# ---------------------------------------------------------------------------
+
+SPLIT_CASE = CASES / "tank_split.spice"
+
+# the case's own hand figures, fF
+SPLIT_HAND = {
+    "OUTP": {"node": 31.5, "coupling": [4.0, 2.0], "gate": [10.5, 3.0]},
+    "OUTN": {"node": 17.0, "coupling": [4.0, 0.0], "gate": [5.25, 0.0]},
+}
+
+
+def split_of(path, net, sections=2):
+    return tank.split_parasitics(tank.read_netlist(path), net, sections)
+
+
+@pytest.mark.parametrize("net", ["OUTP", "OUTN"])
+def test_split_against_hand_figures(net):
+    split = split_of(SPLIT_CASE, net)
+    hand = SPLIT_HAND[net]
+    assert split.gates == [f"G1{net[-1]}", f"G2{net[-1]}"]
+    assert split.node * 1e15 == pytest.approx(hand["node"], abs=1e-6)
+    assert [value * 1e15 for value in split.coupling] == pytest.approx(hand["coupling"], abs=1e-6)
+    assert [value * 1e15 for value in split.gate] == pytest.approx(hand["gate"], abs=1e-6)
+
+
+def test_split_counts_the_other_tank_net_twice():
+    # 3 fF between the tank nets: once would give 28.5 fF, four times 37.5 fF
+    split = split_of(SPLIT_CASE, "OUTP")
+    assert split.node * 1e15 == pytest.approx(31.5, abs=0.01)
+    assert abs(split.node * 1e15 - 28.5) > 1 and abs(split.node * 1e15 - 37.5) > 1
+
+
+@pytest.mark.parametrize("net", ["OUTP", "OUTN"])
+def test_split_ignores_node_order(tmp_path, net):
+    swapped = []
+    for line in SPLIT_CASE.read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].upper().startswith("C"):
+            tokens[1], tokens[2] = tokens[2], tokens[1]
+            line = " ".join(tokens)
+        swapped.append(line)
+    path = tmp_path / "swapped.spice"
+    path.write_text("\n".join(swapped) + "\n")
+    first, second = split_of(SPLIT_CASE, net), split_of(path, net)
+    assert second.node == pytest.approx(first.node, abs=1e-21)
+    assert second.coupling == pytest.approx(first.coupling, abs=1e-21)
+    assert second.gate == pytest.approx(first.gate, abs=1e-21)
+
+
+def test_split_gate_nets_follow_their_order():
+    # G1P carries more than G2P, and the figures stay with their own nets
+    split = split_of(SPLIT_CASE, "OUTP")
+    assert split.gate[0] > split.gate[1] and split.coupling[0] > split.coupling[1]
+
+
+def test_split_missing_gate_net_fails(tmp_path):
+    path = tmp_path / "no_g2p.spice"
+    path.write_text("\n".join(line for line in SPLIT_CASE.read_text().splitlines()
+                              if "G2P" not in line) + "\n")
+    with pytest.raises(tank.TankError, match="no node of G2P"):
+        split_of(path, "OUTP")
+
+
+def test_split_with_more_sections_than_drawn_fails():
+    with pytest.raises(tank.TankError, match="no node of G3P"):
+        split_of(SPLIT_CASE, "OUTP", sections=3)
+
+
+@pytest.mark.parametrize("sections", [0, -1, 1.5, "2", True])
+def test_split_sections_not_a_count_fail(sections):
+    with pytest.raises(tank.TankError, match="sections must be a whole number"):
+        split_of(SPLIT_CASE, "OUTP", sections)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("C99 OUTP", "short element line"),
+    ("C99 OUTP VSS 4ff5", "'4ff5' is not a number"),
+])
+def test_split_garbled_line_fails(tmp_path, line, message):
+    path = tmp_path / "garbled.spice"
+    text = SPLIT_CASE.read_text().replace(".ends vco_core", f"{line}\n.ends vco_core")
+    path.write_text(text)
+    with pytest.raises((tank.TankError, pex.ExtractionError), match=message):
+        split_of(path, "OUTP")
+
+
+def test_split_command_prints_every_figure():
+    result = run([sys.executable, str(REPOSITORY / "extract" / "tank.py"), str(SPLIT_CASE),
+                  "--split", "--sections", "2"])
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value)
+               for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    assert figures == pytest.approx({
+        "outp_own_ff": 31.5, "outp_g1p_coupling_ff": 4.0, "outp_g1p_gate_ff": 10.5,
+        "outp_g2p_coupling_ff": 2.0, "outp_g2p_gate_ff": 3.0,
+        "outn_own_ff": 17.0, "outn_g1n_coupling_ff": 4.0, "outn_g1n_gate_ff": 5.25,
+        "outn_g2n_coupling_ff": 0.0, "outn_g2n_gate_ff": 0.0})
+
+
+def test_split_command_missing_gate_net_fails():
+    result = run([sys.executable, str(REPOSITORY / "extract" / "tank.py"), str(SPLIT_CASE),
+                  "--split", "--sections", "3"])
+    assert result.returncode != 0
+    assert "no node of G3P" in result.stderr

@@ -521,15 +521,18 @@ def main(argv=None):
     parser.add_argument("--sections", type=int,
                         help="varactor sections a node (default: from the sizes)")
     parser.add_argument("--split", action="store_true",
+                        help="add the split capacitances of the tank and gate nets")
+    parser.add_argument("--split-only", action="store_true",
                         help="print the split capacitances alone, without simulation")
     args = parser.parse_args(argv)
     work = args.work or args.netlist.parent / "tank"
     try:
-        sections = args.sections if args.sections is not None else section_count()
-        netlist = read_netlist(args.netlist)
-        split = split_lines(netlist, sections)
-        figures = {} if args.split else tank_figures(args.netlist, work, args.corner,
-                                                     args.tune, args.frequency)
+        split = []
+        if args.split or args.split_only:
+            sections = args.sections if args.sections is not None else section_count()
+            split = split_lines(read_netlist(args.netlist), sections)
+        figures = {} if args.split_only else tank_figures(args.netlist, work, args.corner,
+                                                          args.tune, args.frequency)
     except (RuntimeError, OSError) as error:
         print(f"tank.py: {error}", file=sys.stderr)
         return 1
@@ -542,7 +545,8 @@ def main(argv=None):
         print(f"{key}_series_check_ohm = {found.check_ohm:.4f}")
         print(f"{key}_series_circuit_ohm = {found.circuit_ohm:.4f}")
         print(f"{key}_series_spread_ohm = {found.spread_ohm:.4f}")
-    print("\n".join(split))
+    for line in split:
+        print(line)
     return 0
 
 

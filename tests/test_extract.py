@@ -776,7 +776,7 @@ def test_split_garbled_line_fails(tmp_path, line, message):
 
 def test_split_command_prints_every_figure():
     result = run([sys.executable, str(REPOSITORY / "extract" / "tank.py"), str(SPLIT_CASE),
-                  "--split", "--sections", "2"])
+                  "--split-only", "--sections", "2"])
     assert result.returncode == 0, result.stderr
     figures = {name: float(value)
                for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
@@ -789,6 +789,6 @@ def test_split_command_prints_every_figure():
 
 def test_split_command_missing_gate_net_fails():
     result = run([sys.executable, str(REPOSITORY / "extract" / "tank.py"), str(SPLIT_CASE),
-                  "--split", "--sections", "3"])
+                  "--split-only", "--sections", "3"])
     assert result.returncode != 0
     assert "no node of G3P" in result.stderr

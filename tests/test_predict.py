@@ -16,7 +16,7 @@ import pytest
 from chainsizer import equations
 from chainsizer.corners import corner_by_name, load_corners
 from chainsizer.sizing import Flow, load_design
-from chainsizer.vco import CoreModel, DesignError, Sizes
+from chainsizer.vco import CoreModel, DesignError, Sizes, without_parasitics
 
 from figures import parse
 
@@ -185,11 +185,85 @@ def test_prediction_without_parasitics(swept_tables, monkeypatch):
     assert sizes.parasitic_capacitance > 0 and sizes.series_resistance > 0
     routed = predict_sizes(SIZES, "tt", swept_tables)
     bare = predict_sizes(SIZES, "tt", swept_tables, parasitics=False)
+
+    # the node's own share comes off whole, the sections' behind their caps
+    model = corner_model(swept_tables, "tt", sizes)
+    omega = 2 * math.pi * sizes.frequency
+    vtune = routed.tune * model.corner.vdd
+    branches = (model.varactor_admittance(sizes, vtune, omega).imag
+                - model.varactor_admittance(without_parasitics(sizes), vtune, omega).imag) / omega
+    assert np.all(branches > 0)
     assert (routed.capacitance - bare.capacitance) * 1e15 == pytest.approx(
-        sizes.parasitic_capacitance * 1e15, rel=1e-6)
+        (sizes.parasitic_capacitance + branches) * 1e15, rel=1e-6)
     assert np.all(bare.series_loss == 0) and np.all(routed.series_loss > 0)
     assert bare.f_min > routed.f_min and bare.f_max > routed.f_max
     assert bare.alpha.min() > routed.alpha.min()
+
+
+# ---------------------------------------------------------------------------
+# Section parasitics
+# ---------------------------------------------------------------------------
+# Each section is its coupling cap with the layout's coupling in parallel, in
+# series with the varactor and its gate net's capacitance. By hand, without
+# the varactor's and the gate resistor's small loss, the branch is
+# (Cc + Cp) (Cv + Cg) / (Cc + Cp + Cv + Cg).
+
+def test_section_parasitics_by_hand(swept_tables):
+    sizes = committed_sizes()
+    assert all(section.coupling_parasitic > 1e-15 and section.gate_parasitic > 5e-15
+               for section in sizes.sections)
+    model = corner_model(swept_tables, "tt", sizes)
+    vtune = np.array([0.5 * model.corner.vdd])
+    omega = 2 * math.pi * sizes.frequency
+
+    hand = bare = 0.0
+    for section in sizes.sections:
+        varactor = float(model.section_density(section, vtune)[0][0]) * section.width
+        coupling = model.mim.capacitance(section.coupling_side, section.coupling_side)
+        outer = coupling + section.coupling_parasitic
+        inner = varactor + section.gate_parasitic
+        hand += outer * inner / (outer + inner)
+        bare += coupling * varactor / (coupling + varactor)
+
+    tool = model.varactor_admittance(sizes, vtune, omega)[0].imag / omega
+    plain = model.varactor_admittance(without_parasitics(sizes), vtune, omega)[0].imag / omega
+    assert tool == pytest.approx(hand, rel=0.005)
+    assert plain == pytest.approx(bare, rel=0.005)
+    # the parasitics reach the node nearly whole behind large coupling caps
+    reached = sum(section.coupling_parasitic + section.gate_parasitic
+                  for section in sizes.sections)
+    assert 0.6 * reached < tool - plain < reached
+
+
+@pytest.mark.parametrize("kind", ["coupling_parasitic", "gate_parasitic"])
+@pytest.mark.parametrize("order", [(2e-15, 20e-15), (20e-15, 2e-15)])
+def test_more_section_parasitics_lower_the_range(swept_tables, kind, order):
+    sizes = committed_sizes()
+    model = corner_model(swept_tables, "tt", sizes)
+    found = {}
+    for value in order:
+        sections = [replace(section, **{kind: value}) for section in sizes.sections]
+        result = model.evaluate(replace(sizes, sections=sections))
+        found[value] = (result.f_max, result.f_min)
+    assert found[20e-15][0] < found[2e-15][0] and found[20e-15][1] < found[2e-15][1]
+
+
+def test_gate_parasitic_narrows_the_swing_at_the_gate(swept_tables):
+    # a larger gate net takes more of the coupled swing, so the averaged
+    # varactor moves less from its rest value
+    sizes = committed_sizes()
+    model = corner_model(swept_tables, "tt", sizes)
+    omega = 2 * math.pi * sizes.frequency
+    vtune = np.array([0.5 * model.corner.vdd])
+    shifts = []
+    for gate in (0.0, 200e-15):
+        sections = [replace(section, gate_parasitic=gate, coupling_parasitic=0.0)
+                    for section in sizes.sections]
+        trial = replace(sizes, sections=sections)
+        rest = model.varactor_admittance(trial, vtune, omega)[0].imag / omega
+        moving = model.oscillating_varactor_capacitance(trial, vtune, omega, 1.0)[0]
+        shifts.append(abs(moving - rest))
+    assert shifts[1] < shifts[0]
 
 
 # ---------------------------------------------------------------------------
@@ -309,6 +383,17 @@ BROKEN = [
         parasitic_node_ff=data["tank"]["node_capacitance_ff"]
         - data["tank"]["spiral_node_ff"] + 0.001)), "tt",
      "sizes: parasitic_node_ff must lie between 0 and"),
+    ("no gate parasitic", edited(lambda data: data["varactor"][1].pop("gate_parasitic_ff")), "tt",
+     "sizes: missing or garbled entry .*'gate_parasitic_ff'"),
+    ("coupling parasitic as text", edited(set_value("varactor", 0, "coupling_parasitic_ff",
+                                                    value="4 fF")), "tt",
+     "sizes: missing or garbled entry"),
+    ("negative coupling parasitic", edited(set_value("varactor", 0, "coupling_parasitic_ff",
+                                                     value=-0.001)), "tt",
+     "sizes: varactor section 1 coupling_parasitic_ff must be zero or positive"),
+    ("gate parasitic nan", edited(set_value("varactor", 2, "gate_parasitic_ff",
+                                            value=float("nan"))), "tt",
+     "sizes: varactor section 3 gate_parasitic_ff must be zero or positive"),
     ("unknown corner",    edited(lambda data: None),                     "nokit",
      "no corner 'nokit'; known: tt, ss_hot, ff_cold"),
     ("missing limits",    edited(set_value("limits", value="signoff/absent.limits.toml")), "tt",

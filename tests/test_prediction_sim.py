@@ -284,6 +284,25 @@ def with_routing(text, resistance):
                   + routing, text, count=1, flags=re.MULTILINE | re.IGNORECASE)
 
 
+def with_sections(text, sections):
+    """Core netlist with each varactor section's layout parasitics: a capacitor
+    across its coupling cap and one from its gate net to VSS, on both sides."""
+    lines = []
+    for index, section in enumerate(sections, start=1):
+        for side in "PN":
+            gate = f"G{index}{side}"
+            if not re.search(rf"^\S+\s+{gate}\s", text, re.MULTILINE | re.IGNORECASE):
+                pytest.fail(f"vco_core has no gate net {gate} for section {index}")
+            lines.append(f"cpc{index}{side.lower()} OUT{side} {gate} "
+                         f"{section['coupling_ff']:g}f")
+            lines.append(f"cpg{index}{side.lower()} {gate} VSS {section['gate_ff']:g}f")
+    if not lines:
+        return text
+    return re.sub(r"^(\.subckt\s+vco_core\b.*\n(?:\*.*\n)*)",
+                  lambda match: match.group(1) + "\n".join(lines) + "\n", text, count=1,
+                  flags=re.MULTILINE | re.IGNORECASE)
+
+
 @pytest.fixture(scope="module")
 def netlisted():
     """The core netlisted from the schematic."""
@@ -298,11 +317,24 @@ def netlisted():
 
 @pytest.fixture(scope="module")
 def core(netlisted, load, tmp_path_factory):
-    """The netlisted core with the layout's routing resistance, which every
-    deck includes."""
+    """The netlisted core with the layout's routing resistance and section
+    parasitics, which every deck includes."""
     path = tmp_path_factory.mktemp("core") / "vco_core.spice"
-    path.write_text(with_routing(netlisted, load["node_series_ohm"]))
+    path.write_text(with_sections(with_routing(netlisted, load["node_series_ohm"]),
+                                  load["sections"]))
     return path
+
+
+def test_sections_are_inserted():
+    text = (".subckt vco_core VDD VSS OUTP OUTN VTUNE IBIAS\n*.PININFO VDD:B\n"
+            "xvar1p G1P VTUNE VDD VSS vco_varactor\nxvar1n G1N VTUNE VDD VSS vco_varactor\n"
+            ".ends\n")
+    placed = with_sections(text, [{"coupling_ff": 4.1, "gate_ff": 10.6}])
+    assert placed.index("cpc1p OUTP G1P 4.1f") > placed.index("*.PININFO")
+    assert "cpg1n G1N VSS 10.6f" in placed and placed.index("cpg1n") < placed.index("xvar1p")
+    assert with_sections(text, []) == text
+    with pytest.raises(pytest.fail.Exception):
+        with_sections(text, [{"coupling_ff": 4.1, "gate_ff": 10.6}] * 2)
 
 
 def test_routing_is_inserted():
@@ -383,9 +415,9 @@ def admittance(core, sizes, load, prediction, tmp_path_factory):
 @pytest.mark.parametrize("tune", [
     pytest.param(0.0, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="at tune 0 the core oscillates at 10.690 GHz against the predicted "
-               "10.800 GHz (error +1.03 %) with the pair and the varactor averaged over "
-               "the swing in eq. 5. The small-signal eq. 5 gives 10.821 GHz (+1.23 %), "
+        reason="at tune 0 the core oscillates at 10.693 GHz against the predicted "
+               "10.801 GHz (error +1.01 %) with the pair and the varactor averaged over "
+               "the swing in eq. 5. The small-signal eq. 5 gives 10.811 GHz (+1.11 %), "
                "and the AC resonance of the core sits under it as well")),
     0.5,
     1.0,
@@ -405,9 +437,10 @@ def test_tuning_sense(prediction, oscillation):
 
 @pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason="at tune 1 the core swings 0.937 V against the predicted 0.820 V (-12.6 %). "
-           "The tool takes the spiral's Q at 10 GHz, so its series loss at the 8.74 GHz "
-           "resonance is about 5 % high, and the routing's loss is added on top")
+    reason="at tune 1 the core swings 1.007 V against the predicted 0.913 V (-9.3 %, "
+           "10.3 % of the prediction). The tool takes the spiral's Q at 10 GHz, so its "
+           "series loss at the 9.35 GHz resonance is high, and the routing's loss is "
+           "added on top")
 def test_amplitude(prediction, oscillation):
     predicted = prediction.amplitude[1.0]
     simulated = oscillation[1.0]["vdiff_pk_v"]
@@ -437,7 +470,7 @@ def test_alpha(prediction, admittance):
 # bias. Turning IBIAS off instead would also turn off the gate-bias string.
 def tank_admittance(netlisted, resistance, sizes, load, prediction, folder, tune):
     """Node admittance of the core without its pair, routing of this resistance."""
-    lines = with_routing(netlisted, resistance).splitlines()
+    lines = with_sections(with_routing(netlisted, resistance), load["sections"]).splitlines()
     kept = [line for line in lines if not line.lower().startswith("xpair ")]
     if len(kept) != len(lines) - 1:
         pytest.fail("expected one xpair instance in vco_core")
@@ -609,11 +642,11 @@ def tt_model(swept_tables, sizes):
 @pytest.mark.parametrize("amplitude", [
     pytest.param(0.6, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="driven pair 79.7 fF against 89.4 fF from the tables (-11 %)")),
+        reason="driven pair 70.4 fF against 79.0 fF from the tables (-11 %)")),
     1.1,
     pytest.param(1.4, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="driven pair 101.7 fF against 94.3 fF from the tables (+8 %)")),
+        reason="driven pair 88.9 fF against 83.0 fF from the tables (+7 %)")),
 ])
 def test_pair_capacitance_in_oscillation(sizes, prediction, tt_model, amplitude,
                                          tmp_path_factory):
@@ -642,7 +675,8 @@ VARACTOR_SWINGS   = (0.02, 1.0)
 
 @pytest.fixture(scope="module")
 def varactor_runs(sizes, prediction, tt_model, tmp_path_factory):
-    """Driven and tabulated capacitance of sections 1 and 3 at tune 0.5, F."""
+    """Driven and tabulated capacitance of sections 1 and 3 at tune 0.5, each
+    with its layout parasitics as ideal capacitors, F."""
     vdd, tune = prediction.vdd, 0.5
     varactor = CORE.parent / "vco_varactor.spice"
     if not varactor.is_file():
@@ -662,6 +696,8 @@ def varactor_runs(sizes, prediction, tt_model, tmp_path_factory):
                        f"xcc g outp cap_cmim w={section.coupling_side:g}e-6 "
                        f"l={section.coupling_side:g}e-6",
                        f"xrg g vg 0 rppd {resistor.group(1)}",
+                       f"cpc g outp {section.coupling_parasitic:g}",
+                       f"cpg g 0 {section.gate_parasitic:g}",
                        f"vvg vg 0 dc {section.gate_bias:g}",
                        f"vtune vtune 0 dc {tune * vdd:g}",
                        f"vdd vdd 0 dc {vdd:g}",
@@ -681,8 +717,8 @@ def varactor_runs(sizes, prediction, tt_model, tmp_path_factory):
     (0, 1.0),
     pytest.param(2, 0.02, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="section 3 at rest: driven 25.46 fF against 24.65 fF from the tables "
-               "(-3.2 %)")),
+        reason="section 3 at rest, with its layout parasitics: driven 27.06 fF "
+               "against 26.21 fF from the tables (-3.1 %)")),
     (2, 1.0),
 ], ids=["section 1 at rest", "section 1 at 1 V", "section 3 at rest", "section 3 at 1 V"])
 def test_varactor_capacitance_in_oscillation(varactor_runs, index, amplitude):

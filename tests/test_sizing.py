@@ -5,6 +5,7 @@
 import copy
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -126,6 +127,10 @@ def test_committed_sizes_follow_the_inputs(flow, sized):
     assert sizes.parasitic_capacitance == pytest.approx(
         parasitics["node_capacitance_ff"] * 1e-15, abs=0)
     assert sizes.series_resistance == parasitics["node_series_ohm"]
+    assert len(sizes.sections) == len(parasitics["sections"])
+    for section, layout in zip(sizes.sections, parasitics["sections"]):
+        assert section.coupling_parasitic == pytest.approx(layout["coupling_ff"] * 1e-15, abs=0)
+        assert section.gate_parasitic == pytest.approx(layout["gate_ff"] * 1e-15, abs=0)
     assert sizes.spiral_capacitance == pytest.approx(
         shunt.imag / (2 * math.pi * sizes.frequency), abs=0)
     assert sizes.node_conductance == pytest.approx(shunt.real)
@@ -253,11 +258,14 @@ def move_span(flow, results, step):
 
 
 def move_window_low(flow, results, step):
-    # the bottom of the window is held without the layout parasitics
-    candidate = committed_candidate()
-    flow.check(candidate)
     half_margin = 0.5 * flow.design["frequency"]["low_margin_ghz"] * 1e9
-    flow.f_low = candidate.schematic.f_min * (1 - step) - half_margin
+    if flow.bottom_without_parasitics:
+        candidate = committed_candidate()
+        flow.check(candidate)
+        lowest = candidate.schematic.f_min
+    else:
+        lowest = results["tt"].f_min
+    flow.f_low = lowest * (1 - step) - half_margin
 
 
 def move_window_high(flow, results, step):
@@ -464,6 +472,30 @@ BROKEN = [
      "parasitics.node_series_ohm: expected a number, got nan"),
     ("no series",        drop("parasitics", "node_series_ohm"),
      "parasitics.node_series_ohm: missing"),
+    ("no sections",      drop("parasitics", "sections"),
+     "parasitics.sections: missing"),
+    ("sections mapping", put("parasitics", "sections", {"coupling_ff": 4.0, "gate_ff": 10.0}),
+     "parasitics.sections: expected list"),
+    ("one section short", lambda data: data["parasitics"]["sections"].pop(),
+     "parasitics.sections: 2 entries for 3 varactor sections"),
+    ("one section over", lambda data: data["parasitics"]["sections"].append(
+        {"coupling_ff": 4.0, "gate_ff": 10.0}),
+     "parasitics.sections: 4 entries for 3 varactor sections"),
+    ("section as text",  lambda data: data["parasitics"]["sections"].__setitem__(1, "4 fF"),
+     r"parasitics.sections\[1\]: expected a mapping"),
+    ("gate as text",     lambda data: data["parasitics"]["sections"][2].update(gate_ff="10 fF"),
+     r"parasitics.sections\[2\].gate_ff: expected a number"),
+    ("gate under zero",  lambda data: data["parasitics"]["sections"][0].update(gate_ff=-0.01),
+     r"parasitics.sections\[0\].gate_ff: must be positive"),
+    ("coupling nan",     lambda data: data["parasitics"]["sections"][0].update(
+        coupling_ff=float("nan")),
+     r"parasitics.sections\[0\].coupling_ff: expected a number, got nan"),
+    ("no coupling",      lambda data: data["parasitics"]["sections"][1].pop("coupling_ff"),
+     r"parasitics.sections\[1\].coupling_ff: missing"),
+    ("section key",      lambda data: data["parasitics"]["sections"][1].update(plate_ff=5),
+     r"parasitics.sections\[1\]: unknown key 'plate_ff'"),
+    ("window flag text", put("frequency", "bottom_without_parasitics", "no"),
+     "frequency.bottom_without_parasitics: expected bool"),
     ("no source",        drop("parasitics", "source"),
      "parasitics.source: missing"),
     ("blank source",     put("parasitics", "source", "  "),
@@ -521,13 +553,18 @@ def test_broken_design(tmp_path, change, message):
 def test_parasitics_at_zero(tmp_path):
     data = committed_data()
     data["parasitics"].update(node_capacitance_ff=0, node_series_ohm=0)
+    for section in data["parasitics"]["sections"]:
+        section.update(coupling_ff=0, gate_ff=0)
     parasitics = load_design(write(tmp_path, data))["parasitics"]
     assert parasitics["node_capacitance_ff"] == 0 and parasitics["node_series_ohm"] == 0
+    assert all(section == {"coupling_ff": 0, "gate_ff": 0}
+               for section in parasitics["sections"])
 
 
-def test_parasitics_are_named_as_an_estimate():
+def test_parasitics_name_their_measurement():
     source = load_design(DESIGN)["parasitics"]["source"]
-    assert "estimate" in source and "not a measurement" in source
+    assert "extract/tank.py" in source
+    assert re.search(r"commit [0-9a-f]{7,40}\b", source)
 
 
 def test_missing_design_file(tmp_path):
@@ -667,13 +704,25 @@ def test_gate_bias_branches_come_out_of_the_power_budget(flow):
 # Window without the layout parasitics
 # ---------------------------------------------------------------------------
 
-def test_window_bottom_holds_without_parasitics(flow, baseline):
+def test_window_bottom_is_placed_on_the_extracted_node(flow, baseline):
+    assert not flow.bottom_without_parasitics
     candidate = committed_candidate()
     flow.check(candidate)
     lowest = flow.f_low + 0.5 * flow.design["frequency"]["low_margin_ghz"] * 1e9
-    assert candidate.schematic.f_min <= lowest
+    assert candidate.results["tt"].f_min <= lowest
     # the parasitics only lower the range
     assert candidate.schematic.f_min > candidate.results["tt"].f_min
+    assert candidate.schematic.f_max > candidate.results["tt"].f_max
+
+
+def test_window_bottom_without_parasitics_is_missed(flow, baseline):
+    # The committed sizes reach the bottom only with the layout's capacitance,
+    # so asking for it on the schematic fails the window by name.
+    other = moved(flow)
+    other.bottom_without_parasitics = True
+    with pytest.raises(NoSolution, match="GHz without layout parasitics") as caught:
+        other.check(committed_candidate())
+    assert caught.value.quantity == "tuning window"
 
 
 # ---------------------------------------------------------------------------

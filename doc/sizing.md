@@ -30,7 +30,7 @@ The steps of the flow are listed in the following table.
 | Tank loss | eq. 3 with L and Q of the spiral, and the layout's routing resistance as r (omega C)^2 | Rs of the half circuit and the routing's conductance at each corner |
 | Swing | describing function of the pair's large-signal current from the tables | amplitude at every tuning point of each corner |
 | Resonance | eq. 5 and its inverse at the tt window ends with their margins, on the node capacitance in oscillation | node capacitance at the top and bottom of the range |
-| Varactor | capacitance tables behind the coupling cap_cmim, averaged over the swing | section width, so that the tt window, without the layout parasitics at its bottom, and every corner's span are covered |
+| Varactor | capacitance tables behind the coupling cap_cmim, with each section's layout parasitics, averaged over the swing | section width, so that the tt window and every corner's span are covered on the extracted node |
 | Fixed capacitor | node capacitance at the top less pair, varactor and the rest | side of the fixed cap_cmim |
 | Start-up | eq. 6 at the lowest small-signal resonance of each corner, with the varactor, spiral shunt and routing loss | narrowest pair that meets alpha, and the widest that leaves room for the fixed capacitor |
 | Width | the pair centred between those two widths, in whole fingers | W and ng of the pair |
@@ -73,6 +73,26 @@ node capacitance less the spiral's own shunt share, at the small-signal
 resonance. At resonance that is close to adding r to the spiral's series
 loss. It is part of the node loss in alpha, in the amplitude and in
 `chainsizer predict` alike.
+
+The layout's capacitance is carried as the extraction splits it in the
+differential half circuit. The tank node's own capacitance (to every AC
+ground, with its coupling to the other tank node counted twice) sits on the
+node. Each varactor section adds two more figures. The capacitance from the
+tank node to the section's gate net lies in parallel with its coupling
+cap_cmim, and the gate net's capacitance to everything else lies in parallel
+with its varactor, behind the coupling cap. Both enter the divider that sets
+the varactor's gate swing as well as the branch admittance, so the section's
+effective tuning ratio falls as its gate net grows. Sizing and
+`chainsizer predict` use the same model.
+
+The tt window is placed on the extracted node: its top is set with every
+layout parasitic, and its bottom is reached with them too. The schematic
+draws none of them, so the same core runs about 10 % higher there and its
+low end misses 9.5 GHz on the schematic (section 7). The input
+`bottom_without_parasitics` restores the former rule that the bottom is
+reached without them. With the committed figures that rule has no solution
+for any spiral: the nearest, d 180 um, reaches alpha 1.92 at ss_hot with the
+widest pair that leaves room for the fixed capacitor, where 2.21 is needed.
 
 ## 2. Device tables
 
@@ -118,22 +138,45 @@ following table.
 | amplitude margin | 1.2 | 0.48 V differential peak is asked of the model |
 | spirals | w 5 um to 10 um, d 170 um to 190 um, two turns, s 5 um beside lines over 5 um and 2.1 um otherwise | the range of inductor3 geometries that has passed the kit's DRC and LVS |
 | output_ff | 15 fF per node | LO buffer input with its wiring |
-| parasitics | 45 fF and 0.2 ohm per node | layout capacitance and routing resistance beyond the schematic's devices (see below) |
+| parasitics | 36.6 fF and 0.243 ohm a node, and for each section 3.5 fF to 4.1 fF across its coupling cap and 10.6 fF to 11.0 fF on its gate net | the project's extraction of the drawn core (see below) |
+| bottom_without_parasitics | false | the tt window is placed on the extracted node (section 1) |
 | tail length_um | 1.0 um, tail and reference | mismatch of the mirror, which sets the spread of power |
 | gate_bias_v | 0.1 V, 0.3 V, 0.5 V | three varactor sections whose capacitance steps fall inside 0 V to 1.08 V at every corner |
 | coupling_ratio | 8 | coupling cap over the section's largest capacitance at tt |
 | bias_resistance_kohm | 7.5 kohm | rppd from each varactor gate to its bias, low for its noise, which frequency-modulates the tank |
 | gate_bias | 0.125 uA string, PMOS mirror ratio 48, l 1 um, rppd 0.5 um wide, bypass pole 12.5 kHz, squares up to 60 um | the gate-bias network from IBIAS, set by its noise at 1 MHz (doc/vco_core.md, sections 4 and 7) |
 
-The parasitics section of design/vco.yaml names the capacitance and the
-series resistance that the layout adds to each tank node, and the run that
-measured them. The tool refuses a design file without it, with a negative or
-non-numeric figure, or with an empty source. The figures committed now are
-the floorplan estimate of the chainsizer architecture (section 11), and the
-file says so. They are not a measurement, and no extraction of the drawn core
-has been read into them. They must be replaced by the figures of the
-project's extraction of vco_core, with the command and commit that produced
-them, and the sizing rerun.
+The parasitics section of design/vco.yaml gives the layout's figures in the
+split of section 1: the tank node's own capacitance and series resistance,
+and for each varactor section, in gate-bias order, its coupling and gate-net
+capacitances. It names the command and the commit that measured them. The
+tool refuses a design file without the section, with a negative or
+non-numeric figure, with a list of sections that does not match
+gate_bias_v, or with an empty source.
+
+The figures are read from the project's extraction of vco_core with
+`python3 extract/tank.py build/pex/vco_core.spice --split`, which prints
+the split for OUTP and OUTN after the series resistance (`--split-only`
+prints the split alone, without simulation). The larger of the two nodes is taken for each figure.
+The split counts each capacitor of Magic's netlist once, except that a
+capacitor from the tank node to the other tank node or to one of its gate
+nets counts twice, because those swing the other way. A gate net's
+capacitance to its neighbouring gate nets is counted whole, although they
+follow the same node, so the gate figures are an upper bound by about 1 fF.
+
+The loop is closed by hand: `make design`, then `make layout extraction`,
+then the split into design/vco.yaml, until the figures move by less than
+about 2 fF. The committed figures are those of the layout drawn from the
+first sizing on extracted figures (commit e426b2a). The layout drawn from
+the committed sizes gives the figures in the following table, within 0.6 fF
+of them.
+
+| Figure | Committed input | Extraction of the committed sizes |
+|---|---|---|
+| Tank node, own | 36.6 fF | 37.2 fF |
+| Series resistance | 0.243 ohm | 0.268 ohm |
+| Coupling, sections 1 to 3 | 4.1, 3.6 and 3.5 fF | 4.0, 3.5 and 3.4 fF |
+| Gate net, sections 1 to 3 | 10.6, 11.0 and 10.8 fF | 10.0, 10.4 and 10.2 fF |
 
 The spiral's L, Q and shunt elements come from its lumped model at each
 corner. The channel resistance of a real varactor is carried only as the
@@ -144,20 +187,20 @@ thousands at 10 GHz.
 
 The sizes below were written by `make design` on the design file of this
 revision and are the committed design/vco_sizes.json. The flow chose the
-spiral of w 10 um and d 190 um, with an alpha margin of 1.025 over 1.007 for
-d 180 um. Every other spiral has no solution (alpha 1.58 to 2.20 at ss_hot
-with the widest pair that leaves room for the fixed capacitor, where 2.21 is
-needed).
+spiral of w 10 um and d 190 um, with an alpha margin of 1.089 over 1.072 for
+d 180 um. Spirals of w 8 um to 10 um have solutions, and the narrower ones
+have none (alpha 1.79 to 2.11 at ss_hot with the widest pair that leaves room
+for the fixed capacitor, where 2.21 is needed).
 
 | Device | Size |
 |---|---|
 | Spiral | inductor3, w 10 um, s 5 um, d 190 um, two turns (1.779 nH, Q 18.74 at tt, 13.26 at ss_hot, 26.82 at ff_cold) |
-| Pair, each device | w 32.8 um, l 0.13 um, ng 8 |
+| Pair, each device | w 28.8 um, l 0.13 um, ng 8 |
 | Tail | w 124 um, l 1.0 um, ng 40 |
 | Reference | w 6.2 um, l 1.0 um, ng 2 |
-| Varactor sections, each node | three of w 20.9 um, l 0.3 um, ng 11, at gate bias 0.1 V, 0.3 V and 0.5 V |
-| Coupling cap_cmim | 20.18 um, 20.12 um and 19.88 um a side (614 fF, 610 fF and 596 fF at tt) |
-| Fixed cap_cmim | 1.80 um a side (5.15 fF at tt) |
+| Varactor sections, each node | three of w 14.0 um, l 0.3 um, ng 7, at gate bias 0.1 V, 0.3 V and 0.5 V |
+| Coupling cap_cmim | 16.50 um, 16.46 um and 16.26 um a side (411.0 fF, 409.0 fF and 399.2 fF at tt) |
+| Fixed cap_cmim | 2.74 um a side (11.70 fF at tt) |
 | Gate resistors | rppd of 7.5 kohm (w 0.5 um, l 14.32 um), one to each varactor gate |
 | Gate-bias network | five rppd units of 800 kohm (l 1556.65 um), NMOS copy w 0.67 um, PMOS mirror 48 to 1, bypass 3, 1 and 1 squares |
 | Bias currents | tail 1119.7 uA, reference 56.0 uA, gate bias 6.1 uA |
@@ -168,32 +211,34 @@ row is a run of `chainsizer size` on the swept tables of this worktree.
 | Inputs | Pair | Tail, reference | Fixed cap_cmim | Varactor, coupling caps |
 |---|---|---|---|---|
 | before: 20 fF wiring, small-signal eq. 5, 0.5 GHz top margin, tail l 0.5 um, 1.59 mW | 34.0 um | 68 um and 3.4 um, l 0.5 um | 3.38 um (17.7 fF) | 17.55 um, 18.22 um to 18.48 um |
-| previous tool with 45 fF wiring | 28.8 um | unchanged | 1.89 um | 21.45 um, 20.15 um to 20.44 um |
-| 45 fF and 0.2 ohm, eq. 5 in oscillation, 0.5 GHz top margin | no solution: pair gm, alpha 2.20 after rounding where 2.21 is needed | | | |
-| as above with a 0.3 GHz top margin | 32.0 um | unchanged | 1.97 um (6.1 fF) | 20.9 um, 19.88 um to 20.18 um |
-| as above with the tail at l 1.0 um and 1.56 mW (committed) | 32.8 um | 124 um and 6.2 um, l 1.0 um | 1.80 um (5.15 fF) | 20.9 um, 19.88 um to 20.18 um |
+| 45 fF and 0.2 ohm estimate, 0.3 GHz top margin, tail l 1.0 um, 1.56 mW, bottom held without parasitics | 32.8 um | 124 um and 6.2 um, l 1.0 um | 1.80 um (5.15 fF) | 20.9 um, 19.88 um to 20.18 um |
+| split figures of the layout of the sizes above (41.9 fF, 0.203 ohm, sections 4.3 fF to 4.9 fF and 13.2 fF to 13.7 fF), bottom held with them | 26.0 um | unchanged | 2.37 um (8.80 fF) | 14.4 um, 16.50 um to 16.74 um |
+| split figures of the layout of the sizes above (committed) | 28.8 um | unchanged | 2.74 um (11.70 fF) | 14.0 um, 16.26 um to 16.50 um |
+
+Placing the bottom of the window on the extracted node, instead of on the
+schematic, shrinks the varactor sections by a third. Their least capacitance
+falls with them, which makes room at the top of the range for the layout's
+capacitance, and the lower capacitance at the bottom of the range raises
+alpha at tune 1.
 
 The tool's prediction at each corner is given in the following table, from
-the same run. It carries the 45 fF and 0.2 ohm of layout parasitics.
-Amplitude is the differential peak at tune 0.5, and alpha is the lowest over
-the tuning range.
+the same run, with the committed layout parasitics. Amplitude is the
+differential peak at tune 0.5, and alpha is the lowest over the tuning
+range.
 
 | Corner | f_min (GHz) | f_max (GHz) | Span (GHz) | Centre (GHz) | Lowest alpha | Amplitude (V) |
 |---|---|---|---|---|---|---|
-| tt | 8.742 | 10.800 | 2.059 | 9.771 | 3.23 | 1.020 |
-| ss_hot | 8.904 | 10.900 | 1.996 | 9.902 | 2.26 | 0.819 |
-| ff_cold | 8.599 | 10.656 | 2.057 | 9.628 | 4.41 | 1.239 |
+| tt | 9.348 | 10.801 | 1.453 | 10.075 | 3.46 | 1.054 |
+| ss_hot | 9.456 | 10.843 | 1.387 | 10.149 | 2.40 | 0.833 |
+| ff_cold | 9.249 | 10.724 | 1.475 | 9.987 | 4.73 | 1.300 |
 
-The window at tt must also hold without the parasitics, because the
-schematic carries none. The flow sets the top of the range with them and
-reaches the bottom without them. Without them the tt range is predicted at
-9.335 GHz to 11.903 GHz. The fixed capacitor is 0.66 um over the smallest
-cap_cmim side of 1.14 um, and each further fF of layout capacitance a node
-takes about 0.5 fF of it (two plates of the differential cap per node).
+Without the layout parasitics, as on the schematic, the tt range is
+predicted at 10.408 GHz to 12.565 GHz. The fixed capacitor is 1.60 um over
+the smallest cap_cmim side of 1.14 um.
 
-At tt and mid tuning the report gives a loaded Q of 10.11, a Leeson phase
-noise of -107.5 dBc/Hz at 1 MHz with a noise factor of 2, a FOM of
--186.0 dBc/Hz and a FOM_T of -192.3 dBc/Hz. These are the tool's estimates
+At tt and mid tuning the report gives a loaded Q of 10.26, a Leeson phase
+noise of -107.6 dBc/Hz at 1 MHz with a noise factor of 2, a FOM of
+-186.3 dBc/Hz and a FOM_T of -189.3 dBc/Hz. These are the tool's estimates
 with an assumed noise factor.
 
 ## 5. Paper figures
@@ -221,36 +266,41 @@ are listed in the following table. The figures are from the committed sizes.
 |---|---|---|---|
 | gm/ID lookup, tt nmos between grid points | ids +0.68 %, gm +0.23 %, gds +0.15 % | direct operating point | tests/test_gmid.py |
 | Pair node capacitance at rest, tt, 40 um | -0.91 % | AC run of the cross-coupled pair, 112.0 fF | tests/test_gmid.py |
-| Pair capacitance in oscillation, tt, 1.1 V swing | 92.51 fF | pair driven by a differential sine, 92.74 fF | tests/test_prediction_sim.py |
-| Pair capacitance in oscillation, tt, 0.6 V and 1.4 V | 89.4 fF and 94.3 fF | driven pair, 79.7 fF and 101.7 fF | tests/test_prediction_sim.py, listed misses |
-| Varactor section in oscillation, tt, tune 0.5, 1 V swing, change from rest | within 25 % of the driven section (-3.5 fF against -3.8 fF for section 1) | section driven by a sine behind its coupling cap | tests/test_prediction_sim.py |
-| Varactor section 3 at rest, tt, tune 0.5 | 24.65 fF | driven section, 25.46 fF | tests/test_prediction_sim.py, a listed miss at 3 % |
+| Pair capacitance in oscillation, tt, 1.1 V swing | 81.43 fF | pair driven by a differential sine, 81.09 fF | tests/test_prediction_sim.py |
+| Pair capacitance in oscillation, tt, 0.6 V and 1.4 V | 79.0 fF and 83.0 fF | driven pair, 70.4 fF and 88.9 fF | tests/test_prediction_sim.py, listed misses |
+| Varactor section in oscillation with its layout parasitics, tt, tune 0.5, 1 V swing, change from rest | -2.22 fF for section 1, +1.64 fF for section 3 | section driven by a sine behind its coupling cap, with both parasitics as capacitors, -2.45 fF and +1.57 fF | tests/test_prediction_sim.py |
+| Varactor section 1 with its layout parasitics, tt, tune 0.5, at rest and at 1 V | 42.61 fF and 40.39 fF | driven section, 43.47 fF and 41.01 fF | tests/test_prediction_sim.py |
+| Varactor section 3 with its layout parasitics, tt, tune 0.5, at rest | 26.21 fF | driven section, 27.06 fF | tests/test_prediction_sim.py, a listed miss at 3 % |
+| Section branch with its layout parasitics, tt, tune 0.5 | varactor_admittance() | (Cc + Cp) (Cv + Cg) / (Cc + Cp + Cv + Cg) by hand, within 0.5 % | tests/test_predict.py |
 | Routing loss, 0.6 ohm, tt, tune 0.5, core without its pair | 107.8 uS | AC run of the core with and without the resistors, 109.6 uS | tests/test_prediction_sim.py |
 | Routing loss, 0.6 ohm, ff_cold, tune 0.5 | r (omega C')^2 | r C'^2 / (L C) by hand, within 2 % | tests/test_predict.py |
 | Pair gm - gds, tt, 40 um | +0.86 % | AC run of the pair, 5.71 mS | tests/test_gmid.py |
 | Eq. 4 | 0.441 V | ideal-switch transient, 0.4408 V | tests/test_eq4_switch.py |
 | Describing-function amplitude, 200 um pair, Rp_half 350 ohm | 0.515 V at tt | eq. 4, 0.524 V | tests/test_predict.py |
-| f at tune 0, tt | 10.800 GHz | transient of the netlisted core, 10.690 GHz (+1.03 %) | tests/test_prediction_sim.py, a listed miss at 1 % |
-| f at tune 0.5 and 1, tt | 9.994 GHz and 8.742 GHz | transient of the netlisted core, within 1 % | tests/test_prediction_sim.py |
-| Amplitude at tune 1, tt | 0.820 V | transient of the netlisted core, 0.937 V (-12.6 %) | tests/test_prediction_sim.py, a listed miss at 10 % |
-| alpha at tune 0.5, tt | from the prediction | AC run of the core with IBIAS on and off, within 10 % | tests/test_prediction_sim.py |
-| Tank Q at tune 0.5, tt, without the pair | from the prediction | AC run of the core without its pair, within 10 % | tests/test_prediction_sim.py |
+| f at tune 0, tt | 10.801 GHz | transient of the netlisted core, 10.693 GHz (+1.01 %) | tests/test_prediction_sim.py, a listed miss at 1 % |
+| f at tune 0.5 and 1, tt | 10.261 GHz and 9.348 GHz | transient of the netlisted core, 10.206 GHz and 9.334 GHz | tests/test_prediction_sim.py |
+| Amplitude at tune 1, tt | 0.913 V | transient of the netlisted core, 1.007 V (-9.3 %) | tests/test_prediction_sim.py, a listed miss at 10 % of the prediction |
+| alpha at tune 0.5, tt | 3.984 | AC run of the core with IBIAS on and off, 3.957 | tests/test_prediction_sim.py |
+| Tank Q at tune 0.5, tt, without the pair | 13.68 | AC run of the core without its pair, 13.56 | tests/test_prediction_sim.py |
 | Gate-bias taps, tt | 0.1, 0.3 and 0.5 V | operating point of vco_bias, within 3 % | tests/test_schematic.py |
 | Bypass poles, tt | nodal calculation of the string | AC run of vco_bias, within 5 % | tests/test_schematic.py |
 
 The transient and AC runs of the core use the netlist that xschem writes from
 the core's schematic, with the kit's devices, the project's inductor3
-subcircuit for the spiral, and ideal elements for the layout parasitics: the
-spiral's two ends are moved behind a 0.2 ohm resistor to each node, and
-45 fF and the 15 fF load sit on each node. A resistor of 0 ohm is never
+subcircuit for the spiral, and ideal elements for the layout parasitics of
+design/vco.yaml: the spiral's two ends are moved behind the node's series
+resistance, the node's own capacitance and the 15 fF load sit on each node,
+and each section gets a capacitor across its coupling cap and one from its
+gate net to VSS. A resistor of 0 ohm is never
 placed, because ngspice then leaves the node admittance with a few bits of
 resolution.
 
 Eq. 5 on the capacitance in oscillation follows the oscillating core at
 mid tuning and at tune 1, where the varactor's swing moves the frequency by
--2 % and +0.6 %. At tune 0 it stays 1.03 % high. About 0.8 % of that is a
-small-signal difference, since the AC resonance of the core at tune 0 already
-sits under the tool's, and the high margin of 0.3 GHz carries it.
+-1.3 % and +0.5 %. At tune 0 it stays 1.01 % high, where the small-signal
+eq. 5 is 1.11 % high, so the difference is a small-signal one, and the high
+margin of 0.3 GHz carries it. On the extracted core the same error reads
++0.2 % at tt (section 7).
 
 The pair's average matches the driven pair at the 1.1 V swing of tt at tune 0,
 which sets the top of the range. Away from it the driven pair moves more,
@@ -263,48 +313,67 @@ amplitude where the tail leaves saturation. Near start-up the slope of the
 tabulated current between grid points differs from the tabulated gm - gds,
 so an amplitude close to start-up is not reliable, and the amplitude is
 returned as zero wherever the tank's loss reaches gm - gds. The tool takes
-the spiral's Q at 10 GHz for every tuning point. At 8.74 GHz the model's
-series loss is about 5 % lower, so the predicted amplitude at tune 1 is low.
+the spiral's Q at 10 GHz for every tuning point. At 9.35 GHz the model's
+series loss is lower, so the predicted amplitude at tune 1 is low.
 
-## 7. Runs on the schematic
+## 7. Runs on the extracted netlist and the schematic
 
-The committed sizes were run on the schematic with `signoff sim`, after
-`make design` and `make schematic netlists`, on one worktree at two cores.
-The schematic carries no layout parasitics, so these runs show the core
-without its 45 fF and 0.2 ohm a node. No run on an extracted netlist was
-made. The runs are listed in the following table.
+The committed sizes were drawn with `make design` and
+`make schematic netlists layout extraction`, and run with `signoff sim` on
+one worktree. Without --schematic the runs simulate the project's
+extraction of the drawn core, build/pex/vco_core.spice. The runs are listed
+in the following table.
 
 | Run | Command |
 |---|---|
-| rows | `signoff sim signoff/vco.toml startup tuning negr --schematic --corner tt,ss_hot,ff_cold --samples 0 -j 2` |
-| power under mismatch | `signoff sim signoff/vco.toml startup --schematic --corner ff_cold --samples 20 -j 2` |
-| mismatch at tt | `signoff sim signoff/vco.toml startup negr --schematic --corner tt --samples 20 -j 2` |
+| rows, extracted | `signoff sim signoff/vco.toml startup tuning negr --corner tt,ss_hot,ff_cold -j 3 --out build/rows_ext` |
+| power under mismatch, extracted | `signoff sim signoff/vco.toml startup --corner ff_cold --samples 20 -j 3 --out build/mc_ext` |
+| rows, schematic | `signoff sim signoff/vco.toml startup tuning negr --schematic --corner tt,ss_hot,ff_cold -j 3 --out build/rows_sch` |
+| power under mismatch, schematic | `signoff sim signoff/vco.toml startup --schematic --corner ff_cold --samples 20 -j 3 --out build/mc_sch` |
 
-The binding figures of those runs are given in the following table. Alpha and
-amplitude are the least over tune 0, 0.5 and 1, power the largest, and the
-prediction errors those of the tuning bench and of the negr bench at tune 0.5.
+The binding figures of the extracted core are given in the following table.
+Alpha and amplitude are the least over tune 0, 0.5 and 1, power the
+largest, and the prediction errors those of the tuning bench and of the
+negr bench at tune 0.5.
 
 | Corner | Least alpha | Largest power (mW) | f_min (GHz) | f_max (GHz) | Span (GHz) | Least amplitude (V) | f0_error (%) | alpha_error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.699 (tune 1) | 1.491 | 9.312 | 11.720 | 2.408 | 0.944 | 7.09 | 14.4 |
-| ss_hot | 2.577 (tune 1) | 1.289 | 9.613 | 11.953 | 2.339 | 0.845 | 8.17 | 15.1 |
-| ff_cold | 5.077 (tune 1) | 1.719 | 9.042 | 11.442 | 2.401 | 1.020 | 6.00 | 14.1 |
+| tt | 3.379 (tune 1) | 1.486 | 9.379 | 10.776 | 1.397 | 0.989 | 0.03 | 3.07 |
+| ss_hot | 2.343 (tune 1) | 1.284 | 9.553 | 10.872 | 1.319 | 0.841 | 0.62 | 2.28 |
+| ff_cold | 4.602 (tune 1) | 1.711 | 9.204 | 10.637 | 1.433 | 1.058 | 0.66 | 3.96 |
 
-The tt range of 9.312 GHz to 11.720 GHz contains 9.5 GHz to 10.5 GHz, and the
-tuning curve has no slope reversal at any corner. Under 20 fixed-seed
-mismatch samples at ff_cold and tune 0.5, power runs from 1.692 mW to
-1.771 mW (sample 4) with a mean of 1.721 mW and a standard deviation of
-0.020 mW, so the largest sample is 1.6 % under the limit. The sizes before
-this change (tail at l 0.5 um, 1.59 mW) had been recorded at 1.847 mW in the
-same run, which was not repeated here. At tt the 20 samples give alpha from
-4.62 to 4.80 and amplitude from 0.924 V to 0.978 V.
+On the extracted core the tt range of 9.379 GHz to 10.776 GHz contains
+9.5 GHz to 10.5 GHz, and the tuning curve has no slope reversal at any
+corner. Under 20 fixed-seed mismatch samples at ff_cold and tune 0.5, power
+runs from 1.668 mW to 1.751 mW (sample 8) with a mean of 1.708 mW and a
+standard deviation of 0.023 mW, so the largest sample is 2.7 % under the
+limit. The rows run also gives 20 samples at each corner: alpha from 2.71
+(ss_hot) to 5.17 and amplitude from 0.881 V (ss_hot) to 1.082 V.
 
-The prediction row misses at ss_hot on the schematic (8.17 % against 8 %),
-because the prediction carries the 45 fF of layout parasitics that the
-schematic lacks. The tool's own centre without them
-(`predict(..., parasitics=False)`) lies 1.0 %, 0.2 % and 1.7 % above the
-schematic's at tt, ss_hot and ff_cold. The bench's post script does not know
-which netlist it measures, so it always compares the prediction with
-parasitics. The largest device voltage, a stretch row, reads 1.746 V at
-ff_cold and tune 1. The pushing and noise benches were not run on these
-sizes.
+The summary of `signoff sim` judges the f_low row at ss_hot as well and
+prints it as missed there (9.553 GHz), although the row's limits name tt
+alone. The sizing holds the bottom of the range at tt only, so this
+figure is left as it is. The largest device voltage, a stretch row, reads
+1.708 V at ff_cold and tune 1.
+
+The binding figures of the schematic are given in the following table, in
+the same form.
+
+| Corner | Least alpha | Largest power (mW) | f_min (GHz) | f_max (GHz) | Span (GHz) | Least amplitude (V) | f0_error (%) | alpha_error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.129 (tune 1) | 1.483 | 10.308 | 12.342 | 2.034 | 1.054 | 11.04 | 18.7 |
+| ss_hot | 2.889 (tune 1) | 1.284 | 10.595 | 12.529 | 1.934 | 0.947 | 12.22 | 20.3 |
+| ff_cold | 5.582 (tune 1) | 1.707 | 10.043 | 12.111 | 2.068 | 1.139 | 9.84 | 17.1 |
+
+The schematic draws none of the layout's capacitance, 62 fF to 66 fF a node
+in the tool's model once the gate nets are counted through their coupling
+caps, so the same core runs 10 % to 15 % higher. The f_low row misses on the schematic at tt
+(10.308 GHz against at most 9.5 GHz), and the prediction row misses at every
+corner, because the bench's post script always compares the prediction with
+the layout's parasitics. The tool's own centre without them
+(`predict(..., parasitics=False)`) lies 1.4 %, 0.6 % and 2.2 % above the
+schematic's at tt, ss_hot and ff_cold. Every other binding row holds on the
+schematic. Under 20 mismatch samples at ff_cold power runs from 1.681 mW to
+1.759 mW (mean 1.710 mW, standard deviation 0.020 mW). The largest device
+voltage reads 1.786 V at ff_cold and tune 1. The pushing and noise benches
+were not run on these sizes.

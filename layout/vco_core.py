@@ -14,8 +14,8 @@ import vco_bias
 import vco_pair
 import vco_tail
 import vco_varactor
-from primitives import (GRID, Canvas, LayoutError, cap_cmim, rppd, to_count, to_nm,
-                        via_stack)
+from primitives import (GRID, VIA_SPACE, Canvas, LayoutError, cap_cmim, rppd, to_count,
+                        to_nm, via_stack)
 
 # The gate resistors take their drawn length from the sizing tool's own
 # formula, so the layout and the schematic carry the same rppd.
@@ -36,8 +36,8 @@ from chainsizer.sizing import DesignError, rppd_length  # noqa: E402
 # centre line outwards.
 
 LABEL_DEPTH     = 500               # routes overlap the feeds this far
-BUS             = (-7000, -1500)    # TopMetal1 tank bus, under the feeds' pin markers
-STRIP_INNER     = 820               # half of TM1.b between the two tank nodes
+BUS             = (-7000, -3000)    # TopMetal1 tank bus, below the feeds
+STRIP_INNER     = 1500              # over half of TM1.b, to keep the two tank nodes apart
 STRIP_OUTER     = 5000
 LANDING         = 4460              # outer edge of the plates over the pair's rail
 PAIR_TOP        = -3000
@@ -49,8 +49,9 @@ CAP_TOP         = -9000
 CAP_SPACE       = 2000
 CAP_TAB         = -4000             # bottom plates reach up under the bus
 PLATE_MARGIN    = 600               # MIM.c
-GATE_ISLAND     = 4000
+GATE_ISLAND     = 3000
 GATE_MINIMUM    = 3000
+GATE_STRAP      = 3000              # Metal2 from the island across the section's rings
 ISLAND_GAP      = 1000
 VARACTOR_GAP    = 1500
 STRAP_GAP       = 500
@@ -60,7 +61,6 @@ SUPPLY_STRAP    = 2250              # over TM2.a, so the stacks reach the top-me
 RESISTOR_GAP    = 2000
 RESISTOR_RIM    = 1000              # implant and SalBlock around the body
 HEAD_PAD        = 500
-GATE_PAD        = 470               # the section's n-well ring starts 0.7 um above its gate bar
 
 LINE_WIDTH      = 1000
 LINE_GAP        = 1000
@@ -565,8 +565,12 @@ def tank_half(half, plan, rail, feed, centre_line, varactor, varactor_pins):
     bus_end = max(bus_end, u_feed[1])
 
     # Landing on the pair's drain rail. Via2 can only sit on the rail, so the
-    # plates above it are widened to hold more of the upper vias.
+    # plates above it are widened to hold more of the upper vias. The Metal3
+    # plate runs from the rail to the landing, because a narrow pair puts its
+    # rail inside STRIP_INNER.
     half.stack(u_rail[0], rail.bottom, u_rail[1], rail.top, "metal2", "metal3")
+    half.box("metal3", min(u_rail[0], STRIP_INNER), rail.bottom, max(u_rail[1], LANDING),
+             rail.top)
     half.stack(STRIP_INNER, rail.bottom, LANDING, rail.top, "metal3", "topmetal1")
     half.box("topmetal1", STRIP_INNER, rail.bottom, STRIP_OUTER, BUS[1])
     half.box("topmetal1", STRIP_INNER, BUS[0], bus_end, BUS[1])
@@ -582,6 +586,8 @@ def tank_half(half, plan, rail, feed, centre_line, varactor, varactor_pins):
     vg = varactor_pins["VG"]
     anchor = vg.center().x
     gate_half = max(vg.width(), GATE_MINIMUM) // 2 // GRID * GRID
+    strap_half = min(vg.width() // 2, GATE_STRAP // 2) // GRID * GRID
+    gate_pad = max(0, vco_pair.BAR_REACH - vg.height())
     shift = island_bottom - VARACTOR_GAP - outline.top
     resistor_top = island_bottom - VARACTOR_GAP
 
@@ -609,9 +615,10 @@ def tank_half(half, plan, rail, feed, centre_line, varactor, varactor_pins):
         span = {name: sorted(half.u(x) for x in (box.left, box.right))
                 for name, box in placed.items()}
         bar = placed["VG"]
-        half.stack(span["VG"][0], bar.bottom, span["VG"][1], bar.top + GATE_PAD,
+        half.stack(span["VG"][0], bar.bottom, span["VG"][1], bar.top + gate_pad,
                    "metal1", "metal2")
-        strap = half.box("metal2", span["VG"][0], bar.bottom, span["VG"][1], island_bottom + 500)
+        strap = half.box("metal2", centre - strap_half, bar.bottom, centre + strap_half,
+                         island_bottom + 500)
         half.canvas.pin("metal2", gate, strap)
 
         # gate resistor beside it, top head on the gate
@@ -650,8 +657,12 @@ def tank_half(half, plan, rail, feed, centre_line, varactor, varactor_pins):
             pin = placed[name]
             half.stack(u1, pin.bottom, u2, pin.top, "metal1", "metal2")
             straps[name] = (u1, u2, pin.top)
+        # The ring's side stack starts a via space above the VDD strap's own
+        # cuts, because the two arrays are centred independently.
         inner = span["VDD"][0]
-        half.stack(inner, placed["VDD"].top, inner + placed["VDD"].height(), placed["WELL"].top,
+        ring = placed["VDD"].height()
+        half.box("metal2", inner, placed["VDD"].bottom, inner + ring, placed["WELL"].top)
+        half.stack(inner, placed["VDD"].top + VIA_SPACE, inner + ring, placed["WELL"].top,
                    "metal1", "metal2")
 
         lowest = min(outline.transformed(trans).bottom, low_head.bottom)
@@ -671,8 +682,8 @@ def fixed_capacitor(canvas, side, outp, outn):
     mim_top = outp.bottom - FIXED_GAP
     cap = cap_cmim(canvas, -STRIP_INNER - FIXED_INSET - side, mim_top - side, side)
 
-    # top plate joins the OUTP strip
-    canvas.box("topmetal1", -STRIP_OUTER, cap.mim.bottom, -STRIP_INNER, outp.bottom)
+    # top plate straight up to the OUTP landing, no wider than the MIM
+    canvas.box("topmetal1", cap.mim.left, cap.mim.bottom, cap.mim.right, outp.bottom)
 
     # bottom plate reaches across to the OUTN landing and up to its strip
     canvas.box("metal5", cap.bottom.left, cap.bottom.bottom, LANDING, cap.bottom.top)

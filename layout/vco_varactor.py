@@ -4,10 +4,14 @@
 
 import klayout.db as db
 
-from primitives import (Canvas, LayoutError, device_size, extend_stripe, gate_strap,
-                        mos_row, nwell_ring, substrate_ring)
+from primitives import (Canvas, LayoutError, device_size, extend_stripe, mos_row,
+                        nwell_ring, substrate_ring)
+from vco_pair import deep_strap
 
-BUS = (-500, -200)
+BUS         = (-500, -200)
+STRAP_ROWS  = 2
+WELL_EDGE   = 500
+GATE_CLEAR  = 700
 
 
 def section_size(sizes):
@@ -31,7 +35,7 @@ def build(sizes):
     row = mos_row(canvas, "pmos", 0, 0, finger_width, length, fingers)
 
     # gate strap and tuning bus
-    bar = gate_strap(canvas, row, 0, fingers - 1, "top")
+    bar = deep_strap(canvas, row, 0, fingers - 1, "top", STRAP_ROWS)
     for region in range(fingers + 1):
         extend_stripe(canvas, row, region, BUS[1])
     bus = canvas.box("metal1", row.stripes[0].left, BUS[0], row.stripes[-1].right, BUS[1])
@@ -41,7 +45,11 @@ def build(sizes):
     canvas.box("psd", device.left, row.bottom - 300, device.right, device.top)
 
     # n-well tie and substrate rings
-    well_inner = device.enlarged(500, 500)
+    # The n-well ring keeps GATE_CLEAR above the strap's implant, because the
+    # gate's Metal1 beside the ring couples the tank to VDD through the
+    # coupling cap.
+    well_inner = db.Box(device.left - WELL_EDGE, device.bottom - WELL_EDGE,
+                        device.right + WELL_EDGE, device.top + GATE_CLEAR)
     well_ring, well = nwell_ring(canvas, well_inner)
     substrate = substrate_ring(canvas, well.enlarged(1000, 1000))
 

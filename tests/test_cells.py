@@ -8,13 +8,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 import vco_bias
 import vco_pair
 import vco_tail
 import vco_varactor
-from primitives import LayoutError
+from primitives import RULE, VIA_SPACE, Canvas, LayoutError, mos_row
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SIZES      = json.loads((REPOSITORY / "design" / "vco_sizes.json").read_text())
@@ -115,6 +116,97 @@ def test_build_without_usable_sizes_fails(tmp_path, text, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not (tmp_path / "gds").exists()
+
+
+# ---------------------------------------------------------------------------
+# Pair rails and gate straps
+# ---------------------------------------------------------------------------
+
+TWO_VIA_ROWS = 2 * RULE["V1.a"] + VIA_SPACE + 2 * RULE["V1.c1"]
+
+
+def rail_widths_and_gaps(finger_width):
+    spans = vco_pair.rails(finger_width)
+    order = [spans[name] for name in ("OUTP", "TAIL", "OUTN")]
+    widths = {high - low for low, high in order}
+    gaps = {order[index + 1][0] - order[index][1] for index in range(2)}
+    return widths, gaps
+
+
+@pytest.mark.parametrize("finger_width, widths, gaps", [
+    (3700, {765}, {400}),
+    (3710, {770}, {400}),
+    (3720, {770}, {405}),
+    (4510, {770}, {800}),
+], ids=["under the cap", "at the cap", "just past the cap", "pair 10 % wider"])
+def test_pair_rails_stop_at_two_via_rows(finger_width, widths, gaps):
+    assert rail_widths_and_gaps(finger_width) == (widths, gaps)
+    assert vco_pair.RAIL_WIDEST >= TWO_VIA_ROWS
+
+
+@pytest.mark.parametrize("finger_width, fails", [(2270, False), (2265, True)])
+def test_pair_rails_just_too_narrow_fail(finger_width, fails):
+    if fails:
+        with pytest.raises(LayoutError, match="too narrow for three Metal2 rails"):
+            vco_pair.rails(finger_width)
+    else:
+        assert rail_widths_and_gaps(finger_width)[0] == {290}
+
+
+def strap_cuts(canvas, finger_width, layer):
+    """Cuts on poly or Metal2 above and below the active, by their y."""
+    landing = canvas.region("poly" if layer == "cont" else "metal2")
+    cuts = [shape.bbox() for shape in (canvas.region(layer) & landing).each()]
+    above = sorted({cut.bottom for cut in cuts if cut.bottom > finger_width})
+    below = sorted({cut.bottom for cut in cuts if cut.top < 0})
+    count = sum(1 for cut in cuts if cut.bottom > finger_width or cut.top < 0)
+    return above, below, count
+
+
+def test_pair_gate_straps_carry_two_contact_and_via_rows():
+    pair = SIZES["pair"]
+    finger_width, _ = finger(pair)
+    canvas = vco_pair.build(SIZES)
+    above, below, _ = strap_cuts(canvas, finger_width, "cont")
+    assert len(above) == len(below) == vco_pair.STRAP_ROWS == 2
+    _, _, vias = strap_cuts(canvas, finger_width, "via1")
+    units = 2 * (pair["ng"] // 2)
+    assert vias == units * 4
+
+
+@pytest.mark.parametrize("rows", [1, 3])
+def test_deep_strap_rows(rows):
+    canvas = Canvas("strap")
+    row = mos_row(canvas, "nmos", 0, 0, 1000, 130, 2)
+    bar = vco_pair.deep_strap(canvas, row, 0, 1, "top", rows)
+    above, _, _ = strap_cuts(canvas, 1000, "cont")
+    assert len(above) == rows
+    assert bar.height() >= (TWO_VIA_ROWS if rows > 1 else 0)
+    assert canvas.region("cont").inside(canvas.region("metal1")).count() == \
+        canvas.region("cont").count()
+
+
+def pin_boxes(canvas, metal=(8, 2), text=(8, 25)):
+    boxes = [shape.bbox() for shape in canvas.cell.shapes(canvas.layout.layer(*metal)).each()
+             if shape.is_box()]
+    found = {}
+    for shape in canvas.cell.shapes(canvas.layout.layer(*text)).each():
+        if shape.is_text():
+            point = shape.text.trans.disp
+            found[shape.text.string] = next(box for box in boxes
+                                            if box.contains(db.Point(point.x, point.y)))
+    return found
+
+
+def test_varactor_well_ring_clears_the_gate_strap():
+    canvas = vco_varactor.build(SIZES)
+    pins = pin_boxes(canvas)
+    assert pins["VG"].height() >= TWO_VIA_ROWS
+
+    # inner top edge of the n-well ring, over the implant's GATE_CLEAR
+    ring = canvas.region("metal1").interacting(db.Region(pins["VDD"]))
+    inside = db.Region(ring.bbox()) - ring
+    assert inside.bbox().top - pins["VG"].top == vco_varactor.GATE_CLEAR + 200
 
 
 # ---------------------------------------------------------------------------

@@ -266,6 +266,96 @@ def test_wider_fixed_cap_pushes_the_sections_out():
 
 
 # ---------------------------------------------------------------------------
+# Tank-node parasitics
+# ---------------------------------------------------------------------------
+
+def gate_pins(canvas):
+    """Pin box of each G label, which is its Metal2 strap."""
+    pins = [shape.bbox() for shape in own_region(canvas, (10, 2)).each()]
+    found = {}
+    for name, _, spec, point in top_labels(canvas):
+        if name.startswith("G") and spec == (10, 25):
+            found[name] = next(box for box in pins if box.contains(point))
+    return found
+
+
+def resized(sizes=SIZES):
+    """The sizes with the pair 10 % wider, coupling caps of 20 % less area and l 1.0 tail."""
+    sizes = copy.deepcopy(sizes)
+    sizes["pair"]["w_um"] = round(sizes["pair"]["w_um"] * 1.1, 2)
+    for section in sizes["varactor"]:
+        section["coupling_side_um"] = round(section["coupling_side_um"] * 0.8 ** 0.5, 2)
+    for key in ("tail", "reference"):
+        sizes[key]["l_um"] = 1.0
+    return sizes
+
+
+def test_gate_straps_stop_at_their_width(core):
+    widths = {box.width() for box in gate_pins(core).values()}
+    assert widths == {vco_core.GATE_STRAP}
+
+
+def test_gate_strap_of_a_narrow_section_keeps_the_bar_width():
+    sizes = copy.deepcopy(SIZES)
+    for section in sizes["varactor"]:
+        section.update(w_um=3.9, ng=2)
+    canvas = vco_core.build(sizes)
+    bar = vco_core.pins(vco_core.vco_varactor.build(sizes), ["VG"])["VG"]
+    assert bar.width() < vco_core.GATE_STRAP
+    widths = {box.width() for box in gate_pins(canvas).values()}
+    assert widths == {bar.width() // 2 // 5 * 10}
+
+
+@pytest.mark.parametrize("layer", [(50, 0), (67, 0), (126, 0)], ids=["metal4", "metal5",
+                                                                      "topmetal1"])
+def test_tank_halves_keep_apart_over_the_pair(core, layer):
+    pair = next(instance.bbox() for instance in core.cell.each_inst()
+                if instance.cell.name == "vco_pair")
+    band = db.Region(db.Box(-vco_core.STRIP_INNER + 1, pair.bottom,
+                            vco_core.STRIP_INNER - 1, vco_core.BUS[1]))
+    assert (own_region(core, layer) & band).is_empty()
+
+
+@pytest.mark.parametrize("finger_um", [2.6, 4.1, 5.6, 10.0],
+                         ids=["rail inside the strip", "committed", "rail outside the strip",
+                              "rail beyond the landing"])
+def test_landing_metal3_joins_the_drain_rail(finger_um):
+    sizes = copy.deepcopy(SIZES)
+    sizes["pair"]["w_um"] = round(finger_um * sizes["pair"]["ng"], 2)
+    canvas = vco_core.build(sizes)
+    [pair] = [instance for instance in canvas.cell.each_inst()
+              if instance.cell.name == "vco_pair"]
+    rail = vco_core.pins(vco_core.vco_pair.build(sizes), ["OUTP"])["OUTP"]
+    rail = rail.transformed(pair.trans)
+    plate = own_region(canvas, (30, 0)).merged().interacting(db.Region(rail)).bbox()
+    assert plate.left <= min(rail.left, -vco_core.LANDING)
+    assert plate.right >= max(rail.right, -vco_core.STRIP_INNER)
+    inside = {2.6: rail.left > -vco_core.STRIP_INNER, 5.6: rail.right < -vco_core.STRIP_INNER,
+              10.0: rail.left < -vco_core.LANDING}
+    assert inside.get(finger_um, True)
+
+
+def test_fixed_cap_top_plate_stays_at_the_mim_width(core):
+    side = round(SIZES["fixed_capacitor"]["side_um"] * 1000)
+    [mim] = [polygon.bbox() for polygon in own_region(core, (36, 0)).each()
+             if polygon.bbox().width() == side]
+    above = db.Region(db.Box(mim.left - 1000, mim.top, 0, mim.top + 1000))
+    top = own_region(core, (126, 0)) & above
+    assert top.bbox().left == mim.left and top.bbox().right == mim.right
+
+
+def test_resized_core_keeps_its_floorplan():
+    sizes = resized()
+    canvas = vco_core.build(sizes)
+    assert sections_apart(canvas) == 1 + 6 + 6 + 6
+    texts = sorted(name for name, _, spec, _ in top_labels(canvas) if spec[1] == 25)
+    assert texts == sorted(PORTS + PROBED)
+    sides = sorted({polygon.bbox().width() for polygon in own_region(canvas, (36, 0)).each()})
+    wanted = {round(section["coupling_side_um"] * 1000) for section in sizes["varactor"]}
+    assert wanted <= set(sides)
+
+
+# ---------------------------------------------------------------------------
 # Sizes the core cannot draw
 # ---------------------------------------------------------------------------
 

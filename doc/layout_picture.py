@@ -12,9 +12,10 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = Path("ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# Fill and marker layers that would hide the devices under the spiral
+# Keep-out, fill and marker layers drawn over the spiral
 HIDDEN = {(46, 21), (46, 0), (28, 0), (27, 0), (1, 23), (5, 23), (8, 23), (10, 23),
-          (30, 23), (50, 23), (67, 23), (126, 23), (134, 23), (235, 0)}
+          (30, 23), (50, 23), (67, 23), (126, 23), (134, 23), (148, 0), (27, 2), (27, 25),
+          (63, 0), (235, 0)}
 
 
 def picture(gds, png, width, cell_name=None):

@@ -2,6 +2,7 @@
 # test_extract.py : R and C extraction of the core and its tank figures
 # ============================================================================
 
+import json
 import math
 import os
 import re
@@ -148,8 +149,11 @@ def test_standin_core_extracts(standin):
     assert ".subckt vco_core VDD VSS OUTP OUTN VTUNE IBIAS" in text
     assert "XL1 OUTP VDD OUTN VSS inductor3 w=10e-6 s=5e-6 d=190e-6 nr_r=2" in text
     pair = [line for line in text.splitlines() if " sg13_lv_nmos " in line]
+    size = json.loads((REPOSITORY / "design" / "vco_sizes.json").read_text())["pair"]
+    device = f"{size['w_um']:g}u", str(size["ng"])
+    dummies = f"{2 * size['w_um'] / size['ng']:g}u", "2"
     assert sorted(re.search(r"w=(\S+) l=\S+ ng=(\d+)", line).groups() for line in pair) == \
-        [("34u", "8"), ("34u", "8"), ("8.5u", "2")]
+        sorted([device, device, dummies])
     assert "m=" not in text
 
 

@@ -138,7 +138,7 @@ following table.
 | amplitude margin | 1.2 | 0.48 V differential peak is asked of the model |
 | spirals | w 5 um to 10 um, d 170 um to 190 um, two turns, s 5 um beside lines over 5 um and 2.1 um otherwise | the range of inductor3 geometries that has passed the kit's DRC and LVS |
 | output_ff | 15 fF per node | LO buffer input with its wiring |
-| parasitics | 36.6 fF and 0.243 ohm a node, and for each section 3.5 fF to 4.1 fF across its coupling cap and 10.6 fF to 11.0 fF on its gate net | the project's extraction of the drawn core (see below) |
+| parasitics | 35.2 fF and 0.223 ohm a node, and for each section 3.4 fF to 3.9 fF across its coupling cap and 9.0 fF to 9.4 fF on its gate net | the project's extraction of the drawn core (see below) |
 | bottom_without_parasitics | false | the tt window is placed on the extracted node (section 1) |
 | tail length_um | 1.0 um, tail and reference | mismatch of the mirror, which sets the spread of power |
 | gate_bias_v | 0.1 V, 0.3 V, 0.5 V | three varactor sections whose capacitance steps fall inside 0 V to 1.08 V at every corner |
@@ -157,26 +157,35 @@ gate_bias_v, or with an empty source.
 The figures are read from the project's extraction of vco_core with
 `python3 extract/tank.py build/pex/vco_core.spice --split`, which prints
 the split for OUTP and OUTN after the series resistance (`--split-only`
-prints the split alone, without simulation). The larger of the two nodes is taken for each figure.
-The split counts each capacitor of Magic's netlist once, except that a
-capacitor from the tank node to the other tank node or to one of its gate
-nets counts twice, because those swing the other way. A gate net's
-capacitance to its neighbouring gate nets is counted whole, although they
-follow the same node, so the gate figures are an upper bound by about 1 fF.
+prints the split alone, without simulation). The larger of the two nodes
+is taken for each figure. The split counts each capacitor of Magic's
+netlist once, except that a capacitor from the tank node to the other tank
+node or to that node's gate nets counts twice, because those swing the
+other way. A gate net's capacitance to its neighbouring gate nets is
+counted whole, although they follow the same node, so the gate figures are
+an upper bound by up to 1.5 fF (0.7 fF to each neighbour on the committed
+layout).
 
 The loop is closed by hand: `make design`, then `make layout extraction`,
 then the split into design/vco.yaml, until the figures move by less than
-about 2 fF. The committed figures are those of the layout drawn from the
-first sizing on extracted figures (commit e426b2a). The layout drawn from
-the committed sizes gives the figures in the following table, within 0.6 fF
-of them.
+about 2 fF. It was closed twice, once on the first tank layout and once on
+the leaner one (pair rails and gate straps, tank halves apart, narrower
+gate straps and bus). The turns on the leaner layout are listed in the
+following table, with the larger of OUTP and OUTN for each figure.
 
-| Figure | Committed input | Extraction of the committed sizes |
-|---|---|---|
-| Tank node, own | 36.6 fF | 37.2 fF |
-| Series resistance | 0.243 ohm | 0.268 ohm |
-| Coupling, sections 1 to 3 | 4.1, 3.6 and 3.5 fF | 4.0, 3.5 and 3.4 fF |
-| Gate net, sections 1 to 3 | 10.6, 11.0 and 10.8 fF | 10.0, 10.4 and 10.2 fF |
+| Layout of | Tank node, own | Series resistance | Coupling, sections 1 to 3 | Gate net, sections 1 to 3 |
+|---|---|---|---|---|
+| the sizes closed on the first layout (pair 28.8 um) | 35.2 fF | 0.223 ohm | 3.9, 3.5 and 3.4 fF | 9.0, 9.45 and 9.2 fF |
+| the sizes from that row (pair 30.0 um, committed) | 35.5 fF | 0.178 ohm | 3.9, 3.5 and 3.4 fF | 9.0, 9.45 and 9.2 fF |
+| the sizes from that row (pair 29.6 um, not kept) | 35.5 fF | 0.223 ohm | 3.9, 3.5 and 3.4 fF | 9.0, 9.45 and 9.2 fF |
+
+The capacitances settle within 0.3 fF, but the series resistance flips
+between 0.178 ohm and 0.223 ohm with a pair of 30.0 um and 29.6 um, so the
+loop on it has no fixed point. The committed input keeps the larger
+figure, 0.223 ohm, which is the loss of the pair of 29.6 um, while the
+committed pair of 30.0 um is drawn with 0.178 ohm. The tool therefore
+counts about 45 mohm a node more routing loss than the extracted core has,
+which lowers its predicted alpha by 0.7 % to 1.3 % over the corners.
 
 The spiral's L, Q and shunt elements come from its lumped model at each
 corner. The channel resistance of a real varactor is carried only as the
@@ -187,20 +196,20 @@ thousands at 10 GHz.
 
 The sizes below were written by `make design` on the design file of this
 revision and are the committed design/vco_sizes.json. The flow chose the
-spiral of w 10 um and d 190 um, with an alpha margin of 1.089 over 1.072 for
+spiral of w 10 um and d 190 um, with an alpha margin of 1.104 over 1.081 for
 d 180 um. Spirals of w 8 um to 10 um have solutions, and the narrower ones
-have none (alpha 1.79 to 2.11 at ss_hot with the widest pair that leaves room
+have none (alpha 1.84 to 2.16 at ss_hot with the widest pair that leaves room
 for the fixed capacitor, where 2.21 is needed).
 
 | Device | Size |
 |---|---|
 | Spiral | inductor3, w 10 um, s 5 um, d 190 um, two turns (1.779 nH, Q 18.74 at tt, 13.26 at ss_hot, 26.82 at ff_cold) |
-| Pair, each device | w 28.8 um, l 0.13 um, ng 8 |
+| Pair, each device | w 30.0 um, l 0.13 um, ng 8 |
 | Tail | w 124 um, l 1.0 um, ng 40 |
 | Reference | w 6.2 um, l 1.0 um, ng 2 |
 | Varactor sections, each node | three of w 14.0 um, l 0.3 um, ng 7, at gate bias 0.1 V, 0.3 V and 0.5 V |
 | Coupling cap_cmim | 16.50 um, 16.46 um and 16.26 um a side (411.0 fF, 409.0 fF and 399.2 fF at tt) |
-| Fixed cap_cmim | 2.74 um a side (11.70 fF at tt) |
+| Fixed cap_cmim | 2.88 um a side (12.90 fF at tt) |
 | Gate resistors | rppd of 7.5 kohm (w 0.5 um, l 14.32 um), one to each varactor gate |
 | Gate-bias network | five rppd units of 800 kohm (l 1556.65 um), NMOS copy w 0.67 um, PMOS mirror 48 to 1, bypass 3, 1 and 1 squares |
 | Bias currents | tail 1119.7 uA, reference 56.0 uA, gate bias 6.1 uA |
@@ -212,8 +221,9 @@ row is a run of `chainsizer size` on the swept tables of this worktree.
 |---|---|---|---|---|
 | before: 20 fF wiring, small-signal eq. 5, 0.5 GHz top margin, tail l 0.5 um, 1.59 mW | 34.0 um | 68 um and 3.4 um, l 0.5 um | 3.38 um (17.7 fF) | 17.55 um, 18.22 um to 18.48 um |
 | 45 fF and 0.2 ohm estimate, 0.3 GHz top margin, tail l 1.0 um, 1.56 mW, bottom held without parasitics | 32.8 um | 124 um and 6.2 um, l 1.0 um | 1.80 um (5.15 fF) | 20.9 um, 19.88 um to 20.18 um |
-| split figures of the layout of the sizes above (41.9 fF, 0.203 ohm, sections 4.3 fF to 4.9 fF and 13.2 fF to 13.7 fF), bottom held with them | 26.0 um | unchanged | 2.37 um (8.80 fF) | 14.4 um, 16.50 um to 16.74 um |
-| split figures of the layout of the sizes above (committed) | 28.8 um | unchanged | 2.74 um (11.70 fF) | 14.0 um, 16.26 um to 16.50 um |
+| split figures of the first layout of the sizes above (41.9 fF, 0.203 ohm, sections 4.3 fF to 4.9 fF and 13.2 fF to 13.7 fF), bottom held with them | 26.0 um | unchanged | 2.37 um (8.80 fF) | 14.4 um, 16.50 um to 16.74 um |
+| split figures of the first layout of the sizes above (36.6 fF, 0.243 ohm, 3.5 fF to 4.1 fF and 10.6 fF to 11.0 fF) | 28.8 um | unchanged | 2.74 um (11.70 fF) | 14.0 um, 16.26 um to 16.50 um |
+| split figures of the leaner layout of the sizes above (35.2 fF, 0.223 ohm, 3.4 fF to 3.9 fF and 9.0 fF to 9.4 fF, committed) | 30.0 um | unchanged | 2.88 um (12.90 fF) | 14.0 um, 16.26 um to 16.50 um |
 
 Placing the bottom of the window on the extracted node, instead of on the
 schematic, shrinks the varactor sections by a third. Their least capacitance
@@ -228,17 +238,17 @@ range.
 
 | Corner | f_min (GHz) | f_max (GHz) | Span (GHz) | Centre (GHz) | Lowest alpha | Amplitude (V) |
 |---|---|---|---|---|---|---|
-| tt | 9.348 | 10.801 | 1.453 | 10.075 | 3.46 | 1.054 |
-| ss_hot | 9.456 | 10.843 | 1.387 | 10.149 | 2.40 | 0.833 |
-| ff_cold | 9.249 | 10.724 | 1.475 | 9.987 | 4.73 | 1.300 |
+| tt | 9.340 | 10.799 | 1.459 | 10.069 | 3.51 | 1.056 |
+| ss_hot | 9.449 | 10.841 | 1.392 | 10.145 | 2.43 | 0.834 |
+| ff_cold | 9.239 | 10.720 | 1.481 | 9.979 | 4.80 | 1.303 |
 
 Without the layout parasitics, as on the schematic, the tt range is
-predicted at 10.408 GHz to 12.565 GHz. The fixed capacitor is 1.60 um over
+predicted at 10.295 GHz to 12.374 GHz. The fixed capacitor is 1.74 um over
 the smallest cap_cmim side of 1.14 um.
 
-At tt and mid tuning the report gives a loaded Q of 10.26, a Leeson phase
+At tt and mid tuning the report gives a loaded Q of 10.23, a Leeson phase
 noise of -107.6 dBc/Hz at 1 MHz with a noise factor of 2, a FOM of
--186.3 dBc/Hz and a FOM_T of -189.3 dBc/Hz. These are the tool's estimates
+-186.3 dBc/Hz and a FOM_T of -189.4 dBc/Hz. These are the tool's estimates
 with an assumed noise factor.
 
 ## 5. Paper figures

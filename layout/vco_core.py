@@ -14,8 +14,8 @@ import vco_bias
 import vco_pair
 import vco_tail
 import vco_varactor
-from primitives import (GRID, VIA_SPACE, Canvas, LayoutError, cap_cmim, rppd, to_count,
-                        to_nm, via_stack)
+from primitives import (GRID, RULE, VIA_SPACE, Canvas, LayoutError, cap_cmim, rppd,
+                        to_count, to_nm, via_stack)
 
 # The gate resistors take their drawn length from the sizing tool's own
 # formula, so the layout and the schematic carry the same rppd.
@@ -58,6 +58,7 @@ STRAP_GAP       = 500
 STRAP_EDGE      = 50
 STRAP_MINIMUM   = 400
 SUPPLY_STRAP    = 2250              # over TM2.a, so the stacks reach the top-metal lines
+TUNE_STRAP      = 1640              # TM1.a, the VTUNE stack stops on TopMetal1
 RESISTOR_GAP    = 2000
 RESISTOR_RIM    = 1000              # implant and SalBlock around the body
 HEAD_PAD        = 500
@@ -614,8 +615,13 @@ def tank_half(half, plan, rail, feed, centre_line, varactor, varactor_pins):
         placed = {name: box.transformed(trans) for name, box in varactor_pins.items()}
         span = {name: sorted(half.u(x) for x in (box.left, box.right))
                 for name, box in placed.items()}
+        # A one-finger section's gate bar is narrower than a Via1 with its
+        # enclosure, so the stack is widened about the bar's centre.
         bar = placed["VG"]
-        half.stack(span["VG"][0], bar.bottom, span["VG"][1], bar.top + gate_pad,
+        via_width = RULE["V1.a"] + 2 * RULE["V1.c1"]
+        shortfall = max(0, via_width - (span["VG"][1] - span["VG"][0]))
+        grow = (shortfall + 2 * GRID - 1) // (2 * GRID) * GRID
+        half.stack(span["VG"][0] - grow, bar.bottom, span["VG"][1] + grow, bar.top + gate_pad,
                    "metal1", "metal2")
         strap = half.box("metal2", centre - strap_half, bar.bottom, centre + strap_half,
                          island_bottom + 500)
@@ -668,7 +674,7 @@ def tank_half(half, plan, rail, feed, centre_line, varactor, varactor_pins):
         lowest = min(outline.transformed(trans).bottom, low_head.bottom)
         landings = {"VDD":   (straps["VDD"][1] - SUPPLY_STRAP, straps["VDD"][1]),
                     "VTUNE": (straps["VTUNE"][0],
-                              max(straps["VTUNE"][1], straps["VTUNE"][0] + SUPPLY_STRAP))}
+                              max(straps["VTUNE"][1], straps["VTUNE"][0] + TUNE_STRAP))}
         if landings["VTUNE"][1] + STRAP_GAP > straps["VSS"][0]:
             raise LayoutError("the varactor section is too narrow for its VTUNE landing "
                               "beside its substrate strap")

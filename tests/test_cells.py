@@ -65,6 +65,16 @@ def test_every_port_is_labelled_once(module):
     assert sorted(labels) == sorted(PORTS[canvas.cell.name].split())
 
 
+@pytest.mark.parametrize("width, fingers", [(2.0, 1), (4.0, 2)], ids=["one finger", "two fingers"])
+def test_narrow_varactor_section_matches_sizes(width, fingers):
+    sizes = copy.deepcopy(SIZES)
+    for section in sizes["varactor"]:
+        section.update(w_um=width, ng=fingers)
+    canvas = vco_varactor.build(sizes)
+    assert drawn_gates(canvas) == expected(sizes)[vco_varactor]
+    assert drawn_gates(canvas)[1] == {(2000, 300)}
+
+
 def test_reference_of_another_finger_width_is_drawn():
     sizes = copy.deepcopy(SIZES)
     sizes["tail"]["w_um"] /= 2

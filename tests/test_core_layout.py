@@ -306,6 +306,29 @@ def test_gate_strap_of_a_narrow_section_keeps_the_bar_width():
     assert widths == {bar.width() // 2 // 5 * 10}
 
 
+@pytest.mark.parametrize("width, fingers", [(2.0, 1), (4.0, 2)], ids=["one finger", "two fingers"])
+def test_core_draws_narrow_sections(width, fingers):
+    sizes = copy.deepcopy(SIZES)
+    for section in sizes["varactor"]:
+        section.update(w_um=width, ng=fingers)
+    canvas = vco_core.build(sizes)
+    assert sections_apart(canvas) == 1 + 6 + 6 + 6
+    texts = sorted(name for name, _, spec, _ in top_labels(canvas) if spec[1] == 25)
+    assert texts == sorted(PORTS + PROBED)
+
+    # gate straps keep the bar width
+    bar = vco_core.pins(vco_core.vco_varactor.build(sizes), ["VG"])["VG"]
+    assert {box.width() for box in gate_pins(canvas).values()} == {bar.width() // 2 // 5 * 10}
+
+    # one TopVia1 landing of each section on the VTUNE line, TUNE_STRAP wide
+    [line] = [polygon.bbox() for polygon in own_region(canvas, (126, 2)).each()
+              if polygon.bbox().width() > 100000]
+    cuts = own_region(canvas, (125, 0)) & db.Region(line)
+    landings = (own_region(canvas, (67, 0)) & db.Region(line)).interacting(cuts)
+    assert landings.count() == 6
+    assert {polygon.bbox().width() for polygon in landings.each()} == {vco_core.TUNE_STRAP}
+
+
 @pytest.mark.parametrize("layer", [(50, 0), (67, 0), (126, 0)], ids=["metal4", "metal5",
                                                                       "topmetal1"])
 def test_tank_halves_keep_apart_over_the_pair(core, layer):
@@ -392,13 +415,16 @@ def test_section_strap_minimum(monkeypatch, minimum, fails):
         vco_core.build(SIZES)
 
 
-@pytest.mark.parametrize("landing, fails", [(2710, False), (2715, True)])
-def test_tune_landing_beside_the_substrate_strap(monkeypatch, landing, fails):
-    # a two-finger section leaves 2.71 um from its VTUNE bus to the n-well ring's edge
+# From the VTUNE bus's edge to the substrate strap, less STRAP_GAP, a two-finger
+# section leaves 2.71 um and a one-finger section 2.03 um.
+@pytest.mark.parametrize("width, fingers, landing, fails", [
+    (3.9, 2, 2710, False), (3.9, 2, 2715, True), (2.0, 1, 2030, False), (2.0, 1, 2035, True),
+])
+def test_tune_landing_beside_the_substrate_strap(monkeypatch, width, fingers, landing, fails):
     sizes = copy.deepcopy(SIZES)
     for section in sizes["varactor"]:
-        section.update(w_um=3.9, ng=2)
-    monkeypatch.setattr(vco_core, "SUPPLY_STRAP", landing)
+        section.update(w_um=width, ng=fingers)
+    monkeypatch.setattr(vco_core, "TUNE_STRAP", landing)
     if fails:
         with pytest.raises(LayoutError, match="too narrow for its VTUNE landing"):
             vco_core.build(sizes)

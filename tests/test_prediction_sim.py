@@ -415,9 +415,9 @@ def admittance(core, sizes, load, prediction, tmp_path_factory):
 @pytest.mark.parametrize("tune", [
     pytest.param(0.0, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="at tune 0 the core oscillates at 10.693 GHz against the predicted "
-               "10.801 GHz (error +1.01 %) with the pair and the varactor averaged over "
-               "the swing in eq. 5. The small-signal eq. 5 gives 10.811 GHz (+1.11 %), "
+        reason="at tune 0 the core oscillates at 10.686 GHz against the predicted "
+               "10.799 GHz (error +1.05 %) with the pair and the varactor averaged over "
+               "the swing in eq. 5. The small-signal eq. 5 gives 10.811 GHz (+1.17 %), "
                "and the AC resonance of the core sits under it as well")),
     0.5,
     1.0,
@@ -435,12 +435,6 @@ def test_tuning_sense(prediction, oscillation):
     assert predicted_frequency(prediction, 0.0) > predicted_frequency(prediction, 1.0)
 
 
-@pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="at tune 1 the core swings 1.007 V against the predicted 0.913 V (-9.3 %, "
-           "10.3 % of the prediction). The tool takes the spiral's Q at 10 GHz, so its "
-           "series loss at the 9.35 GHz resonance is high, and the routing's loss is "
-           "added on top")
 def test_amplitude(prediction, oscillation):
     predicted = prediction.amplitude[1.0]
     simulated = oscillation[1.0]["vdiff_pk_v"]
@@ -642,11 +636,11 @@ def tt_model(swept_tables, sizes):
 @pytest.mark.parametrize("amplitude", [
     pytest.param(0.6, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="driven pair 70.4 fF against 79.0 fF from the tables (-11 %)")),
+        reason="driven pair 73.2 fF against 82.1 fF from the tables (-11 %)")),
     1.1,
     pytest.param(1.4, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="driven pair 88.9 fF against 83.0 fF from the tables (+7 %)")),
+        reason="driven pair 92.7 fF against 86.4 fF from the tables (+7 %)")),
 ])
 def test_pair_capacitance_in_oscillation(sizes, prediction, tt_model, amplitude,
                                          tmp_path_factory):
@@ -717,9 +711,12 @@ def varactor_runs(sizes, prediction, tt_model, tmp_path_factory):
     (0, 1.0),
     pytest.param(2, 0.02, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="section 3 at rest, with its layout parasitics: driven 27.06 fF "
-               "against 26.21 fF from the tables (-3.1 %)")),
-    (2, 1.0),
+        reason="section 3 at rest, with its layout parasitics: driven 25.67 fF "
+               "against 24.80 fF from the tables (-3.4 %)")),
+    pytest.param(2, 1.0, marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="section 3 at 1 V, with its layout parasitics: driven 27.27 fF "
+               "against 26.47 fF from the tables (3.0 % of the tables)")),
 ], ids=["section 1 at rest", "section 1 at 1 V", "section 3 at rest", "section 3 at 1 V"])
 def test_varactor_capacitance_in_oscillation(varactor_runs, index, amplitude):
     simulated, predicted = varactor_runs[index, amplitude]

@@ -729,11 +729,17 @@ def test_window_bottom_without_parasitics_is_missed(flow, baseline):
 # Routing resistance and the swing in sizing
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("resistance, fails", [(0.0, False), (0.6, True)],
-                         ids=["without routing", "0.6 ohm"])
+@pytest.mark.parametrize("resistance, fails", [
+    (0.0, False),
+    pytest.param(0.6, True, marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="0.6 ohm a node leaves the worst alpha at 1.037 of its requirement, because "
+               "the sizes closed on the extraction have a margin of 1.104 at 0.223 ohm")),
+    (1.0, True),
+], ids=["without routing", "0.6 ohm", "1.0 ohm"])
 def test_routing_resistance_counts_in_start_up(flow, baseline, resistance, fails):
-    # The committed design has alpha 2.26 at ss_hot against 2.21 needed, and
-    # 0.6 ohm a node in place of 0.2 ohm takes more than that margin.
+    # The committed design's worst alpha sits a few percent over its
+    # requirement at ss_hot, and enough routing resistance takes that margin.
     sizes = committed_candidate().sizes
     sizes.series_resistance = resistance
     ratio, corner = flow.worst_alpha(sizes)

@@ -22,6 +22,7 @@ frequency:
   high_margin_ghz:  0.3
   span_ghz:         0.8
   span_margin_ghz:  0.1
+  bottom_without_parasitics: false
 
 loop_gain:
   alpha:            2.0
@@ -44,11 +45,15 @@ load:
   output_ff:        15          # LO buffer input with its wiring, each output
 
 parasitics:
-  node_capacitance_ff: 45
-  node_series_ohm:     0.2
+  node_capacitance_ff: 35.2
+  node_series_ohm:     0.223
+  sections:
+    - {coupling_ff: 3.9, gate_ff: 9.0}
+    - {coupling_ff: 3.5, gate_ff: 9.4}
+    - {coupling_ff: 3.4, gate_ff: 9.2}
   source: >-
-    Floorplan estimate of the chainsizer architecture, section 11, and not a
-    measurement. No extraction of the drawn core has been read yet.
+    python3 extract/tank.py build/pex/vco_core.spice after make design layout
+    extraction on commit bff52c8, the larger of OUTP and OUTN.
 
 pair:
   length_um:        0.13

@@ -91,7 +91,7 @@ draws none of them, so the same core runs about 10 % higher there and its
 low end misses 9.5 GHz on the schematic (section 7). The input
 `bottom_without_parasitics` restores the former rule that the bottom is
 reached without them. With the committed figures that rule has no solution
-for any spiral: the nearest, d 180 um, reaches alpha 1.92 at ss_hot with the
+for any spiral: the nearest, d 190 um, reaches alpha 2.03 at ss_hot with the
 widest pair that leaves room for the fixed capacitor, where 2.21 is needed.
 
 ## 2. Device tables
@@ -276,22 +276,22 @@ are listed in the following table. The figures are from the committed sizes.
 |---|---|---|---|
 | gm/ID lookup, tt nmos between grid points | ids +0.68 %, gm +0.23 %, gds +0.15 % | direct operating point | tests/test_gmid.py |
 | Pair node capacitance at rest, tt, 40 um | -0.91 % | AC run of the cross-coupled pair, 112.0 fF | tests/test_gmid.py |
-| Pair capacitance in oscillation, tt, 1.1 V swing | 81.43 fF | pair driven by a differential sine, 81.09 fF | tests/test_prediction_sim.py |
-| Pair capacitance in oscillation, tt, 0.6 V and 1.4 V | 79.0 fF and 83.0 fF | driven pair, 70.4 fF and 88.9 fF | tests/test_prediction_sim.py, listed misses |
-| Varactor section in oscillation with its layout parasitics, tt, tune 0.5, 1 V swing, change from rest | -2.22 fF for section 1, +1.64 fF for section 3 | section driven by a sine behind its coupling cap, with both parasitics as capacitors, -2.45 fF and +1.57 fF | tests/test_prediction_sim.py |
-| Varactor section 1 with its layout parasitics, tt, tune 0.5, at rest and at 1 V | 42.61 fF and 40.39 fF | driven section, 43.47 fF and 41.01 fF | tests/test_prediction_sim.py |
-| Varactor section 3 with its layout parasitics, tt, tune 0.5, at rest | 26.21 fF | driven section, 27.06 fF | tests/test_prediction_sim.py, a listed miss at 3 % |
+| Pair capacitance in oscillation, tt, 1.1 V swing | 84.76 fF | pair driven by a differential sine, 84.58 fF | tests/test_prediction_sim.py |
+| Pair capacitance in oscillation, tt, 0.6 V and 1.4 V | 82.1 fF and 86.4 fF | driven pair, 73.2 fF and 92.7 fF | tests/test_prediction_sim.py, listed misses |
+| Varactor section in oscillation with its layout parasitics, tt, tune 0.5, 1 V swing, change from rest | -2.23 fF for section 1, +1.67 fF for section 3 | section driven by a sine behind its coupling cap, with both parasitics as capacitors, -2.47 fF and +1.61 fF | tests/test_prediction_sim.py |
+| Varactor section 1 with its layout parasitics, tt, tune 0.5, at rest and at 1 V | 41.31 fF and 39.08 fF | driven section, 42.18 fF and 39.71 fF | tests/test_prediction_sim.py |
+| Varactor section 3 with its layout parasitics, tt, tune 0.5, at rest and at 1 V | 24.80 fF and 26.47 fF | driven section, 25.67 fF and 27.27 fF | tests/test_prediction_sim.py, listed misses at 3 % |
 | Section branch with its layout parasitics, tt, tune 0.5 | varactor_admittance() | (Cc + Cp) (Cv + Cg) / (Cc + Cp + Cv + Cg) by hand, within 0.5 % | tests/test_predict.py |
-| Routing loss, 0.6 ohm, tt, tune 0.5, core without its pair | 107.8 uS | AC run of the core with and without the resistors, 109.6 uS | tests/test_prediction_sim.py |
+| Routing loss, 0.6 ohm, tt, tune 0.5, core without its pair | 105.7 uS | AC run of the core with and without the resistors, 107.6 uS | tests/test_prediction_sim.py |
 | Routing loss, 0.6 ohm, ff_cold, tune 0.5 | r (omega C')^2 | r C'^2 / (L C) by hand, within 2 % | tests/test_predict.py |
 | Pair gm - gds, tt, 40 um | +0.86 % | AC run of the pair, 5.71 mS | tests/test_gmid.py |
 | Eq. 4 | 0.441 V | ideal-switch transient, 0.4408 V | tests/test_eq4_switch.py |
 | Describing-function amplitude, 200 um pair, Rp_half 350 ohm | 0.515 V at tt | eq. 4, 0.524 V | tests/test_predict.py |
-| f at tune 0, tt | 10.801 GHz | transient of the netlisted core, 10.693 GHz (+1.01 %) | tests/test_prediction_sim.py, a listed miss at 1 % |
-| f at tune 0.5 and 1, tt | 10.261 GHz and 9.348 GHz | transient of the netlisted core, 10.206 GHz and 9.334 GHz | tests/test_prediction_sim.py |
-| Amplitude at tune 1, tt | 0.913 V | transient of the netlisted core, 1.007 V (-9.3 %) | tests/test_prediction_sim.py, a listed miss at 10 % of the prediction |
-| alpha at tune 0.5, tt | 3.984 | AC run of the core with IBIAS on and off, 3.957 | tests/test_prediction_sim.py |
-| Tank Q at tune 0.5, tt, without the pair | 13.68 | AC run of the core without its pair, 13.56 | tests/test_prediction_sim.py |
+| f at tune 0, tt | 10.799 GHz | transient of the netlisted core, 10.686 GHz (+1.05 %) | tests/test_prediction_sim.py, a listed miss at 1 % |
+| f at tune 0.5 and 1, tt | 10.255 GHz and 9.340 GHz | transient of the netlisted core, 10.194 GHz and 9.323 GHz | tests/test_prediction_sim.py |
+| Amplitude at tune 1, tt | 0.915 V | transient of the netlisted core, 1.006 V (-9.1 %, within 10 % of the prediction by 0.03 %) | tests/test_prediction_sim.py |
+| alpha at tune 0.5, tt | 4.041 | AC run of the core with IBIAS on and off, 4.017 | tests/test_prediction_sim.py |
+| Tank Q at tune 0.5, tt, without the pair | 13.72 | AC run of the core without its pair, 13.59 | tests/test_prediction_sim.py |
 | Gate-bias taps, tt | 0.1, 0.3 and 0.5 V | operating point of vco_bias, within 3 % | tests/test_schematic.py |
 | Bypass poles, tt | nodal calculation of the string | AC run of vco_bias, within 5 % | tests/test_schematic.py |
 
@@ -307,10 +307,10 @@ resolution.
 
 Eq. 5 on the capacitance in oscillation follows the oscillating core at
 mid tuning and at tune 1, where the varactor's swing moves the frequency by
--1.3 % and +0.5 %. At tune 0 it stays 1.01 % high, where the small-signal
-eq. 5 is 1.11 % high, so the difference is a small-signal one, and the high
-margin of 0.3 GHz carries it. On the extracted core the same error reads
-+0.2 % at tt (section 7).
+-1.3 % and +0.5 %. At tune 0 it stays 1.05 % high, where the small-signal
+eq. 5 is 1.17 % high, so the difference is a small-signal one, and the high
+margin of 0.3 GHz carries it. On the extracted core the top of the tt range
+is predicted 0.55 % high (10.799 GHz against 10.740 GHz, section 7).
 
 The pair's average matches the driven pair at the 1.1 V swing of tt at tune 0,
 which sets the top of the range. Away from it the driven pair moves more,
@@ -348,42 +348,42 @@ negr bench at tune 0.5.
 
 | Corner | Least alpha | Largest power (mW) | f_min (GHz) | f_max (GHz) | Span (GHz) | Least amplitude (V) | f0_error (%) | alpha_error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.379 (tune 1) | 1.486 | 9.379 | 10.776 | 1.397 | 0.989 | 0.03 | 3.07 |
-| ss_hot | 2.343 (tune 1) | 1.284 | 9.553 | 10.872 | 1.319 | 0.841 | 0.62 | 2.28 |
-| ff_cold | 4.602 (tune 1) | 1.711 | 9.204 | 10.637 | 1.433 | 1.058 | 0.66 | 3.96 |
+| tt | 3.464 (tune 1) | 1.487 | 9.354 | 10.740 | 1.386 | 0.994 | 0.22 | 1.59 |
+| ss_hot | 2.397 (tune 1) | 1.286 | 9.534 | 10.843 | 1.309 | 0.847 | 0.43 | 1.10 |
+| ff_cold | 4.739 (tune 1) | 1.712 | 9.173 | 10.594 | 1.420 | 1.066 | 0.97 | 1.91 |
 
-On the extracted core the tt range of 9.379 GHz to 10.776 GHz contains
+On the extracted core the tt range of 9.354 GHz to 10.740 GHz contains
 9.5 GHz to 10.5 GHz, and the tuning curve has no slope reversal at any
 corner. Under 20 fixed-seed mismatch samples at ff_cold and tune 0.5, power
-runs from 1.668 mW to 1.751 mW (sample 8) with a mean of 1.708 mW and a
+runs from 1.669 mW to 1.752 mW (sample 8) with a mean of 1.709 mW and a
 standard deviation of 0.023 mW, so the largest sample is 2.7 % under the
-limit. The rows run also gives 20 samples at each corner: alpha from 2.71
-(ss_hot) to 5.17 and amplitude from 0.881 V (ss_hot) to 1.082 V.
+limit. The rows run also gives 20 samples at each corner: alpha from 2.78
+(ss_hot) to 5.35 and amplitude from 0.886 V (ss_hot) to 1.090 V.
 
 The summary of `signoff sim` judges the f_low row at ss_hot as well and
-prints it as missed there (9.553 GHz), although the row's limits name tt
-alone. The sizing holds the bottom of the range at tt only, so this
-figure is left as it is. The largest device voltage, a stretch row, reads
-1.708 V at ff_cold and tune 1.
+prints it as missed there (9.534 GHz), although the row's limits name tt
+alone. The sizing holds the bottom of the range at tt only, so this figure
+is left as it is. The largest device voltage, a stretch row, reads 1.713 V
+at ff_cold and tune 1.
 
 The binding figures of the schematic are given in the following table, in
 the same form.
 
 | Corner | Least alpha | Largest power (mW) | f_min (GHz) | f_max (GHz) | Span (GHz) | Least amplitude (V) | f0_error (%) | alpha_error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.129 (tune 1) | 1.483 | 10.308 | 12.342 | 2.034 | 1.054 | 11.04 | 18.7 |
-| ss_hot | 2.889 (tune 1) | 1.284 | 10.595 | 12.529 | 1.934 | 0.947 | 12.22 | 20.3 |
-| ff_cold | 5.582 (tune 1) | 1.707 | 10.043 | 12.111 | 2.068 | 1.139 | 9.84 | 17.1 |
+| tt | 4.125 (tune 1) | 1.486 | 10.199 | 12.157 | 1.957 | 1.052 | 9.92 | 17.2 |
+| ss_hot | 2.881 (tune 1) | 1.285 | 10.480 | 12.339 | 1.860 | 0.938 | 11.08 | 18.7 |
+| ff_cold | 5.591 (tune 1) | 1.708 | 9.940 | 11.931 | 1.991 | 1.140 | 8.74 | 16.0 |
 
-The schematic draws none of the layout's capacitance, 62 fF to 66 fF a node
+The schematic draws none of the layout's capacitance, 57 fF to 60 fF a node
 in the tool's model once the gate nets are counted through their coupling
-caps, so the same core runs 10 % to 15 % higher. The f_low row misses on the schematic at tt
-(10.308 GHz against at most 9.5 GHz), and the prediction row misses at every
-corner, because the bench's post script always compares the prediction with
-the layout's parasitics. The tool's own centre without them
-(`predict(..., parasitics=False)`) lies 1.4 %, 0.6 % and 2.2 % above the
-schematic's at tt, ss_hot and ff_cold. Every other binding row holds on the
-schematic. Under 20 mismatch samples at ff_cold power runs from 1.681 mW to
-1.759 mW (mean 1.710 mW, standard deviation 0.020 mW). The largest device
-voltage reads 1.786 V at ff_cold and tune 1. The pushing and noise benches
-were not run on these sizes.
+caps, so the same core runs 9 % to 13 % higher. The f_low row misses on the
+schematic at tt (10.199 GHz against at most 9.5 GHz), and the prediction
+row misses at every corner, because the bench's post script always
+compares the prediction with the layout's parasitics. The tool's own centre
+without them (`predict(..., parasitics=False)`) lies 1.4 %, 0.5 % and 2.3 %
+above the schematic's at tt, ss_hot and ff_cold. Every other binding row
+holds on the schematic. Under 20 mismatch samples at ff_cold power runs from
+1.682 mW to 1.760 mW (mean 1.711 mW, standard deviation 0.020 mW). The
+largest device voltage reads 1.781 V at ff_cold and tune 1. The pushing and
+noise benches were not run on these sizes.

@@ -525,3 +525,206 @@ architecture is unchanged.
      - None in this issue. The Leeson figure itself meets -100 dBc/Hz at
        every corner.
      - fom row, printed at every corner.
+
+8. Review of the core before layout, and of the layout plan
+===========================================================
+
+The findings below are numbered as in the design review record (Design
+review of the chainsizer plan, the review of the core on the schematic before
+layout and the review of the amended layout plan). They were read there and
+not repeated. The figures in the covering column come from ``signoff run
+signoff/vco.toml`` on commit 57b4e67, which simulated every row on the
+project's own extraction of the laid-out core, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 13
+     - f_high at tt falls about 19 MHz for each fF on a tank node, and the
+       floorplan estimate of 45 fF a node would put it near 10.2 GHz.
+     - high
+     - The tool reads the node's own capacitance, each section's coupling
+       and gate-node capacitance and the series resistance from the
+       extraction of the drawn core (design/vco.yaml, parasitics), and the
+       core was re-sized on them. Section 9, case 2, gives the loop.
+     - tuning bench on the extracted core: f_high 10.740 GHz at tt.
+       extract/tank.py against the sizes (doc/vco_core.md, section 6).
+   * - 14
+     - Power at ff_cold under mismatch reached 1.828 mW in one of 20
+       samples.
+     - high
+     - Tail and reference at l 1.0 um (four times the area of the mirror),
+       and a design power of 1.56 mW in place of 1.59 mW.
+     - own row power_mismatch on the extracted core: 1.752 mW at most over
+       20 samples at ff_cold, tune 0.5.
+   * - 15
+     - A device or ring inside the spiral's keep-out fails LU.a, and Magic
+       sees the spiral as metal that shorts OUTP, OUTN and VDD.
+     - high
+     - Every device and ring lies outside the IND box. The simulated netlist
+       is the project's own extraction (extract/pex.py): Magic on a copy of
+       the top cell without the spiral, with the inductor3 instance appended
+       with its drawn parameters.
+     - drc:vco_core and lvs:vco_core (the kit's KLayout deck) pass.
+       pex:vco_core passes the sign-off's conditions on the own netlist.
+       tests/test_core_layout.py (keep-out) and tests/test_extract.py.
+   * - 16
+     - Supply pushing of 397 MHz/V at tt with the varactors' n-wells on VDD.
+     - medium
+     - None in this issue. The wells stay on VDD, so the pushing stretch row
+       is still missed.
+     - pushing row on the extracted core: 245 MHz/V to 387 MHz/V.
+   * - 17
+     - FM noise of the gate-bias network at -96.5 dBc/Hz at 1 MHz.
+     - medium
+     - The gate-bias resize of section 7, case 1.
+     - phase_noise_bias row on the extracted core: -103.2 dBc/Hz at worst
+       (ss_hot).
+   * - 18
+     - Oxide stress over 1.5 V in the 0.1 V varactor section and the pair's
+       gate-drain voltage not printed.
+     - medium
+     - Left to the layout-rule issue, which adds gate-drain and gate-to-well
+       stress to v_stress_v.
+     - device_voltage row on the extracted core: 1.713 V at ff_cold,
+       tune 1 (missed, stretch).
+   * - 19
+     - The negr bench's fixed 6 GHz to 14 GHz window fails a core sized for
+       another band.
+     - low
+     - Left to the layout-rule issue.
+     - none yet.
+   * - 20
+     - Probed inner nets unlabelled in the top cell would void every
+       startup run on the extracted netlist.
+     - high
+     - TAIL, G1P to G3N and VG1 to VG3 are labelled on metal in the top
+       cell and keep their names through the extraction.
+     - tests/test_core_layout.py (labels), the startup run on the extracted
+       core in tests/test_extract.py, and every startup row of the run.
+   * - 21
+     - With 45 fF a node the fixed cap would fall under the smallest
+       cap_cmim, and without the 0.5 GHz margin f_high would miss.
+     - high
+     - eq. 5 takes the pair's and the varactors' capacitance averaged over
+       the swing (doc/sizing.md), the margin is 0.3 GHz, and the parasitics
+       are modelled per section.
+     - sizing rerun on the extracted figures: fixed cap 2.88 um a side.
+       prediction row on the extracted core: 0.97 % at most.
+   * - 21a
+     - Correction of 21: the tool narrows the pair and finds a solution.
+     - correction
+     - None needed.
+     - sizing rerun on the extracted figures.
+   * - 22
+     - Nothing in CI holds the rows on the schematic once the core has a
+       layout.
+     - medium
+     - Left to the layout-rule issue (make schematic-table). The schematic
+       misses f_low and the prediction row today (section 9, case 3).
+     - none yet; signoff/pending keeps chainsizer:schematic_table.
+   * - 23
+     - Series resistance of the tank routing is not in the tool, and 0.6 ohm
+       at ff_cold costs about a quarter of alpha.
+     - medium
+     - The tool counts node_series_ohm as r (omega C)^2 in sizing and
+       prediction. The leaner layout holds the extracted figure at
+       0.178 ohm a node.
+     - negr bench on the extracted core at ff_cold: alpha_prediction 1.9 %.
+       extract/tank.py, tests/test_extract.py (ladder case against a hand
+       calculation).
+   * - 24
+     - The tail's ring keeps the pair within the LU.b distance after the
+       pair's own ring is deleted.
+     - medium
+     - Left to the layout-rule issue (guard_ring fault on the own rule
+       script's closed-ring message).
+     - none yet; signoff/pending keeps chainsizer:fault:guard_ring.
+
+9. Findings of the layout and its extraction
+============================================
+
+The cases below were found while the core was laid out and extracted. Each
+was shown by the run or test in its covering column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1
+     - Magic's resistance extraction counts each coupling capacitance twice
+       on a net split into pieces (once as the coupling capacitor, once
+       spread as capacitance to substrate), 24.7 fF too much on OUTP, and
+       drops the capacitance of a net whose root node it replaces (26 fF
+       between VDD and the mirror's gate net).
+     - high
+     - extract/pex.py reads Magic's .ext and .res.ext files, removes the
+       copy and restores the dropped capacitors.
+     - tests/test_extract.py (the double-count case), and the pex check,
+       which holds the netlist to at least half of Magic's capacitance.
+   * - 2
+     - The first sized layout carried about 80 fF a node in effect, not the
+       plan's 45 fF: 48 fF on the node (the coupling caps' Metal5 bottom
+       plates about 20 fF of it), 4.7 fF to the other node counted twice,
+       and 11 fF to 12 fF on each gate node, three quarters of which reach
+       the tank. f_high on the extracted core came out at 10.12 GHz.
+     - high
+     - The tool models the node, the coupling parasitic and each gate
+       node's capacitance behind its coupling cap. The layout was made
+       leaner (pair rails and gate straps, tank halves further apart,
+       narrower gate straps and bus), and the core was re-sized twice on
+       the extracted figures: pair 30 um, varactor sections 14 um with
+       16.5 um coupling caps, fixed cap 2.88 um.
+     - tuning bench on the extracted core: f_high 10.12 GHz before (run of
+       4be6130), 10.740 GHz after (run of 57b4e67).
+   * - 3
+     - The window is placed on the extracted node, so the schematic, which
+       carries none of the layout's capacitance, runs 9 % to 13 % higher:
+       f_low 10.20 GHz at tt on the schematic and the prediction row 8.7 %
+       to 11.1 %, because the prediction includes the parasitics. Holding
+       f_low on the schematic and f_high on the extraction together needs
+       a tuning ratio of about 1.3, which does not fit the tank at this
+       parasitic level.
+     - medium
+     - None in this issue. The sign-off judges the extracted netlist, and
+       the schematic table of the layout-rule issue will list these rows
+       with their figures.
+     - signoff sim on the schematic of 57b4e67 (startup, tuning, negr at
+       the three corners); signoff/pending, chainsizer:schematic_table.
+   * - 4
+     - The kit's rppd model holds the body capacitance that Magic also
+       extracts, so the extraction counts about 780 fF twice on the bias
+       string and the gate resistors. Dropping Magic's copy left the
+       netlist under half of Magic's capacitance, which the sign-off
+       refuses.
+     - low
+     - Kept counted twice. It sits behind 16 pF of bypass on the taps and on
+       the gate side of the 7.5 kohm resistors.
+     - pex:vco_core.
+   * - 5
+     - The cut_varactor fault leaves one-finger sections at the new sizes,
+       which the core's layout could not draw, so the fault's build failed
+       and was no catch.
+     - medium
+     - The core draws one- and two-finger sections, and today's sizes draw
+       the same GDS as before.
+     - tests/test_core_layout.py (narrow sections); the faults group of
+       the sign-off.
+   * - 6
+     - The wiring resistances are extracted at 27 C with typical sheet
+       values and do not follow the corners, so at ss_hot the tank routing
+       is about a third more resistive than simulated.
+     - low
+     - None. The spiral's own loss follows the corner (tm2_scale).
+     - none.

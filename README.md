@@ -9,15 +9,16 @@ xschem, laid out with klayout.db scripts and signed off after the kit's DRC,
 LVS and parasitic extraction. The LO buffer beside the VCO follows.
 
 The sizing tool, the lumped model of the kit's inductor3 spiral, the VCO core
-on the schematic with its start-up, tuning, loop-gain, supply-pushing and
-phase-noise testbenches, the mismatch, corner-crossing and transient-noise
-studies, and the layouts of the core's central cells are built so far. The
-tool writes design/vco_sizes.json from design/vco.yaml, the spiral's ngspice
-subcircuit models/inductor3.spice, and the schematics of the core, its cells
-and its testbenches under xschem/. On the schematic the core meets every
-binding row at tt, ss_hot and ff_cold (doc/vco_core.md), and misses the
-project's own row of power under mismatch at ff_cold in one sample of
-twenty. It has no layout of its own yet.
+with its start-up, tuning, loop-gain, supply-pushing and phase-noise
+testbenches, the mismatch, corner-crossing and transient-noise studies, the
+whole layout of the core and the project's own R and C extraction of it are
+built so far. The tool writes design/vco_sizes.json from design/vco.yaml, with
+the tank's parasitics read from the extraction of the drawn core, the
+spiral's ngspice subcircuit models/inductor3.spice, and the schematics of the
+core, its cells and its testbenches under xschem/. On the extracted core the
+sign-off holds every binding row at tt, ss_hot and ff_cold, with the mismatch
+rows (doc/vco_core.md, section 5). On the schematic, which carries none of
+the layout's capacitance, f_low and the prediction row are missed.
 
 ## 1. Set-up
 
@@ -96,21 +97,27 @@ doc/vco_core.md is the core's datasheet.
 | Cell         | Ports                          | Devices                                                      |
 |--------------|--------------------------------|--------------------------------------------------------------|
 | vco_core     | VDD VSS OUTP OUTN VTUNE IBIAS  | the cells below, the inductor3 spiral, coupling and fixed cap_cmim, gate rppd |
-| vco_pair     | OUTP OUTN TAIL VSS             | two sg13_lv_nmos, w 34 um, l 0.13 um, ng 8, and two dummies   |
-| vco_tail     | TAIL IBIAS VSS                 | tail w 68 um, ng 40 and reference w 3.4 um, ng 2, l 0.5 um    |
-| vco_varactor | VG VTUNE VDD VSS               | one sg13_lv_pmos, w 17.55 um, l 0.3 um, ng 9                 |
+| vco_pair     | OUTP OUTN TAIL VSS             | two sg13_lv_nmos, w 30 um, l 0.13 um, ng 8, and two dummies   |
+| vco_tail     | TAIL IBIAS VSS                 | tail w 124 um, ng 40 and reference w 6.2 um, ng 2, l 1 um     |
+| vco_varactor | VG VTUNE VDD VSS               | one sg13_lv_pmos, w 14 um, l 0.3 um, ng 7                    |
 | vco_bias     | IBIAS VG1 VG2 VG3 VDD VSS      | NMOS copy, PMOS mirror, five rppd units and bypass cap_cmim  |
 
-vco_pair, vco_tail and vco_varactor are laid out by scripts under layout/,
-which read their sizes from design/vco_sizes.json and draw from own
-primitives (multi-finger MOS, substrate ring, n-well tie ring, via stack).
-The pair is drawn as two-finger units in the order ABBA, repeated, sharing
-the TAIL source, with a dummy finger at each end, and sits in a closed p+
-substrate ring. The tail row has the reference fingers in the middle, with
-half the tail fingers and one dummy on each side. The varactor half is used
-in inversion mode: the gate VG is AC-coupled to the tank, source and drain
-are driven by VTUNE, and the n-well is held at VDD by its own tie ring inside
-an outer substrate ring. vco_bias and the core itself are not laid out yet.
+Every cell and the core itself are laid out by scripts under layout/, which
+read their sizes from design/vco_sizes.json and draw from own primitives
+(multi-finger MOS, substrate ring, n-well tie ring, via stacks up to
+TopMetal2, cap_cmim and rppd). The pair is drawn as two-finger units in the
+order ABBA, repeated, sharing the TAIL source, with a dummy finger at each
+end, and sits in a closed p+ substrate ring. The tail row has the reference
+fingers in the middle, with half the tail fingers and one dummy on each side.
+The varactor half is used in inversion mode: the gate VG is AC-coupled to
+the tank, source and drain are driven by VTUNE, and the n-well is held at VDD
+by its own tie ring inside an outer substrate ring. vco_bias draws each
+800 kohm string resistor as 15 straight rppd segments in series. vco_core
+places the kit's inductor3 PCell and the tank strip along its feeds, the
+tail below the pair and the bias cell further out (doc/vco_core.md,
+section 14). `make extraction` writes the core's own extraction,
+build/pex/vco_core.spice, which every row simulates (extract/README.md and
+doc/vco_core.md, section 15).
 
 The testbenches startup, tuning, negr, pushing and noise are [[bench]]
 entries of signoff/vco.toml. Each is netlisted from its schematic under

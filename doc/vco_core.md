@@ -19,9 +19,12 @@ inductor3 symbol is used with the project's subcircuit models/inductor3.spice
 (doc/spiral_model.md). Its instance carries its own netlist format without
 m, because an m on the project's own subcircuit can be dropped by ngspice.
 
-The core is held on the schematic so far. It has no layout of its own yet,
-and its cells vco_pair, vco_tail and vco_varactor are laid out and pass the
-kit's DRC and LVS at these sizes.
+The core is laid out whole (section 14) from klayout.db scripts that read the
+same sizes, and every row of the specification is signed off on the
+project's own R and C extraction of that layout (section 15). The sizing
+tool reads the capacitance and series resistance that the extraction puts on
+each tank node and on each varactor gate, so the sizes below are those of
+the drawn core.
 
 ## 2. Ports
 
@@ -35,29 +38,29 @@ subcircuit.
 | OUTP  | output    | tank node, positive |
 | OUTN  | output    | tank node, negative |
 | VTUNE | input     | tuning voltage, 0 V to VDD, frequency falling as it rises |
-| IBIAS | input     | 57.1 uA reference current into the diode-connected mirror device, supplied from VDD |
+| IBIAS | input     | 56.0 uA reference current into the diode-connected mirror device, supplied from VDD |
 
 ## 3. Devices
 
-The devices below are those of design/vco_sizes.json at commit 48d9970.
+The devices below are those of design/vco_sizes.json at commit 57b4e67.
 Widths are totals over the fingers.
 
 | Block | Device | Size |
 |---|---|---|
 | Spiral | inductor3 | w 10 um, s 5 um, d 190 um, two turns (1.779 nH, Q 18.7 at tt, 13.3 at ss_hot, 26.8 at ff_cold) |
-| vco_pair | M1, M2 | sg13_lv_nmos, w 34 um, l 0.13 um, ng 8, and one dummy finger at each end |
-| vco_tail | M1 (tail) | sg13_lv_nmos, w 68 um, l 0.5 um, ng 40 |
-| vco_tail | M2 (reference) | sg13_lv_nmos, w 3.4 um, l 0.5 um, ng 2 |
-| vco_varactor | M1, six per core | sg13_lv_pmos, w 17.55 um, l 0.3 um, ng 9 |
-| Coupling | CC1 to CC3, each node | cap_cmim 18.48 um, 18.44 um and 18.22 um a side (515 fF, 513 fF and 501 fF at tt) |
+| vco_pair | M1, M2 | sg13_lv_nmos, w 30 um, l 0.13 um, ng 8, and one dummy finger at each end |
+| vco_tail | M1 (tail) | sg13_lv_nmos, w 124 um, l 1 um, ng 40 |
+| vco_tail | M2 (reference) | sg13_lv_nmos, w 6.2 um, l 1 um, ng 2 |
+| vco_varactor | M1, six per core | sg13_lv_pmos, w 14 um, l 0.3 um, ng 7 |
+| Coupling | CC1 to CC3, each node | cap_cmim 16.5 um, 16.46 um and 16.26 um a side (411 fF for the first at tt) |
 | Gate resistors | RG1 to RG3, each node | rppd, w 0.5 um, l 14.32 um (7.5 kohm) |
-| Fixed capacitor | CF | cap_cmim 3.38 um a side (17.7 fF at tt) |
+| Fixed capacitor | CF | cap_cmim 2.88 um a side (12.9 fF at tt) |
 | vco_bias | string and mirror | section 4 |
 
 The spiral was chosen among the two-turn geometries of w 5 um to 10 um and d
 170 um to 190 um, which passed the kit's DRC and LVS. The widest line gave the
-most start-up margin (alpha 1.154 times its requirement over the corners,
-against 1.128 for d 180 um), because most of the tank's loss at ss_hot is the
+most start-up margin (alpha 1.104 times its requirement over the corners,
+against 1.081 for d 180 um), because most of the tank's loss at ss_hot is the
 spiral's.
 
 ## 4. Gate bias
@@ -66,8 +69,8 @@ The varactor sections are biased at 0.1 V, 0.3 V and 0.5 V, so that the step
 of each section's capacitance, where VTUNE rises a threshold above its gate,
 falls at a different point of the tuning range. The biases are taps of a
 string of five equal rppd units (w 0.5 um, l 1556.65 um, 800 kohm) from a
-0.125 uA current. That current is copied from IBIAS by an NMOS (w 0.51 um,
-l 1 um) into a PMOS mirror of ratio 48 (w 48 um and 1 um, l 1 um), so the
+0.125 uA current. That current is copied from IBIAS by an NMOS (w 0.67 um,
+l 1 um, scaled from the drawn reference) into a PMOS mirror of ratio 48 (w 48 um and 1 um, l 1 um), so the
 taps follow IBIAS and the resistors but not VDD. Each tap is bypassed to VSS
 by cap_cmim squares: three of 59.42 um on the 0.1 V tap, one of 59.42 um on
 the 0.3 V tap and one of 46.02 um on the 0.5 V tap. The branches draw 6.1 uA
@@ -84,7 +87,9 @@ They come from operating-point and AC runs (a 1 A probe at each tap) of the
 netlisted vco_bias with vco_tail at commit 48d9970, in the connection of the
 decks of tests/test_schematic.py, run once outside the tests at all three
 corners. The tests hold the tt taps within 3 % and the tt poles within 5 % of
-a nodal calculation of the string.
+a nodal calculation of the string. The table was not rerun at the present sizes, whose copy
+and reference are longer; tests/test_schematic.py holds the tt taps within
+3 % at them.
 
 | Tap | Target (V) | tt (V) | ss_hot (V) | ff_cold (V) | Pole at tt (kHz) | Pole at ff_cold (kHz) |
 |---|---|---|---|---|---|---|
@@ -92,50 +97,65 @@ a nodal calculation of the string.
 | VG2 | 0.3 | 0.304 | 0.298 | 0.319 | 5.9 | 7.3 |
 | VG3 | 0.5 | 0.506 | 0.496 | 0.532 | 6.3 | 7.8 |
 
-## 5. Specification on the schematic
+## 5. Specification
 
-The rows of the specification are held on the schematic by `signoff run
-signoff/vco.toml`, whose ROW/schematic items simulate the netlisted core at
-each corner while it has no layout. The figures below come from the run that
-.ci/run started on a clean clone of commit 650987f
-(build/signoff/vco/spec/table.md and values.csv). The least or greatest value
-over tune 0, 0.5 and 1 is given where the row is held at those points.
+Every row of the specification is held by `signoff run signoff/vco.toml` on
+the project's extraction of the laid-out core (section 15) at each corner.
+The extracted figures below come from that run on commit 57b4e67
+(build/signoff/vco/spec/values.csv). The schematic figures come from `signoff
+sim signoff/vco.toml startup tuning negr --schematic --corner
+tt,ss_hot,ff_cold` on the same commit, which simulates the netlisted
+schematic. The least or greatest value over tune 0, 0.5 and 1 is given where
+the row is held at those points.
 
-| Row | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| alpha, least | at least 2 | 3.81 | 2.61 | 5.28 |
-| power, greatest (mW) | at most 1.8 | 1.516 | 1.305 | 1.749 |
-| f_low (GHz) | at most 9.5 | 9.350 | | |
-| f_high (GHz) | at least 10.5 | 11.259 | | |
-| span (GHz) | at least 0.8 | 1.909 | 1.856 | 1.930 |
-| amplitude, least (V) | at least 0.4 | 1.027 | 0.855 | 1.149 |
-| prediction (%) | at most 8 | 2.73 | 3.82 | 1.47 |
-| alpha_prediction (%) | at most 25 | 4.47 | 3.99 | 4.54 |
-| tuning_monotonic | at most 0 | 0 | 0 | 0 |
+| Row | Limit | tt extracted | tt schematic | ss_hot extracted | ss_hot schematic | ff_cold extracted | ff_cold schematic |
+|---|---|---|---|---|---|---|---|
+| alpha, least | at least 2 | 3.46 | 4.13 | 2.40 | 2.88 | 4.74 | 5.59 |
+| power, greatest (mW) | at most 1.8 | 1.487 | 1.486 | 1.286 | 1.285 | 1.712 | 1.708 |
+| f_low (GHz) | at most 9.5 | 9.354 | 10.199 (missed) | | | | |
+| f_high (GHz) | at least 10.5 | 10.740 | 12.157 | | | | |
+| span (GHz) | at least 0.8 | 1.386 | 1.957 | 1.309 | 1.860 | 1.420 | 1.991 |
+| amplitude, least (V) | at least 0.4 | 0.994 | 1.052 | 0.847 | 0.938 | 1.066 | 1.140 |
+| prediction (%) | at most 8 | 0.22 | 9.92 (missed) | 0.43 | 11.08 (missed) | 0.97 | 8.74 (missed) |
+| alpha_prediction (%) | at most 25 | 1.59 | 17.23 | 1.10 | 18.72 | 1.91 | 15.95 |
+| tuning_monotonic | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Under mismatch, 20 samples with fixed seeds gave on the extracted core alpha
+from 3.90 to 4.05 and amplitude from 0.980 V to 1.014 V at tt, and power from
+1.669 mW to 1.752 mW at ff_cold, tune 0.5 (the own row power_mismatch). On the
+schematic the same samples gave alpha from 4.83 to 5.01, amplitude from
+1.040 V to 1.082 V and power up to 1.760 mW.
+
+The tuning window is placed on the extracted tank node, because the sign-off
+judges the extracted netlist. The schematic carries none of the layout's
+capacitance (about 35 fF on each node and 9 fF on each varactor gate), so it
+runs 9 % to 13 % higher. Its f_low misses 9.5 GHz at tt, and its prediction
+row misses at every corner, because the prediction includes the layout's
+parasitics (chainsizer VCO design review, section 9, case 3). Nothing in CI holds the
+schematic yet, and signoff/pending keeps the item.
 
 The stretch rows, which gate nothing, are listed in the following table from
-the same run.
+the extracted run.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| phase_noise, Leeson at tune 0.5 (dBc/Hz) | at most -100 | -105.60 | -103.00 | -108.33 |
-| fom, tune 0.5 (dBc/Hz) | at most -188.95 | -184.21 | -182.51 | -186.00 |
-| pushing, VTUNE held at 0.6 V (MHz/V) | at most 150 | 345 | 487 | 280 |
-| device_voltage, greatest (V) | at most 1.5 | 1.569 | 1.381 | 1.755 |
-| phase_noise_bias, worse of two points (dBc/Hz) | at most -100 | -102.57 | -100.69 | -103.66 |
-
-Under mismatch, 20 samples with fixed seeds gave alpha from 4.54 to 4.82 and
-amplitude from 1.009 V to 1.076 V at tt. The own row power_mismatch runs the
-startup bench with 20 samples at ff_cold, where power has its least margin.
-Section 9 gives its figures and the 60-sample run.
+| phase_noise, Leeson at tune 0.5 (dBc/Hz) | at most -100 | -106.19 | -103.91 | -108.40 |
+| fom, tune 0.5 (dBc/Hz) | at most -188.95 | -184.68 | -183.21 | -186.02 |
+| pushing, VTUNE held at 0.6 V (MHz/V) | at most 150 | 299 | 387 | 245 |
+| device_voltage, greatest (V) | at most 1.5 | 1.549 | 1.366 | 1.713 |
+| phase_noise_bias, worse of two points (dBc/Hz) | at most -100 | -104.90 | -103.20 | -105.49 |
 
 The FOM row is missed at every corner, because the noise factor of the tank
-at its operating point lies between 5.6 and 8.2 (section 7). The pushing row
-is missed because the varactors' n-wells sit on VDD, so the body effect moves
-their capacitance with the supply. The device_voltage row is missed at tune 1
-of tt and ff_cold by the gate-source voltage of the varactor section biased
-at 0.1 V, where VTUNE is at VDD and the coupled swing adds to the difference
-between VDD and the gate bias. The pair's drain-source voltage stays under 1.5 V.
+at its operating point is well above the Leeson assumption (section 7). The
+pushing row is missed because the varactors' n-wells sit on VDD, so the body
+effect moves their capacitance with the supply. The device_voltage row is
+missed at tune 1 of tt and ff_cold by the gate-source voltage of the
+varactor section biased at 0.1 V, where VTUNE is at VDD and the coupled swing
+adds to the difference between VDD and the gate bias.
+
+The figures of sections 6 to 10 and 13 were taken on the schematic at the
+sizes of commit 48d9970, before the layout, and were not rerun at the present
+sizes.
 
 ## 6. Tuning
 
@@ -357,6 +377,22 @@ The startup, tuning and negr times were measured at commit 7a85987. The
 pushing time is a third of the 5.1 min of CPU time that its three corners
 took in one `signoff sim` run, and the noise times are those of one such run.
 
+On the extracted netlist of commit 57b4e67 the same runs take the times in
+the following table, from `signoff sim signoff/vco.toml startup tuning negr
+pushing noise --corner tt,ss_hot,ff_cold --samples 0 -j 3` on the 8-core
+machine while other simulations held its load near 7. Each time runs from
+the deck's start to the end of its post script. The extracted netlist holds
+the same transistors with ng as the schematic, and its 576 resistors and 269
+capacitors make a transient about four times slower.
+
+| Bench | tt (s) | ss_hot (s) | ff_cold (s) |
+|---|---|---|---|
+| startup, each tuning point | 24 to 26 | 24 to 25 | 26 to 27 |
+| tuning | 135 | 129 | 136 |
+| negr, each tuning point | 4 | 4 | 3 to 4 |
+| pushing | 203 | 190 | 199 |
+| noise | 239 | 239 | 248 |
+
 Frequency is measured from the rising zero crossings of the differential
 output over the last 10 ns. Power is averaged over whole periods of that
 window, and the amplitude is half the peak-to-peak differential voltage in
@@ -381,21 +417,22 @@ segment lies within 2 % of the steepest slope.
 ## 12. Faults
 
 The faults of the specification that concern this block are listed in the
-following table with the result of the sign-off run on commit 650987f. Each
-is a patch under tests/faults/ that the sign-off applies to a copy of the
-project. The size faults are written by tests/faults/make_size_patches.py.
+following table with the result of the sign-off run on commit 57b4e67, in
+which cut_varactor's build failed, and of the faults run on commit 4a7732b
+for cut_varactor. Each is a patch under tests/faults/ that the sign-off
+applies to a copy of the project. The size faults are written by
+tests/faults/make_size_patches.py and rebuild the schematics, netlists,
+layouts and the extraction in the copy, so their rows are simulated on the
+patched layout.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| half_tail_amplitude | tail width halved in design/vco_sizes.json | spec:amplitude/schematic | not caught: 0.421 V at ss_hot, tune 1, a listed miss |
-| half_tail_alpha | the same patch | spec:alpha/schematic | caught |
-| cut_varactor | varactor fingers cut to a quarter | spec:span/schematic | caught |
-| swap_rs_rp | Rs and Rp exchanged in the eq. 6 function | spec:alpha_prediction/schematic | caught |
+| half_tail_amplitude | tail width halved in design/vco_sizes.json | spec:amplitude | caught: 0.389 V at ss_hot, tune 1 |
+| half_tail_alpha | the same patch | spec:alpha | caught: 1.44 at ss_hot, tune 1 |
+| cut_varactor | varactor fingers cut to a quarter | spec:span | caught: 0.318 GHz at ss_hot |
+| swap_rs_rp | Rs and Rp exchanged in the eq. 6 function | spec:alpha_prediction | caught: 99.8 % at ff_cold |
 | open_gate | one cross-coupled gate connection left out of vco_pair's layout | lvs:vco_pair | caught |
-
-The halved tail still gives 0.421 V of amplitude at ss_hot, tune 1, over the
-0.4 V limit. The design is not weakened to catch it, and it stands in
-signoff/pending as vco:faults:half_tail_amplitude.
+| spiral_spacing | the spiral's spacing cut to 1.9 um in design/vco_sizes.json | drc:vco_core | caught: 30 TM2.b errors inside the spiral |
 
 ## 13. Limits
 
@@ -422,3 +459,101 @@ The noise bench reads the bias FM at tune 0.5 and at the steepest grid
 segment only. Before the resize, a point at tune 0.625 of tt was 0.5 dB
 worse than the steepest segment's middle, so the worst point of the curve
 can lie between the two that the bench reads.
+
+## 14. Layout
+
+The core is drawn by layout/vco_core.py from own primitives (layout/primitives.py)
+and the cell scripts vco_pair, vco_tail, vco_varactor and vco_bias, which all
+read design/vco_sizes.json. The spiral is the kit's SG13_dev inductor3 PCell,
+placed as an instance with the sizes' w, s, d and turns. Its keep-out box
+(IND, 30 um beyond the outer turn, with PWell.block and no-fill layers) holds
+no device or ring. Its feeds LA (OUTP), LC (VDD, centre tap) and LB (OUTN)
+leave its lower edge 15 um apart, and the tank strip is placed along that
+edge, mirrored about the centre line. The OUTN half is drawn as the exact
+reflection of the OUTP half.
+
+The blocks of the floorplan are listed in the following table. Coordinates
+are in um with the spiral's keep-out above y = 0 and the centre line at
+x = 0.
+
+| Block | Placement |
+|---|---|
+| inductor3 | x -150.0 to 150.0, y -1 to 300.0 |
+| TopMetal1 tank bus, each side | below the feeds, y -7 to -3, out to the last coupling cap |
+| vco_pair | on the centre line under the feeds, drain rails landed up to TopMetal1 |
+| Fixed cap CF | under the pair, top plate on OUTP, bottom plate bridged to OUTN |
+| Coupling caps | three a side under the bus, Metal5 bottom plates on the tank node |
+| Varactor sections | one under each coupling cap, gate island from the top plate down to the gate bar |
+| Gate resistors | beside each section, on its outer side |
+| vco_tail | under the fixed cap, its TAIL rail on the centre line |
+| Supply and bias lines | VTUNE (TopMetal1), VG1 to VG3 (Metal3), VDD (TopMetal2, from the centre tap), VSS and IBIAS (Metal3) |
+| vco_bias | below the lines, 274.2 um by 133.2 um, taps up on Metal4 |
+
+The cell is 300.0 um wide and 536.3 um tall (160,911 um2, the sign-off's
+vco_core.area_um2), of which the spiral's keep-out takes 301 um and the bias
+cell's bypass caps most of the rest. Every port and every probed inner net
+(TAIL, G1P to G3N, VG1 to VG3) is labelled on metal in the top cell, and
+OUTP, OUTN and VDD are labelled on the feed metal where the routes meet the
+spiral's pins.
+
+![vco_core layout](vco_core_layout.png)
+
+The picture is written by doc/layout_picture.py from build/gds/vco_core.gds
+(`python3 doc/layout_picture.py build/gds/vco_core.gds doc/vco_core_layout.png`),
+with the spiral's keep-out and fill markers hidden.
+
+The cells pass the kit's DRC deck and LVS in `signoff run
+signoff/vco.toml`. For vco_core the sign-off runs the kit's KLayout LVS
+deck, which sees the PCell as an inductor3 device. The areas reported there
+are listed in the following table.
+
+| Cell | Area (um2) | Drawn size (um) |
+|---|---|---|
+| vco_pair | 93.3 | 11.9 by 7.9 |
+| vco_tail | 413.5 | 63.4 by 6.5 |
+| vco_varactor | 97.8 | 10.7 by 9.1 |
+| vco_bias | 36,540 | 274.2 by 133.2 |
+| vco_core | 160,910 | 300.0 by 536.3 |
+
+## 15. Extraction
+
+Magic would read the spiral as metal that shorts OUTP, OUTN and VDD, so the
+core is extracted by the project's own flow (extract/pex.py, `make
+extraction`). It writes a copy of the top cell without the spiral, whose cut
+routes keep the labels OUTP, OUTN and VDD at the spiral's pins, extracts its
+resistance and capacitance with Magic and the kit's tech, and writes
+build/pex/vco_core.spice with the inductor3 instance appended with the drawn
+parameters read from the PCell. The spiral's own capacitance stays inside the
+project's inductor3 model, so it is counted once. Parallel fingers of one
+device are merged into one instance with ng, and resistors under 1 ohm off
+the tank nets are shorted. extract/README.md gives the method and the
+corrections made to Magic's output. On commit 57b4e67 the netlist holds 36
+devices (154 fingers merged), 576 resistors and 269 capacitors on 267 nodes.
+
+The tank figures below come from `python3 extract/tank.py
+build/pex/vco_core.spice --split` on that netlist (tt, tune 0.5, 10 GHz),
+beside the figures that design/vco.yaml gives the sizing tool. The node's
+own capacitance counts its coupling to every AC-ground net and twice its
+coupling to the other tank node. The coupling parasitic lies in parallel with
+a coupling cap, and the gate-node capacitance in parallel with its varactor
+section behind that cap.
+
+| Figure | OUTP | OUTN | Sizes |
+|---|---|---|---|
+| Node's own capacitance (fF) | 34.6 | 35.5 | 35.2 |
+| Coupling parasitic, sections 1, 2, 3 (fF) | 3.9, 3.5, 3.4 | 3.9, 3.5, 3.4 | 3.9, 3.5, 3.4 |
+| Gate-node capacitance, sections 1, 2, 3 (fF) | 9.0, 9.5, 9.2 | 9.0, 9.5, 9.2 | 9.0, 9.4, 9.2 |
+| Series resistance (ohm) | 0.178 | 0.178 | 0.223 |
+
+The series resistance is the resistance that, in series with the node's whole
+capacitance, gives the loss of the extracted network at 10 GHz. A second
+method, an AC run of the whole core, gives 0.148 ohm. The sizes carry the
+larger figure that the sizing loop read on its last layout, so the tool's
+loss is slightly pessimistic.
+
+Three limits of the extraction are known. Magic's rppd body capacitance is
+also in the kit's rppd model, so about 780 fF are counted twice on the bias
+string and the gate resistors. They are kept because the sign-off holds the
+netlist to at least half of Magic's capacitance. The wiring resistances are
+typical values at 27 C and do not follow the corners. Magic leaves the
+coupling capacitors on the feed node, where no resistance is in series.

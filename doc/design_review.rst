@@ -634,8 +634,9 @@ project's own extraction of the laid-out core, unless another run is named.
        at ff_cold costs about a quarter of alpha.
      - medium
      - The tool counts node_series_ohm as r (omega C)^2 in sizing and
-       prediction. The leaner layout holds the extracted figure at
-       0.178 ohm a node.
+       prediction. On the leaner layout the extracted figure is 0.126 ohm
+       to 0.206 ohm a node from tune 1 to tune 0 (0.178 ohm at tune 0.5),
+       just over the 0.2 ohm budget at tune 0.
      - negr bench on the extracted core at ff_cold: alpha_prediction 1.9 %.
        extract/tank.py, tests/test_extract.py (ladder case against a hand
        calculation).

@@ -6,7 +6,6 @@
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ import klayout.db as db
 REPOSITORY = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPOSITORY / "layout"))
 
+import vco_core                                        # noqa: E402
 import vco_pair                                        # noqa: E402
 from primitives import (Canvas, device_size, gate_strap, mos_row,  # noqa: E402
                         stripe_via)
@@ -98,19 +98,6 @@ class Drawing:
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
         return path
-
-
-def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SystemExit("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-    for path in (folder, folder / "pycell4klayout-api" / "source" / "python"):
-        if not path.is_dir():
-            raise SystemExit(f"{path} is missing")
-        if str(path) not in sys.path:
-            sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 
 # ---------------------------------------------------------------------------
@@ -198,7 +185,7 @@ def standin_core(path, sizes=None, spiral=True, omit=(), feed_offset_um=0.0, spi
 
     # spiral, feed edge on y = 0
     if spiral:
-        kit_library()
+        vco_core.pcell_library()
         cell = layout.create_cell("inductor3", "SG13_dev",
                                   {"w": f"{SPIRAL['w']}u", "s": f"{SPIRAL['s']}u",
                                    "d": f"{SPIRAL['d']}u", "nr_r": SPIRAL["nr_r"]})

@@ -543,13 +543,16 @@ section behind that cap.
 | Node's own capacitance (fF) | 34.6 | 35.5 | 35.2 |
 | Coupling parasitic, sections 1, 2, 3 (fF) | 3.9, 3.5, 3.4 | 3.9, 3.5, 3.4 | 3.9, 3.5, 3.4 |
 | Gate-node capacitance, sections 1, 2, 3 (fF) | 9.0, 9.5, 9.2 | 9.0, 9.5, 9.2 | 9.0, 9.4, 9.2 |
-| Series resistance (ohm) | 0.178 | 0.178 | 0.223 |
+| Series resistance at tune 0.5 (ohm) | 0.178 | 0.178 | 0.223 |
 
 The series resistance is the resistance that, in series with the node's whole
 capacitance, gives the loss of the extracted network at 10 GHz. A second
-method, an AC run of the whole core, gives 0.148 ohm. The sizes carry the
-larger figure that the sizing loop read on its last layout, so the tool's
-loss is slightly pessimistic.
+method, an AC run of the whole core, gives 0.148 ohm at tune 0.5. The
+figure follows the varactors' state: 0.206 ohm at tune 0, just over the
+plan's budget of 0.2 ohm a node, and 0.126 ohm at tune 1 (OUTP, the same
+command with --tune). The sizes carry 0.223 ohm, which the sizing loop read
+on an earlier extraction of the leaner layout, so the tool's loss is slightly
+pessimistic.
 
 Three limits of the extraction are known. Magic's rppd body capacitance is
 also in the kit's rppd model, so about 780 fF are counted twice on the bias

@@ -128,56 +128,56 @@ tool's prediction for the corner (doc/vco_core.md, section 11).
 ## 5. Sign-off figures
 
 The following figures were reported by `signoff run signoff/vco.toml`
-(signoff 1.6c) in the run recorded in section 6. Area is the layout's, matched
-devices are counted by LVS after parallel fingers are merged, and wiring
-capacitance is the extracted total.
+(signoff 1.6c) on commit 57b4e67. Area is the layout's, matched devices are
+counted by LVS after parallel fingers are merged, and wiring capacitance is
+the total of the netlist that the rows simulate (for vco_core the project's
+own extraction, 576 resistors with it).
 
 | Cell         | Area (um2) | Matched devices | Drawn fingers | Wiring (fF) |
 |--------------|------------|-----------------|---------------|-------------|
-| vco_pair     | 91.12      | 4               | 18            | 18.82       |
-| vco_tail     | 212.07     | 4               | 44            | 27.91       |
-| vco_varactor | 101.52     | 1               | 9             | 4.82        |
+| vco_pair     | 93.26      | 4               | 18            | 17.96       |
+| vco_tail     | 413.50     | 4               | 44            | 53.93       |
+| vco_varactor | 97.84      | 1               | 7             | 4.20        |
+| vco_bias     | 36,540     | 13              | 50            | 1,044       |
+| vco_core     | 160,911    | 41              | 154           | 1,353       |
 
-The rows of the specification on the core's schematic, from the same run, are
-given in doc/vco_core.md, section 5. Every binding row is met there at every
-corner, and the project's own row of power under mismatch at ff_cold is
-missed in one sample of twenty. The rows wait in signoff/pending for the
-core's layout and its extracted netlist.
+The rows of the specification on the extracted core, from the same run, are
+given in doc/vco_core.md, section 5, beside the schematic's. Every binding row
+is met at every corner, with the 20 mismatch samples at tt and the project's
+own row of power under 20 mismatch samples at ff_cold (1.752 mW at most).
+All six faults are caught in the CI run of commit 8dda6f4 (section 6).
 
 ## 6. Runs
 
-The .ci/run on a clean clone of commit 650987f, with an empty HOME on an
-8-core machine, passed in 505 s. Its stage times are listed in the following
-table. In the check stage 731 unit tests passed with three listed misses, and
-`signoff run signoff/vco.toml` ended in SIGNOFF OPEN: lock, rebuilt (18
-views), drc, lvs and pex passed, the spec rows are open for want of the
-core's layout (and power_mismatch is missed on the schematic), and four of
-the five faults were caught. The fifth, half_tail_amplitude, stands in
-signoff/pending. The listed misses are the top of the tt range, where the
-tool's small-signal eq. 5 lies 1.7 % above the oscillating core, and two
-checks that ngspice 45 repeats no trnoise run for a given seed. The figures
-of section 5 and of the datasheet come from this run. The commits after it
-change the README, the datasheet's commit references, the report tests (which
-now write their run folders from their generator) and the noise cross-check's
-reader of the bench's figures. The .ci/run of d23ffaf on a clean clone passed
-as well, in 573 s, with 730 unit tests and the same sign-off result.
+The .ci/run on a clean clone of commit 8dda6f4, with an empty HOME on an
+8-core machine, passed in 977 s. Its stage times are listed in the following
+table. In the check stage 1017 unit tests passed with nine listed misses, and
+`signoff run signoff/vco.toml` ended in SIGNOFF PASS: lock, rebuilt (18
+views), drc, lvs and pex passed for the five cells, every row was met on the
+extracted core at its corners, and all six faults were caught. The figures
+of sections 4 and 5 and of the datasheet come from the sign-off run of commit
+57b4e67, whose design, layout and extraction are those of 8dda6f4. The
+commits after 8dda6f4 change the README and the datasheet only.
 
 | Stage | Time (s) | Share of the plan's 60 minutes |
 |---|---|---|
-| install | 9 | install and tables, 3 min |
-| tables | 30 | install and tables, 3 min |
-| build (sizes, spiral model, schematics, netlists, layouts) | 5 | 4 min |
-| check: unit tests | 110 | 2 min |
-| check: sign-off DRC, LVS, extraction and rebuilt views | 17 | 10 min |
-| check: benches at three corners on the schematic, with 20 mismatch samples at tt and 20 at ff_cold | 189 | 20 min |
-| check: faults | 160 | 15 min |
+| install | 8 | install and tables, 3 min |
+| tables | 31 | install and tables, 3 min |
+| build (sizes, spiral model, schematics, netlists, layouts, extraction) | 40 | 4 min |
+| check: unit tests | 231 | 2 min |
+| check: sign-off DRC, LVS, extraction and rebuilt views | 61 | 10 min |
+| check: benches at three corners on the extracted core, with 20 mismatch samples at tt and 20 at ff_cold | 388 | 20 min |
+| check: faults | 277 | 15 min |
 
-A separate `signoff run signoff/vco.toml` of the same design took 29.4 min of
-user CPU time, so the check stage needs about 17 min on the two-core machine
-of the plan, with the unit tests. The pushing and noise benches each run
-about 17 transients a corner and take 100 s to 134 s a corner on one core,
-the longest of the benches (doc/vco_core.md, section 11). The benches on the
-extracted core, with one PSP instance a finger, are not timed yet.
+A separate `signoff run signoff/vco.toml` of the same design (commit 57b4e67)
+took 60.0 min of user CPU time and the unit tests 5.2 min. The table sweep
+and the build took 31 s and 40 s of wall time on eight cores, so at most
+5 min of CPU, and CI needs about 35 min on the two-core machine of the plan
+if both cores are kept busy. The unit tests now exceed their
+planned share, because the extraction tests build and extract the core. On
+the extracted netlist a transient runs about four times slower than on the
+schematic (doc/vco_core.md, section 11), and the pushing and noise benches
+take 190 s to 250 s a corner, the longest of the benches.
 
 The studies below run outside CI. Each writes its report under build/, and
 its figures are given in the datasheet or the design review with the run
@@ -191,8 +191,9 @@ that made them.
 | `make varactor-cv` | a few seconds | build/bench/varactor_cv.txt | one varactor half over VTUNE at tt (doc/design_review.rst, section 3) |
 
 `make mc` and `make crossings` exit non-zero when a binding row is missed,
-after writing their reports, and `make mc` does so today for power under
-mismatch at ff_cold. The varactor study sweeps one varactor half in the
+after writing their reports. The three studies ran on the schematic at the
+sizes of commit 48d9970, before the layout, and were not rerun at the present
+sizes. The varactor study sweeps one varactor half in the
 cell's connection and in a direct tie, and measures the cell's value at both
 ends a second way, as the charge taken by a small gate step.
 tests/test_varactor_cv.py runs it with the unit tests.

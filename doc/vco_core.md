@@ -417,9 +417,9 @@ segment lies within 2 % of the steepest slope.
 ## 12. Faults
 
 The faults of the specification that concern this block are listed in the
-following table with the result of the sign-off run on commit 57b4e67, in
-which cut_varactor's build failed, and of the faults run on commit 4a7732b
-for cut_varactor. Each is a patch under tests/faults/ that the sign-off
+following table with the result of the sign-off run that .ci/run started on
+a clean clone of commit 8dda6f4, whose sizes and layout are those of commit
+57b4e67. Each is a patch under tests/faults/ that the sign-off
 applies to a copy of the project. The size faults are written by
 tests/faults/make_size_patches.py and rebuild the schematics, netlists,
 layouts and the extraction in the copy, so their rows are simulated on the

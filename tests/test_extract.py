@@ -459,14 +459,14 @@ DOUBLE = ["OUTP", "TAIL", "VDD", "VG1", "VSS"]
 
 
 def double_case(swap=False, bodies=True):
-    resistance = (CASES / "extract_double.res.ext").read_text()
+    resistance = cases.DOUBLE_RES_EXT
     spice = (CASES / "extract_double.spice").read_text()
     if swap:
         resistance = resistance.replace('"a_1_1.t0" 0 150', '"a_1_1.t0" 0 50').replace(
             '"a_1_1.t1" 0 50', '"a_1_1.t1" 0 150')
         spice = spice.replace("a_1_1.t0 VSS 0.15f", "a_1_1.t0 VSS 0.05f").replace(
             "a_1_1.t1 VSS 0.05f", "a_1_1.t1 VSS 0.15f")
-    fixes = pex.substrate_corrections((CASES / "extract_double.ext").read_text(), resistance)
+    fixes = pex.substrate_corrections(cases.DOUBLE_EXT, resistance)
     _, netlist = built(spice, required=DOUBLE, fixes=fixes, resistor_bodies=bodies)
     return {tuple(sorted(element.nodes)): element.value
             for element in netlist.elements if element.kind == "C"}
@@ -509,15 +509,15 @@ def test_lost_root_goes_to_the_larger_piece_both_ways():
 
 
 def test_ext_without_substrate_fails():
-    text = (CASES / "extract_double.ext").read_text().replace('substrate "VSS"', "")
+    text = cases.DOUBLE_EXT.replace('substrate "VSS"', "")
     with pytest.raises(pex.ExtractionError, match="names no substrate node"):
-        pex.substrate_corrections(text, (CASES / "extract_double.res.ext").read_text())
+        pex.substrate_corrections(text, cases.DOUBLE_RES_EXT)
 
 
 def test_resistor_pieces_without_a_node_fail():
-    text = (CASES / "extract_double.ext").read_text().replace('node "a_1_1#" 10 500 2 2 m1 0 0\n', "")
+    text = cases.DOUBLE_EXT.replace('node "a_1_1#" 10 500 2 2 m1 0 0\n', "")
     with pytest.raises(pex.ExtractionError, match="pieces of a_1_1 belong to no node"):
-        pex.substrate_corrections(text, (CASES / "extract_double.res.ext").read_text())
+        pex.substrate_corrections(text, cases.DOUBLE_RES_EXT)
 
 
 def test_unknown_device_fails():

@@ -101,6 +101,46 @@ class Drawing:
 
 
 # ---------------------------------------------------------------------------
+# Magic output of a double-counted net
+# ---------------------------------------------------------------------------
+# A small .ext and .res.ext pair in Magic's format, typed out for the tests of
+# pex.substrate_corrections: OUTP carries a coupling capacitor to TAIL and is
+# split into three resistor pieces, and a_1_1# loses its root to killnode.
+
+DOUBLE_EXT = """\
+timestamp 0
+version 8.3
+tech ihp-sg13g2
+style ngspice()
+scale 1000 1 0.5
+substrate "VSS" 0 0 0 0 m1 0 0
+node "OUTP" 10 2000 0 0 m6 0 0
+node "TAIL" 10 1000 0 0 m2 0 0
+node "VDD" 10 1000 0 0 m2 0 0
+node "VG1" 10 1000 0 0 m3 0 0
+node "a_1_1#" 10 500 2 2 m1 0 0
+node "a_9_9#" 10 1000 18 18 pres 0 0
+cap "OUTP" "TAIL" 600
+cap "VDD" "a_1_1#" 200
+cap "a_9_9#" "TAIL" 80
+device rsubckt rppd 18 18 19 19 w=100 l=2000 "VSS" "a_9_9#" 0 0 "a_1_1#" 100 0,0 "VG1" 100 0,0
+"""
+
+DOUBLE_RES_EXT = """\
+scale 1000 1 0.5
+rnode "OUTP" 0 100 0 0 0
+rnode "OUTP.n0" 0 200 4 0 0
+rnode "OUTP.t0" 0 300 8 0 0
+resist "OUTP" "OUTP.n0" 0.1
+resist "OUTP.n0" "OUTP.t0" 0.1
+killnode "a_1_1#"
+rnode "a_1_1.t0" 0 150 2 2 0
+rnode "a_1_1.t1" 0 50 6 2 0
+resist "a_1_1.t0" "a_1_1.t1" 30
+"""
+
+
+# ---------------------------------------------------------------------------
 # Known geometry
 # ---------------------------------------------------------------------------
 

@@ -729,3 +729,15 @@ was shown by the run or test in its covering column.
      - low
      - None. The spiral's own loss follows the corner (tm2_scale).
      - none.
+   * - 7
+     - The kit's PCell library writes each module, preprocessed, to a fixed
+       name in the temporary folder and deletes it after loading. Two
+       layout builds that load it at once (the sign-off builds fault copies
+       in parallel) race on that file, and the spiral_spacing fault's build
+       failed with "No such file or directory: /tmp/via_stack_code_pre.py"
+       in the CI run of dfae4ed.
+     - medium
+     - layout/vco_core.py loads the library with a temporary folder of its
+       own, and the spiral tests load it through the same function.
+     - six parallel builds of vco_core, all passing; the faults group of
+       the next CI run.

@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -177,7 +178,19 @@ def pcell_library():
             raise LayoutError(f"the kit's PCell folder {path} is missing")
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The kit writes each PCell module, preprocessed, to a fixed name in the
+    # temporary folder and deletes it after loading, so two builds loading at
+    # once race on it. Each load gets a folder of its own.
+    if "sg13g2_pycell_lib" in sys.modules:
+        return
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pycells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
 
 
 def spiral_cell(canvas, spiral):

@@ -469,10 +469,9 @@ def draw():
     folder = kit_root() / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
     for path in (folder, folder / "pycell4klayout-api" / "source" / "python"):
         assert path.is_dir(), f"{path} is missing"
-        if str(path) not in sys.path:
-            sys.path.append(str(path))
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+    import vco_core
+    vco_core.pcell_library()
 
     def drawn(w, s, d, turns):
         layout = db.Layout()

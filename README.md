@@ -157,9 +157,11 @@ views), drc, lvs and pex passed for the five cells, every row was met on the
 extracted core at its corners, and all six faults were caught. The figures
 of sections 4 and 5 and of the datasheet come from the sign-off run of commit
 57b4e67, whose design, layout and extraction are those of 8dda6f4. The
-commits after 8dda6f4 change the README, the datasheet and the extraction
+commits after 8dda6f4 change the README, the datasheet, the extraction
 tests, whose case of Magic's .ext output is now typed out by their case
-generator.
+generator, and the loading of the kit's PCells, which had raced between
+parallel fault builds in a later CI run (chainsizer VCO design review,
+section 9, case 7).
 
 | Stage | Time (s) | Share of the plan's 60 minutes |
 |---|---|---|

@@ -149,33 +149,32 @@ All six faults are caught in the CI run of commit 8dda6f4 (section 6).
 
 ## 6. Runs
 
-The .ci/run on a clean clone of commit 8dda6f4, with an empty HOME on an
-8-core machine, passed in 977 s. Its stage times are listed in the following
+The .ci/run on a clean clone of commit 9aeb24d, with an empty HOME on an
+8-core machine, passed in 997 s. Its stage times are listed in the following
 table. In the check stage 1017 unit tests passed with nine listed misses, and
 `signoff run signoff/vco.toml` ended in SIGNOFF PASS: lock, rebuilt (18
 views), drc, lvs and pex passed for the five cells, every row was met on the
 extracted core at its corners, and all six faults were caught. The figures
 of sections 4 and 5 and of the datasheet come from the sign-off run of commit
-57b4e67, whose design, layout and extraction are those of 8dda6f4. The
-commits after 8dda6f4 change the README, the datasheet, the extraction
-tests, whose case of Magic's .ext output is now typed out by their case
-generator, and the loading of the kit's PCells, which had raced between
-parallel fault builds in a later CI run (chainsizer VCO design review,
-section 9, case 7).
+57b4e67, whose sizes, layout and extraction are those of 9aeb24d. The run of
+9aeb24d gave the same row figures. An earlier .ci/run, of commit dfae4ed,
+failed in the faults group because two parallel fault builds raced on the
+kit's PCell loading (chainsizer VCO design review, section 9, case 7), which
+9aeb24d mends. The commit after 9aeb24d changes this README only.
 
 | Stage | Time (s) | Share of the plan's 60 minutes |
 |---|---|---|
-| install | 8 | install and tables, 3 min |
+| install | 10 | install and tables, 3 min |
 | tables | 31 | install and tables, 3 min |
-| build (sizes, spiral model, schematics, netlists, layouts, extraction) | 40 | 4 min |
+| build (sizes, spiral model, schematics, netlists, layouts, extraction) | 42 | 4 min |
 | check: unit tests | 231 | 2 min |
-| check: sign-off DRC, LVS, extraction and rebuilt views | 61 | 10 min |
+| check: sign-off DRC, LVS, extraction and rebuilt views | 56 | 10 min |
 | check: benches at three corners on the extracted core, with 20 mismatch samples at tt and 20 at ff_cold | 388 | 20 min |
-| check: faults | 277 | 15 min |
+| check: faults | 294 | 15 min |
 
 A separate `signoff run signoff/vco.toml` of the same design (commit 57b4e67)
 took 60.0 min of user CPU time and the unit tests 5.2 min. The table sweep
-and the build took 31 s and 40 s of wall time on eight cores, so at most
+and the build took 31 s and 42 s of wall time on eight cores, so at most
 5 min of CPU, and CI needs about 35 min on the two-core machine of the plan
 if both cores are kept busy. The unit tests now exceed their
 planned share, because the extraction tests build and extract the core. On

@@ -15,7 +15,7 @@ import vco_bias
 import vco_pair
 import vco_tail
 import vco_varactor
-from primitives import (GRID, RULE, VIA_SPACE, Canvas, LayoutError, cap_cmim, rppd,
+from primitives import (GRID, LAYERS, RULE, VIA_SPACE, Canvas, LayoutError, cap_cmim, rppd,
                         to_count, to_nm, via_stack)
 
 # The gate resistors take their drawn length from the sizing tool's own
@@ -92,18 +92,10 @@ PORTS = {
 }
 
 # Layers of devices and rings, none of which may enter the spiral's keep-out
-DEVICE_LAYERS = {
-    "activ":     (1, 0),
-    "poly":      (5, 0),
-    "cont":      (6, 0),
-    "nsd":       (7, 0),
-    "psd":       (14, 0),
-    "salblock":  (28, 0),
-    "nwell":     (31, 0),
-    "mim":       (36, 0),
-    "extblock":  (111, 0),
-    "polyres":   (128, 0),
-}
+DEVICE_LAYERS = {name: LAYERS[name] for name in
+                 ("activ", "poly", "cont", "psd", "salblock", "nwell", "mim", "extblock",
+                  "polyres")}
+DEVICE_LAYERS["nsd"] = (7, 0)
 
 
 # ---------------------------------------------------------------------------

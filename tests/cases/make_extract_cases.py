@@ -16,26 +16,12 @@ sys.path.insert(0, str(REPOSITORY / "layout"))
 
 import vco_core                                        # noqa: E402
 import vco_pair                                        # noqa: E402
-from primitives import (Canvas, device_size, gate_strap, mos_row,  # noqa: E402
-                        stripe_via)
+from primitives import (LAYERS, PIN_LAYERS, Canvas, device_size, gate_strap,  # noqa: E402
+                        mos_row, stripe_via)
 
-LAYER = {
-    "metal1":     (8, 0),
-    "via1":       (19, 0),
-    "metal2":     (10, 0),
-    "via2":       (29, 0),
-    "metal3":     (30, 0),
-    "via3":       (49, 0),
-    "metal4":     (50, 0),
-    "via4":       (66, 0),
-    "metal5":     (67, 0),
-    "topvia1":    (125, 0),
-    "topmetal1":  (126, 0),
-    "topmetal2":  (134, 0),
-}
-TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal5": (67, 25),
-        "topmetal1": (126, 25), "topmetal2": (134, 25)}
-PIN = {"metal2": (10, 2), "metal5": (67, 2), "topmetal1": (126, 2), "topmetal2": (134, 2)}
+LAYER = LAYERS
+TEXT  = {metal: text for metal, (_, text) in PIN_LAYERS.items()}
+PIN   = {metal: pin for metal, (pin, _) in PIN_LAYERS.items()}
 
 # cut size, space and the enclosure kept on both metals, nm
 CUTS = {"via1": (190, 290, 100), "via2": (190, 290, 100), "via3": (190, 290, 100), "via4": (190, 290, 100),

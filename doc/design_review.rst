@@ -734,8 +734,8 @@ was shown by the run or test in its covering column.
        name in the temporary folder and deletes it after loading. Two
        layout builds that load it at once (the sign-off builds fault copies
        in parallel) race on that file, and the spiral_spacing fault's build
-       failed with "No such file or directory: /tmp/via_stack_code_pre.py"
-       in the CI run of dfae4ed.
+       failed in the CI run of dfae4ed because the other build had already
+       deleted the preprocessed via_stack module.
      - medium
      - layout/vco_core.py loads the library with a temporary folder of its
        own, and the spiral tests load it through the same function.

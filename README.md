@@ -160,7 +160,9 @@ of sections 4 and 5 and of the datasheet come from the sign-off run of commit
 9aeb24d gave the same row figures. An earlier .ci/run, of commit dfae4ed,
 failed in the faults group because two parallel fault builds raced on the
 kit's PCell loading (chainsizer VCO design review, section 9, case 7), which
-9aeb24d mends. The commit after 9aeb24d changes this README only.
+9aeb24d mends. The commits after 9aeb24d change this README, the design
+review's wording and the layer tables of the core's keep-out check and the
+extraction test cases, which now come from the primitives.
 
 | Stage | Time (s) | Share of the plan's 60 minutes |
 |---|---|---|

@@ -228,6 +228,16 @@ def startup_figures(record, source="startup"):
     return figures
 
 
+def largest_stress(record):
+    """Name and peak of the device voltage column with the largest magnitude."""
+    stress = {name: float(np.abs(values).max()) for name, values in record.items()
+              if name.startswith(STRESS_PREFIX)}
+    if not stress:
+        raise MeasureError(f"no {STRESS_PREFIX}* device voltage column")
+    name = max(stress, key=stress.get)
+    return name, stress[name]
+
+
 # ---------------------------------------------------------------------------
 # Tuning figures
 # ---------------------------------------------------------------------------
@@ -465,6 +475,8 @@ def measure_startup(folder):
     path = folder / "startup.txt"
     record = read_record(path, STARTUP_COLUMNS, "time")
     figures = startup_figures(record, path)
+    name, peak = largest_stress(record)
+    print(f"chainsizer measure: largest device voltage {peak:.4g} V on {name}", file=sys.stderr)
     if "f_osc_ghz" not in figures:
         print(f"chainsizer measure: {path}: no steady oscillation in the last "
               f"{WINDOW * 1e9:g} ns (vdiff_pk_v {figures['vdiff_pk_v']:.4g} V), "

@@ -369,14 +369,19 @@ def bench_sheet(data, symbols, name, title, tune, drive, control, supply="{vdd}"
 
 
 def stress_vectors(sections):
-    """Drain-source and gate-source voltages of the core's transistors."""
+    """Terminal voltages of the core's transistors that load their oxide or
+    junctions: drain-source, gate-source, the pair's gate-drain and each
+    varactor's gate-to-well."""
     vectors = [("vs_pair_ds_p", "v(outp) - v(xdut.tail)"),
                ("vs_pair_ds_n", "v(outn) - v(xdut.tail)"),
+               ("vs_pair_gd", "v(outp) - v(outn)"),
                ("vs_tail_ds", "v(xdut.tail)"),
                ("vs_tail_gs", "v(ibias)")]
     for index in range(1, sections + 1):
         for side in ("p", "n"):
-            vectors.append((f"vs_var{index}{side}_gs", f"v(xdut.g{index}{side}) - v(vtune)"))
+            gate = f"v(xdut.g{index}{side})"
+            vectors.append((f"vs_var{index}{side}_gs", f"{gate} - v(vtune)"))
+            vectors.append((f"vs_var{index}{side}_gw", f"{gate} - v(vdd)"))
     return vectors
 
 

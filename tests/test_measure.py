@@ -12,8 +12,8 @@ import numpy as np
 import pytest
 
 from chainsizer import measure
-from chainsizer.measure import (MeasureError, negr_figures, read_record, startup_figures,
-                                tuning_figures, tuning_files, tuning_point)
+from chainsizer.measure import (MeasureError, largest_stress, negr_figures, read_record,
+                                startup_figures, tuning_figures, tuning_files, tuning_point)
 from chainsizer.predict import predict
 
 from figures import parse
@@ -144,8 +144,15 @@ def test_stress_is_the_largest_device_voltage(largest_first):
                ("vs_mt_ds", sine(time, amplitude=0.3))]
     if not largest_first:
         columns.reverse()
-    figures = startup_figures(startup_record(time, sine(time), stress=dict(columns)))
+    record = startup_record(time, sine(time), stress=dict(columns))
+    figures = startup_figures(record)
     assert figures["v_stress_v"] == pytest.approx(1.37, rel=1e-12)
+    assert largest_stress(record) == ("vs_m1_gs", pytest.approx(1.37, rel=1e-12))
+
+
+def test_largest_stress_needs_a_column():
+    with pytest.raises(MeasureError, match="no vs_"):
+        largest_stress({"time": np.zeros(3), "outp": np.zeros(3)})
 
 
 def test_no_stress_column_fails():

@@ -153,6 +153,19 @@ def test_bias_string_has_a_unit_per_tap_step(core, sizes):
         assert parameters(line)["l"] == f"{network['unit_resistor']['l_um']:g}e-6"
 
 
+def test_startup_bench_probes_every_stressed_junction(sizes):
+    vectors = dict(schematic.stress_vectors(len(sizes["varactor"])))
+    assert vectors["vs_pair_gd"] == "v(outp) - v(outn)"
+    for index in range(1, len(sizes["varactor"]) + 1):
+        for side in "pn":
+            gate = f"v(xdut.g{index}{side})"
+            assert vectors[f"vs_var{index}{side}_gs"] == f"{gate} - v(vtune)"
+            assert vectors[f"vs_var{index}{side}_gw"] == f"{gate} - v(vdd)"
+    bench = (ROOT / "xschem" / "tb_startup.sch").read_text()
+    for name in vectors:
+        assert f"let {name} = " in bench
+
+
 # ---------------------------------------------------------------------------
 # Broken sizes
 # ---------------------------------------------------------------------------

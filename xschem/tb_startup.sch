@@ -61,14 +61,21 @@ let vdd = v(vdd)
 let supply_a = -i(vsupply)
 let vs_pair_ds_p = v(outp) - v(xdut.tail)
 let vs_pair_ds_n = v(outn) - v(xdut.tail)
+let vs_pair_gd = v(outp) - v(outn)
 let vs_tail_ds = v(xdut.tail)
 let vs_tail_gs = v(ibias)
 let vs_var1p_gs = v(xdut.g1p) - v(vtune)
+let vs_var1p_gw = v(xdut.g1p) - v(vdd)
 let vs_var1n_gs = v(xdut.g1n) - v(vtune)
+let vs_var1n_gw = v(xdut.g1n) - v(vdd)
 let vs_var2p_gs = v(xdut.g2p) - v(vtune)
+let vs_var2p_gw = v(xdut.g2p) - v(vdd)
 let vs_var2n_gs = v(xdut.g2n) - v(vtune)
+let vs_var2n_gw = v(xdut.g2n) - v(vdd)
 let vs_var3p_gs = v(xdut.g3p) - v(vtune)
+let vs_var3p_gw = v(xdut.g3p) - v(vdd)
 let vs_var3n_gs = v(xdut.g3n) - v(vtune)
-wrdata startup.txt outp outn vdd supply_a vs_pair_ds_p vs_pair_ds_n vs_tail_ds vs_tail_gs vs_var1p_gs vs_var1n_gs vs_var2p_gs vs_var2n_gs vs_var3p_gs vs_var3n_gs
+let vs_var3n_gw = v(xdut.g3n) - v(vdd)
+wrdata startup.txt outp outn vdd supply_a vs_pair_ds_p vs_pair_ds_n vs_pair_gd vs_tail_ds vs_tail_gs vs_var1p_gs vs_var1p_gw vs_var1n_gs vs_var1n_gw vs_var2p_gs vs_var2p_gw vs_var2n_gs vs_var2n_gw vs_var3p_gs vs_var3p_gw vs_var3n_gs vs_var3n_gw
 .endc
 "}

@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all tables size design models schematic netlists layout extraction test signoff check \
-        clean varactor-cv mc crossings noise
+        schematic-table clean varactor-cv mc crossings noise
 
 all: size models schematic netlists layout extraction
 
@@ -126,7 +126,23 @@ test: $(TABLES)
 signoff: size models schematic netlists layout extraction
 	signoff run signoff/vco.toml
 
-check: test signoff
+check: test signoff schematic-table
+
+# signoff holds the rows on the extracted core only, so every bench also runs
+# on the schematic at the rows' own corners and samples, and each binding row
+# missed there fails unless signoff/pending lists it as
+# chainsizer:schematic_table:ROW. signoff sim empties its --out folder first,
+# so its output is kept in a variable and written into the folder afterwards.
+TABLE_RUN := signoff sim signoff/vco.toml $(BENCHES:tb_%=%) --schematic -j $(JOBS) \
+             --out build/schematic_table
+
+schematic-table: $(NETLISTS) $(MODEL)
+	@revision="$(REVISION)"; \
+	log=$$(OMP_NUM_THREADS=1 $(TABLE_RUN) 2>&1); status=$$?; \
+	mkdir -p build/schematic_table; printf '%s\n' "$$log" > build/schematic_table/sim.log; \
+	$(PYTHON) -m chainsizer.schematic_table build/schematic_table \
+	    --command "$(strip $(TABLE_RUN))" --revision "$$revision" || exit 1; \
+	test $$status -eq 0 || { echo "signoff sim exited $$status, see build/schematic_table/sim.log"; exit 1; }
 
 clean:
 	rm -rf build

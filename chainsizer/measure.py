@@ -27,6 +27,8 @@ STARTUP_COLUMNS = ("time", "outp", "outn", "vdd", "supply_a")
 TUNING_COLUMNS  = ("time", "outp", "outn", "vtune", "vdd")
 NEGR_COLUMNS    = ("frequency", "g", "b")
 STRESS_PREFIX   = "vs_"
+CORE_CELL       = "vco_core"
+CELLS_FILE      = "cells.spice"    # the cells that signoff puts beside each run's deck
 POINT_LINE      = re.compile(r"\s*(tune|vdd)\s*=\s*(\S+)\s*")
 STEEP_LINE      = re.compile(r"\s*steep_tune\s*=\s*(\S+)\s*")
 
@@ -493,9 +495,52 @@ def measure_pushing(folder):
     return pushing_figures(cases, grid, steep_tune)
 
 
+def core_is_extracted(path, cell=CORE_CELL):
+    """Whether the core's subcircuit in a netlist carries extracted R and C
+    elements, which the schematic's never does (its capacitors and resistors
+    are kit subcircuits)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such netlist, so the run's core is unknown")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+
+    inside, found, elements = False, 0, 0
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            if inside:
+                raise MeasureError(f"{path}:{number}: .subckt inside subcircuit {cell}")
+            if len(words) < 2:
+                raise MeasureError(f"{path}:{number}: .subckt without a name")
+            inside = words[1].lower() == cell
+            found += inside
+        elif key == ".ends":
+            inside = False
+        elif inside and key[0] in "rc":
+            elements += 1
+    if found != 1:
+        raise MeasureError(f"{path}: {found} subcircuits {cell}, expected one")
+    if inside:
+        raise MeasureError(f"{path}: subcircuit {cell} has no .ends")
+    return elements > 0
+
+
+def run_prediction(folder, corner, sizes, tables):
+    """The tool's prediction for the netlist that the run simulated: with the
+    layout's parasitics on the extracted core, without them on the schematic."""
+    extracted = core_is_extracted(Path(folder) / CELLS_FILE)
+    return predict(sizes, corner, tables, parasitics=extracted)
+
+
 def measure_tuning(folder, corner, sizes, tables):
     points = [tuning_point(path) for path in tuning_files(folder)]
-    result = predict(sizes, corner, tables)
+    result = run_prediction(folder, corner, sizes, tables)
     return tuning_figures(points, result.centre)
 
 
@@ -508,7 +553,7 @@ def measure_negr(folder, corner, sizes, tables):
                            f"expected a fraction of the supply from 0 to 1")
 
     # a supply other than the corner's would compare against another corner's prediction
-    result = predict(sizes, corner, tables)
+    result = run_prediction(folder, corner, sizes, tables)
     if abs(point["vdd"] - result.vdd) > SUPPLY_TOLERANCE:
         raise MeasureError(f"{folder / 'negr_point.txt'}: vdd = {point['vdd']:g} V, "
                            f"but corner {corner} runs at {result.vdd:g} V")

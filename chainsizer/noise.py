@@ -17,7 +17,7 @@ from chainsizer.measure import (MeasureError, numbered_files, oscillation, read_
 
 OFFSET          = 1e6       # Hz
 KELVIN          = 273.15
-CROSS_LIMIT     = 0.05      # of the injected section's own shift
+DOMINANCE       = 1.0       # other sections' summed shift against the injected one's
 TUNE_TOLERANCE  = 1e-3      # fraction of vdd
 GRID_TOLERANCE  = 1e-9      # relative, frequency grids of one point
 GAIN_TOLERANCE  = 1e-3      # relative, noise gain against |Z| with IBIAS on
@@ -210,29 +210,38 @@ def gate_names(sections):
 
 
 def gate_gains(base, injections, names=None):
-    """K_i = (f_i - f_base) / (dV_GiP + dV_GiN) of each injected section, in Hz/V.
+    """K_j = df / (dV_GjP + dV_GjN) of each section in Hz/V, from one injected
+    transient a section.
 
-    A gate of another section that moves by more than CROSS_LIMIT of the
-    section's own mean shift fails the run, because the gain would then
-    carry that section's share.
+    An injection also moves the gates of the other sections a little, so the
+    gains are solved from all shifts together: f_i - f_base = sum over j of
+    K_j (dV_GjP + dV_GjN). Shifts that are not diagonally dominant fail the
+    run, because the solve would then rest on small differences.
     """
     sections = len(injections)
     names = names or [f"inject_{index}" for index in range(1, sections + 1)]
-    gains = []
-    for index, (injected, name) in enumerate(zip(injections, names), start=1):
-        shift = {gate: injected.gates[gate] - base.gates[gate] for gate in base.gates}
-        own = shift[f"g{index}p"] + shift[f"g{index}n"]
+    present = sorted({gate[1:-1] for gate in base.gates})
+    if present != sorted(str(index) for index in range(1, sections + 1)):
+        raise MeasureError(f"{sections} injections for the gates of sections "
+                           f"{', '.join(present)}, expected one a section")
+
+    shifts = np.zeros((sections, sections))
+    steps = np.zeros(sections)
+    for row, (injected, name) in enumerate(zip(injections, names)):
+        for column in range(sections):
+            shifts[row, column] = sum(injected.gates[f"g{column + 1}{side}"]
+                                      - base.gates[f"g{column + 1}{side}"] for side in "pn")
+        own = shifts[row, row]
         if not own > 0:
-            raise MeasureError(f"{name}: the gates of section {index} moved by "
+            raise MeasureError(f"{name}: the gates of section {row + 1} moved by "
                                f"{own * 1e3:.4g} mV together, expected a rise")
-        for gate, moved in shift.items():
-            if gate[1:-1] != str(index) and abs(moved) > CROSS_LIMIT * own / 2:
-                raise MeasureError(
-                    f"{name}: gate {gate} of another section moved {moved * 1e3:.4g} mV, "
-                    f"over {100 * CROSS_LIMIT:g} % of section {index}'s "
-                    f"{own / 2 * 1e3:.4g} mV")
-        gains.append((injected.frequency - base.frequency) / own)
-    return gains
+        cross = np.abs(np.delete(shifts[row], row)).sum()
+        if not cross < DOMINANCE * own:
+            raise MeasureError(f"{name}: the gates of the other sections moved "
+                               f"{cross * 1e3:.4g} mV in all, not under section {row + 1}'s "
+                               f"{own * 1e3:.4g} mV")
+        steps[row] = injected.frequency - base.frequency
+    return [float(gain) for gain in np.linalg.solve(shifts, steps)]
 
 
 # ---------------------------------------------------------------------------

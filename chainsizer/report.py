@@ -62,6 +62,8 @@ class Row:
     about: str = ""
     samples: int = 0
     stretch: bool = False
+    corners: tuple = ()         # the row's own corners, none for every corner
+    tunes: tuple = ()           # its points of the tune parameter, none for the deck's own
 
     @property
     def bench(self):
@@ -123,7 +125,9 @@ def read_rows(path):
                       maximum=float(entry["max"]) if "max" in entry else None,
                       unit=str(entry.get("unit", "")), about=str(entry.get("about", "")),
                       samples=int(entry.get("samples", 0)),
-                      stretch=bool(entry.get("stretch", False)))
+                      stretch=bool(entry.get("stretch", False)),
+                      corners=tuple(str(name) for name in entry.get("corners", ())),
+                      tunes=row_tunes(entry.get("at", {})))
         except (TypeError, ValueError) as error:
             raise ReportError(f"{path}: row {name} has a value of the wrong type "
                               f"({error})") from None
@@ -131,6 +135,17 @@ def read_rows(path):
             raise ReportError(f"{path}: row {name} is given twice")
         rows[name] = row
     return rows
+
+
+def row_tunes(points):
+    """Tune points of a row's 'at' table, which may name no other parameter."""
+    if not isinstance(points, dict):
+        raise TypeError(f"'at' is {points!r}, not a table")
+    others = sorted(set(points) - {"tune"})
+    if others:
+        raise ValueError(f"'at' sets {', '.join(others)}, which no report here reads")
+    tunes = points.get("tune", [])
+    return tuple(float(tune) for tune in (tunes if isinstance(tunes, list) else [tunes]))
 
 
 def row_named(rows, name, figure, source):
@@ -151,6 +166,7 @@ class Value:
     where: str
     value: float
     line: int
+    netlist: str = ""           # schematic or extracted, where the file says
 
 
 def read_values(path):
@@ -188,7 +204,8 @@ def read_values(path):
         if not math.isfinite(value):
             raise ReportError(f"{path}:{number}: row {row} at {where} has value "
                               f"{field_text!r}, not finite")
-        values.append(Value(row, where, value, number))
+        netlist = fields[header.index("netlist")].strip() if "netlist" in header else ""
+        values.append(Value(row, where, value, number, netlist))
     return values
 
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import shutil
 import subprocess
 import sys
 from argparse import Namespace
@@ -20,6 +21,9 @@ from figures import parse
 
 ROOT            = Path(__file__).resolve().parents[1]
 SIZES           = ROOT / "design" / "vco_sizes.json"
+CASES           = ROOT / "tests" / "cases"
+SCHEMATIC_CELLS = CASES / "cells_schematic.spice"
+EXTRACTED_CELLS = CASES / "cells_extracted.spice"
 COMMAND_TIMEOUT = 60        # s
 
 VDD       = 1.2
@@ -401,7 +405,8 @@ def prediction(swept_tables):
         return predict(SIZES, "tt", swept_tables)
 
 
-def run_bench(bench, folder, tables, monkeypatch, capsys):
+def run_bench(bench, folder, tables, monkeypatch, capsys, cells=EXTRACTED_CELLS):
+    shutil.copy(cells, folder / "cells.spice")
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
@@ -409,6 +414,13 @@ def run_bench(bench, folder, tables, monkeypatch, capsys):
                           tables=str(tables))
     assert measure.run(arguments) == 0
     return parse(capsys.readouterr().out)
+
+
+@pytest.fixture(scope="module")
+def schematic_prediction(swept_tables):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        return predict(SIZES, "tt", swept_tables, parasitics=False)
 
 
 def test_centre_error(tmp_path, swept_tables, prediction, monkeypatch, capsys):
@@ -419,6 +431,65 @@ def test_centre_error(tmp_path, swept_tables, prediction, monkeypatch, capsys):
     assert figures["f_centre_ghz"] == pytest.approx(centre / 1e9, rel=1e-5)
     assert figures["f0_error_pct"] == pytest.approx(
         100 * abs(prediction.centre - centre) / centre, rel=1e-6)
+
+
+# The schematic carries none of the layout's 35 fF a node, so its predicted
+# centre lies several percent above the extracted one, and a run compared
+# against the other netlist's prediction is off by as much.
+def test_schematic_run_takes_the_schematic_prediction(tmp_path, swept_tables, prediction,
+                                                      schematic_prediction, monkeypatch,
+                                                      capsys):
+    assert schematic_prediction.centre > 1.04 * prediction.centre
+    centre = schematic_prediction.centre
+    for index, share in enumerate((1.05, 1.0, 0.95)):
+        write_tuning(tmp_path, index, 0.6 * index, share * centre)
+    figures = run_bench("tuning", tmp_path, swept_tables, monkeypatch, capsys,
+                        cells=SCHEMATIC_CELLS)
+    assert figures["f0_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+    figures = run_bench("tuning", tmp_path, swept_tables, monkeypatch, capsys)
+    assert figures["f0_error_pct"] == pytest.approx(
+        100 * (centre - prediction.centre) / centre, rel=1e-6)
+
+
+def test_schematic_negr_takes_the_schematic_prediction(tmp_path, swept_tables,
+                                                       schematic_prediction, monkeypatch,
+                                                       capsys):
+    alpha = schematic_prediction.alpha_at(0.5)
+    write_negr(tmp_path, alpha, "tune = 0.5\nvdd = 1.2\n")
+    figures = run_bench("negr", tmp_path, swept_tables, monkeypatch, capsys,
+                        cells=SCHEMATIC_CELLS)
+    assert figures["alpha_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("cells, extracted", [("cells_schematic.spice", False),
+                                              ("cells_extracted.spice", True)])
+def test_core_netlist_kind(cells, extracted):
+    assert measure.core_is_extracted(CASES / cells) is extracted
+
+
+@pytest.mark.parametrize("text, message", [
+    (None,                                                   "no such netlist"),
+    (".subckt vco_pair A B\nR1 A B 1\n.ends\n",             "0 subcircuits vco_core"),
+    (".subckt vco_core A B\n.ends\n.subckt vco_core A B\n.ends\n", "2 subcircuits"),
+    (".subckt vco_core A B\nR1 A B 1\n",                     "has no .ends"),
+    (".subckt vco_core A B\n.subckt inner A\n.ends\n.ends\n", "inside subcircuit"),
+    (".subckt\n",                                            "without a name"),
+])
+def test_garbled_core_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "cells.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.core_is_extracted(path)
+
+
+def test_tuning_run_without_cells_fails(tmp_path, swept_tables, monkeypatch):
+    for index in range(3):
+        write_tuning(tmp_path, index, 0.6 * index, 10e9)
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(MeasureError, match="no such netlist"):
+        measure.measure_tuning(tmp_path, "tt", str(SIZES), str(swept_tables))
 
 
 def write_negr(folder, alpha, point):

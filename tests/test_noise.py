@@ -334,35 +334,62 @@ def running_point(frequency, gates):
     return noise.Running(frequency, AMPLITUDE, 1.5e-3, gates)
 
 
-def one_injection(cross, sign=1):
-    """Section 1 raised 20 mV a gate and gate g2n moved by cross of that."""
+# Gains of 0.4, 0.7 and 0.2 GHz/V. Each injection raises its own section by
+# 40 mV (both gates) and moves a gate of the next section by share of that.
+TRUE_GAINS = np.array([0.4e9, 0.7e9, 0.2e9])
+
+
+def injections(share, sign=1):
     base = running_point(10e9, base_gates())
-    gates = base_gates()
-    gates["g1p"] += 0.02
-    gates["g1n"] += 0.02
-    gates["g2n"] += sign * cross * 0.02
-    return base, running_point(10e9 + 0.4e9 * 0.04, gates)
+    injected = []
+    for index in range(1, 4):
+        gates = base_gates()
+        gates[f"g{index}p"] += 0.02
+        gates[f"g{index}n"] += 0.02
+        gates[f"g{index % 3 + 1}n"] += sign * share * 0.04
+        shift = np.zeros(3)
+        for column in range(3):
+            shift[column] = sum(gates[f"g{column + 1}{side}"] - base.gates[f"g{column + 1}{side}"]
+                                for side in "pn")
+        injected.append(running_point(10e9 + float(TRUE_GAINS @ shift), gates))
+    return base, injected
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_cross_move_just_inside(sign):
-    base, injected = one_injection(0.049, sign)
-    assert noise.gate_gains(base, [injected]) == pytest.approx([0.4e9], rel=1e-9)
+def test_cross_moves_are_solved(sign):
+    base, injected = injections(0.3, sign)
+    assert noise.gate_gains(base, injected) == pytest.approx(list(TRUE_GAINS), rel=1e-9)
+
+    # the injected section's shift alone would put section 1 off by 0.3 x 0.7 / 0.4
+    lone = (injected[0].frequency - base.frequency) / 0.04
+    assert lone == pytest.approx(TRUE_GAINS[0] * (1 + sign * 0.3 * 0.7 / 0.4), rel=1e-9)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_cross_move_just_past(sign):
-    base, injected = one_injection(0.051, sign)
-    with pytest.raises(MeasureError, match="g2n of another section"):
-        noise.gate_gains(base, [injected])
+def test_cross_move_just_inside_dominance(sign):
+    base, injected = injections(0.99, sign)
+    assert noise.gate_gains(base, injected) == pytest.approx(list(TRUE_GAINS), rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cross_move_just_past_dominance(sign):
+    base, injected = injections(1.01, sign)
+    with pytest.raises(MeasureError, match="other sections moved 40.4 mV"):
+        noise.gate_gains(base, injected)
+
+
+def test_injection_count_against_the_sections_fails():
+    base, injected = injections(0.1)
+    with pytest.raises(MeasureError, match="2 injections for the gates of sections 1, 2, 3"):
+        noise.gate_gains(base, injected[:2])
 
 
 def test_injection_that_lowers_the_gates_fails():
-    base, injected = one_injection(0.0)
-    injected.gates["g1p"] -= 0.04
-    injected.gates["g1n"] -= 0.04
+    base, injected = injections(0.0)
+    injected[0].gates["g1p"] -= 0.04
+    injected[0].gates["g1n"] -= 0.04
     with pytest.raises(MeasureError, match="expected a rise"):
-        noise.gate_gains(base, [injected])
+        noise.gate_gains(base, injected)
 
 
 # ---------------------------------------------------------------------------

@@ -306,6 +306,9 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--command", required=True, help="the signoff sim command run")
     parser.add_argument("--revision", required=True, help="commit the run used")
+    parser.add_argument("--sim-status", type=int, required=True,
+                        help="exit status of signoff sim, non-zero exactly when a binding row "
+                             "missed or a run failed")
     arguments = parser.parse_args(argv)
 
     folder = Path(arguments.folder)
@@ -337,6 +340,10 @@ def main(argv=None):
             print(f"listed miss: row {result.row.name} "
                   f"{quantity(result.overall[0], result.row)} ({result.row.limit_text}) "
                   f"at {result.overall[1]}")
+    binding_failed = any(result.failed and not result.row.stretch for result in results)
+    if binding_failed != (arguments.sim_status != 0):
+        errors.append(f"signoff sim exited {arguments.sim_status}, but the table finds "
+                      f"{'a' if binding_failed else 'no'} binding row missed or not measured")
     for error in errors:
         print(f"chainsizer schematic-table: {error}", file=sys.stderr)
     return 1 if errors else 0

@@ -127,11 +127,22 @@ def write_run(folder, values, pending="", netlist="schematic", printed=None):
     return folder
 
 
-def run(folder, capsys):
+def sim_status(folder):
+    """signoff sim's exit status for the run: 1 when a binding row missed."""
+    log = folder / "sim.log"
+    lines = log.read_text().splitlines() if log.is_file() else []
+    binding_missed = any(", missed on" in line or ", not measured" in line
+                         for line in lines if not line.startswith("row device_voltage"))
+    return 1 if binding_missed else 0
+
+
+def run(folder, capsys, status=None):
+    status = sim_status(folder) if status is None else status
     status = schematic_table.main([str(folder), "--limits", str(folder / "limits.toml"),
                                    "--config", str(folder / "config.toml"),
                                    "--pending", str(folder / "pending"),
-                                   "--command", "signoff sim ...", "--revision", "abc1234"])
+                                   "--command", "signoff sim ...", "--revision", "abc1234",
+                                   "--sim-status", str(status)])
     captured = capsys.readouterr()
     return status, captured.out, captured.err
 
@@ -354,7 +365,8 @@ def test_command_and_revision_are_required(tmp_path, capsys):
     status = schematic_table.main([str(folder), "--limits", str(folder / "limits.toml"),
                                    "--config", str(folder / "config.toml"),
                                    "--pending", str(folder / "pending"),
-                                   "--command", " ", "--revision", "abc1234"])
+                                   "--command", " ", "--revision", "abc1234",
+                                   "--sim-status", "0"])
     assert status == 1
     assert "must be given" in capsys.readouterr().err
 
@@ -364,3 +376,15 @@ def test_project_rows_read():
     assert rows["alpha"].tunes == (0.0, 0.5, 1.0)
     assert rows["f_low"].corners == ("tt",)
     assert schematic_table.read_corners(ROOT / "signoff" / "vco.limits.toml") == list(CORNERS)
+
+
+@pytest.mark.parametrize("missed, status", [(False, 1), (True, 0)])
+def test_sim_status_against_the_table_fails(tmp_path, capsys, missed, status):
+    values = good_values()
+    pending = ""
+    if missed:
+        values["f_low"]["tt"] = 10.2
+        pending = "chainsizer:schematic_table:f_low  listed\n"
+    status, _, err = run(write_run(tmp_path, values, pending=pending), capsys, status=status)
+    assert status == 1
+    assert "but the table finds" in err

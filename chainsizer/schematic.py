@@ -2,6 +2,7 @@
 # schematic.py : xschem views of the VCO core from its sizes
 # ============================================================================
 
+import math
 import os
 import re
 from pathlib import Path
@@ -610,14 +611,48 @@ def noise_sheet(data, symbols):
                        control, supply=SUPPLY_VALUE)
 
 
+# ---------------------------------------------------------------------------
+# Negative resistance
+# ---------------------------------------------------------------------------
+# The AC window is a fixed share of the sizes' design frequency, so a core
+# sized for another band keeps its resonance inside. On the X-band core the
+# predicted small-signal resonance lies between 0.92 and 1.25 of it at the
+# three corners over the tuning range. The top is on the schematic, which
+# draws none of the layout's capacitance.
+
+NEGR_SPAN   = (0.6, 1.4)    # of the design frequency
+NEGR_POINTS = 401           # 0.2 % of the design frequency a step
+
+
+def design_frequency(data):
+    """tank.frequency_ghz of the sizes, in Hz."""
+    tank = data.get("tank") if isinstance(data, dict) else None
+    if not isinstance(tank, dict) or "frequency_ghz" not in tank:
+        raise DesignError("sizes: no tank.frequency_ghz to place the negr window")
+    value = tank["frequency_ghz"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value) or value <= 0:
+        raise DesignError(f"sizes: tank.frequency_ghz must be a positive number of GHz, "
+                          f"got {value!r}")
+    return float(value) * 1e9
+
+
+def negr_window(data):
+    """Start and stop of the negr bench's AC sweep, Hz."""
+    frequency = design_frequency(data)
+    return tuple(share * frequency for share in NEGR_SPAN)
+
+
 def negr_sheet(data, symbols):
+    start, stop = negr_window(data)
+    sweep = f"ac lin {NEGR_POINTS} {start / 1e9:.6g}g {stop / 1e9:.6g}g"
     admittance = ["let y = -i(vdrivep) / v(outp)", "let g = real(y)", "let b = imag(y)"]
     control = [".param tune=0.5", ".control", *WRITE, "op",
                "let tune_fraction = v(vtune) / v(vdd)", "let supply = v(vdd)",
                'echo "tune = $&tune_fraction" > negr_point.txt',
                'echo "vdd = $&supply" >> negr_point.txt',
-               "ac lin 401 6g 14g", *admittance, "wrdata negr_on.txt g b",
-               "alter ibias dc = 0", "ac lin 401 6g 14g", *admittance,
+               sweep, *admittance, "wrdata negr_on.txt g b",
+               "alter ibias dc = 0", sweep, *admittance,
                "wrdata negr_off.txt g b", ".endc"]
     drive = [("vsource.sym", "dc {vdd} ac 0.5", {"name": "VDRIVEP", "p": "OUTP", "m": "0"}),
              ("vsource.sym", "dc {vdd} ac 0.5 180", {"name": "VDRIVEN", "p": "OUTN", "m": "0"})]

@@ -34,7 +34,8 @@ RUN_TIMEOUT  = 60           # s per xschem or ngspice run
 
 # Room left between each predicted resonance and the window's edges, as a
 # share of the design frequency. Mismatch moves the resonance by well under
-# 1 % (f_res_ghz sigma 0.03 GHz over 60 samples at 11.7 GHz).
+# 1 % (f_res_ghz sigma 0.03 GHz at 11.7 GHz in 20 samples of the X-band
+# schematic at tt).
 GUARD = 0.1
 
 # A factor of 2 in capacitance moves the resonance by 30 % or more.
@@ -257,7 +258,10 @@ def test_band_alpha_comes_out(band_negr):
                    reason="5 GHz schematic at tt, tune 0.5: alpha 4.658 simulated against "
                           "5.435 predicted without the layout parasitics (+16.7 %). The pair "
                           "agrees within 2 %, the tank does not: 1.407 mS simulated, 1.182 mS "
-                          "as (gm - gds) / alpha of the prediction")
+                          "as (gm - gds) / alpha of the prediction. A probe with ideal "
+                          "capacitors in place of the pair and varactors puts the excess in "
+                          "the spiral at 5.59 GHz (1.065 mS against 0.822 mS from its Q at "
+                          "5 GHz)")
 def test_band_alpha_against_the_schematic_prediction(band_negr):
     _, figures, (predicted, _) = band_negr
     assert figures["alpha"] == pytest.approx(predicted, rel=ALPHA_TOLERANCE), (

@@ -11,8 +11,8 @@ DRAWN    := vco_pair vco_tail vco_varactor vco_bias vco_core
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all tables size design models schematic netlists layout extraction test signoff check \
-        schematic-table clean varactor-cv mc crossings noise
+.PHONY: all tables size design models schematic netlists layout rules extraction test signoff \
+        check schematic-table clean varactor-cv mc crossings noise
 
 all: size models schematic netlists layout extraction
 
@@ -103,6 +103,15 @@ $(LAYOUTS) &: layout/*.py design/vco_sizes.json
 	$(PYTHON) layout/build.py build/gds
 
 # ---------------------------------------------------------------------------
+# Own layout rules
+# ---------------------------------------------------------------------------
+# LU.b, the wide-line spacing and the pair's closed substrate ring, on every
+# drawn cell.
+
+rules: $(LAYOUTS)
+	$(PYTHON) layout/rules.py $(LAYOUTS)
+
+# ---------------------------------------------------------------------------
 # Extraction
 # ---------------------------------------------------------------------------
 # Magic would see the spiral as metal shorting OUTP, OUTN and VDD, so the
@@ -126,23 +135,25 @@ test: $(TABLES)
 signoff: size models schematic netlists layout extraction
 	signoff run signoff/vco.toml
 
-check: test signoff schematic-table
+check: test rules signoff schematic-table
 
 # signoff holds the rows on the extracted core only, so every bench also runs
-# on the schematic at the rows' own corners and samples, and each binding row
-# missed there fails unless signoff/pending lists it as
-# chainsizer:schematic_table:ROW. signoff sim empties its --out folder first,
-# so its output is kept in a variable and written into the folder afterwards.
+# on the schematic at the rows' own corners and samples. A binding row missed
+# there, or any row not measured, fails unless signoff/pending lists it as
+# chainsizer:schematic_table:ROW. signoff sim exits 1 on such a miss, so its
+# status is handed to the table, which checks it against its own verdict.
+# signoff sim empties its --out folder first, so its output is kept in a
+# variable and written into the folder afterwards.
 TABLE_RUN := signoff sim signoff/vco.toml $(BENCHES:tb_%=%) --schematic -j $(JOBS) \
              --out build/schematic_table
 
 schematic-table: $(NETLISTS) $(MODEL)
-	@revision="$(REVISION)"; \
+	@revision="$(REVISION)"; start=$$(date +%s); \
 	log=$$(OMP_NUM_THREADS=1 $(TABLE_RUN) 2>&1); status=$$?; \
 	mkdir -p build/schematic_table; printf '%s\n' "$$log" > build/schematic_table/sim.log; \
 	$(PYTHON) -m chainsizer.schematic_table build/schematic_table \
-	    --command "$(strip $(TABLE_RUN))" --revision "$$revision" || exit 1; \
-	test $$status -eq 0 || { echo "signoff sim exited $$status, see build/schematic_table/sim.log"; exit 1; }
+	    --command "$(strip $(TABLE_RUN))" --revision "$$revision" --sim-status $$status; \
+	table=$$?; echo "schematic-table: $$(( $$(date +%s) - start )) s"; exit $$table
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ import pytest
 
 from chainsizer import schematic
 from chainsizer.corners import corner_by_name, load_corners
-from chainsizer.measure import measure_negr
+from chainsizer.measure import CELLS_FILE, measure_negr
 from chainsizer.predict import predict
 from chainsizer.vco import DesignError
 
@@ -225,6 +225,10 @@ def band_negr(band, swept_tables, tmp_path_factory):
     folder = tmp_path_factory.mktemp("band_5ghz_negr")
     schematic.write(data, folder)
     netlist = bench_netlist(folder, "tb_negr")
+
+    # the measurement tells schematic from extraction by the core's subcircuit
+    # in the run's cells file, which xschem's netlist of the bench also holds
+    (folder / CELLS_FILE).write_text(netlist)
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
         corner = corner_by_name(load_corners(LIMITS), CORNER)

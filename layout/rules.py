@@ -19,6 +19,7 @@ import numpy as np
 
 ACTIV       = (1, 0)
 GATPOLY     = (5, 0)
+CONT        = (6, 0)
 NSD_BLOCK   = (7, 21)
 PSD         = (14, 0)
 IND         = (27, 0)
@@ -153,7 +154,7 @@ def to_dbu(layout, value_um):
 @dataclass
 class Devices:
     n_active: db.Region      # N+Activ inside PWell
-    ties: db.Region          # pSD-PWell ties, merged
+    ties: db.Region          # contacted pSD-PWell ties, merged
     gates: db.Region
 
 
@@ -162,8 +163,13 @@ def devices(layout, cell):
     psd = flat(layout, cell, PSD)
     well = flat(layout, cell, NWELL) + flat(layout, cell, PWELL_BLOCK)
     n_active = activ - psd - flat(layout, cell, NSD_BLOCK)
+
+    # p+ Activ without a contact under Metal1 ties nothing, so such an island
+    # counts neither for LU.b nor as a ring
+    landed = flat(layout, cell, CONT) & flat(layout, cell, METAL["Metal1"])
+    ties = ((activ & psd) - well).merged().interacting(landed)
     return Devices(n_active=(n_active - well).merged(),
-                   ties=((activ & psd) - well).merged(),
+                   ties=ties,
                    gates=(activ & flat(layout, cell, GATPOLY)).merged())
 
 

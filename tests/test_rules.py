@@ -92,6 +92,13 @@ def test_latchup_tie_in_a_well_is_no_tie(tmp_path, cover):
     assert "has no substrate tie in the cell" in violations[0].text
 
 
+@pytest.mark.parametrize("contact", ["cont", "none"])
+def test_latchup_tie_without_a_landed_contact_is_no_tie(tmp_path, contact):
+    violations = found(cases.latchup_line(tmp_path / "line.gds", 6.0, contact=contact), "LU.b")
+    assert len(violations) == 1
+    assert "has no substrate tie in the cell" in violations[0].text
+
+
 # ---------------------------------------------------------------------------
 # Wide-line spacing
 # ---------------------------------------------------------------------------
@@ -186,6 +193,12 @@ def test_missing_ring_fails_where_latchup_passes(tmp_path):
 @pytest.mark.parametrize("ring", ["short", "nwell"])
 def test_ring_round_part_of_the_pair_or_in_a_well_fails(tmp_path, ring):
     violations = found(cases.ring_alone(tmp_path / "pair.gds", ring), "closed ring")
+    assert len(violations) == 1
+
+
+@pytest.mark.parametrize("contact", ["cont", "none"])
+def test_ring_without_landed_contacts_fails(tmp_path, contact):
+    violations = found(cases.ring_alone(tmp_path / "pair.gds", contact=contact), "closed ring")
     assert len(violations) == 1
 
 

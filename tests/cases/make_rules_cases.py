@@ -14,6 +14,7 @@ import klayout.db as db
 # GDS numbers of the SG13G2 layer table
 ACTIV       = (1, 0)
 GATPOLY     = (5, 0)
+CONT        = (6, 0)
 NSD_BLOCK   = (7, 21)
 PSD         = (14, 0)
 IND         = (27, 0)
@@ -24,6 +25,8 @@ METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 
 
 RING_WIDTH  = 0.36
 TIE_MARGIN  = 0.1            # pSD beyond the tie's Activ
+CONTACT     = 0.16
+LANDING     = 0.26           # Metal1 over a contact
 WELL_MARGIN = 1.0
 
 
@@ -44,18 +47,28 @@ class Drawing:
         shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
         cell.shapes(self.layout.layer(*spec)).insert(shape)
 
-    def tie(self, x1, y1, x2, y2, cell=None):
-        """p+ substrate tie: Activ under a slightly larger pSD."""
+    def tie(self, x1, y1, x2, y2, cell=None, contact="metal"):
+        """p+ substrate tie: Activ under a slightly larger pSD, with a contact
+        in its middle under Metal1 ("metal"), bare ("cont") or none ("none")."""
         self.box(ACTIV, x1, y1, x2, y2, cell)
         self.box(PSD, x1 - TIE_MARGIN, y1 - TIE_MARGIN, x2 + TIE_MARGIN, y2 + TIE_MARGIN, cell)
+        if contact not in ("metal", "cont", "none"):
+            raise ValueError(f"unknown contact {contact!r}")
+        x, y = (x1 + x2) / 2, (y1 + y2) / 2
+        if contact != "none":
+            self.box(CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2,
+                     cell)
+        if contact == "metal":
+            self.box(METAL["Metal1"], x - LANDING / 2, y - LANDING / 2, x + LANDING / 2,
+                     y + LANDING / 2, cell)
 
-    def ring(self, x1, y1, x2, y2, width=RING_WIDTH, gap=0.0, cell=None):
+    def ring(self, x1, y1, x2, y2, width=RING_WIDTH, gap=0.0, cell=None, contact="metal"):
         """Closed tie ring round an inner box, or cut by a gap in its right side."""
-        self.tie(x1 - width, y1 - width, x2 + width, y1, cell)
-        self.tie(x1 - width, y2, x2 + width, y2 + width, cell)
-        self.tie(x1 - width, y1, x1, y2, cell)
+        self.tie(x1 - width, y1 - width, x2 + width, y1, cell, contact)
+        self.tie(x1 - width, y2, x2 + width, y2 + width, cell, contact)
+        self.tie(x1 - width, y1, x1, y2, cell, contact)
         if gap <= 0:
-            self.tie(x2, y1, x2 + width, y2, cell)
+            self.tie(x2, y1, x2 + width, y2, cell, contact)
             return
         middle = (y1 + y2) / 2
         self.box(ACTIV, x2, y1, x2 + width, middle, cell)
@@ -74,14 +87,14 @@ class Drawing:
 # ---------------------------------------------------------------------------
 # The tie spans x from -1 to 0, so an N+ edge at x = d lies d from it.
 
-def latchup_line(path, far_um, near_um=5.0, height_um=2.0, cover=None):
+def latchup_line(path, far_um, near_um=5.0, height_um=2.0, cover=None, contact="metal"):
     """N+ strip from near_um to far_um beside one tie.
 
     cover may be "nwell", "pwell_block" or "nsd_block" over the strip, or
     "tie_nwell" and "tie_pwell_block" over the tie.
     """
     drawing = Drawing()
-    drawing.tie(-1.0, 0.0, 0.0, height_um)
+    drawing.tie(-1.0, 0.0, 0.0, height_um, contact=contact)
     drawing.box(ACTIV, near_um, 0.0, far_um, height_um)
     strip = (near_um - WELL_MARGIN, -WELL_MARGIN, far_um + WELL_MARGIN, height_um + WELL_MARGIN)
     tie = (-1.0 - WELL_MARGIN, -WELL_MARGIN, WELL_MARGIN, height_um + WELL_MARGIN)
@@ -168,7 +181,7 @@ PAIR_ACTIVE = (0.0, 0.0, 4.0, 2.0)
 RING_SPACE  = 1.0
 
 
-def pair_cell(drawing, ring="closed", gap_um=0.005, gates=True):
+def pair_cell(drawing, ring="closed", gap_um=0.005, gates=True, contact="metal"):
     """Cell vco_pair with its ring closed, cut by a gap, short of a gate or left out."""
     cell = drawing.layout.create_cell("vco_pair")
     drawing.box(ACTIV, *PAIR_ACTIVE, cell=cell)
@@ -178,7 +191,7 @@ def pair_cell(drawing, ring="closed", gap_um=0.005, gates=True):
     x1, y1, x2, y2 = PAIR_ACTIVE
     if ring == "closed":
         drawing.ring(x1 - RING_SPACE, y1 - RING_SPACE, x2 + RING_SPACE, y2 + RING_SPACE,
-                     cell=cell)
+                     cell=cell, contact=contact)
     elif ring == "gap":
         drawing.ring(x1 - RING_SPACE, y1 - RING_SPACE, x2 + RING_SPACE, y2 + RING_SPACE,
                      gap=gap_um, cell=cell)
@@ -194,11 +207,12 @@ def pair_cell(drawing, ring="closed", gap_um=0.005, gates=True):
     return cell
 
 
-def ring_alone(path, ring="closed", gap_um=0.005, neighbour_tie=False, gates=True):
+def ring_alone(path, ring="closed", gap_um=0.005, neighbour_tie=False, gates=True,
+               contact="metal"):
     """The pair cell as the top cell, with a tie strip 3 um below it if asked."""
     drawing = Drawing()
     drawing.layout.delete_cell(drawing.top.cell_index())
-    cell = pair_cell(drawing, ring, gap_um, gates)
+    cell = pair_cell(drawing, ring, gap_um, gates, contact)
     drawing.top = cell
     if neighbour_tie:
         drawing.tie(-2.0, -5.0, 6.0, -4.0, cell=cell)

@@ -741,3 +741,67 @@ was shown by the run or test in its covering column.
        own, and the spiral tests load it through the same function.
      - six parallel builds of vco_core, all passing; the faults group of
        the next CI run.
+
+10. Review of the layout-rule and schematic-table issue
+=======================================================
+
+A fresh review was given the requirements and the plan only and worked
+cases through the negr window, the device-stress probes, the schematic
+table and the own layout rules. It reported the faults below; for the negr
+window it found none (the ff_cold tune 0 schematic sits at about 1.28 to
+1.35 times the design frequency, inside the 1.4 top of the sweep).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1
+     - The tank node against VSS (the pair's drain to bulk) peaks at VDD
+       plus the single-ended amplitude: at least 1.77 V at tt, 1.59 V at
+       ss_hot and 1.95 V at ff_cold. No probe reports it, so the
+       device_voltage row at ss_hot can read as met while this junction
+       sees more.
+     - medium
+     - No probe added. The drain-to-bulk voltage falls on a junction, not
+       an oxide, and lies outside the row's definition (drain-source or
+       gate-source of any device, specification table). The datasheet
+       names the tank node's peak from the ff_cold start-up record of the
+       sign-off run beside the device_voltage figures.
+     - sign-off run of the closing commit, startup bench at ff_cold
+       (datasheet, section 5).
+   * - 2
+     - The schematic table's f_low miss is listed in signoff/pending, which
+       could hide a miss of f_low on the extracted core.
+     - medium
+     - None needed. The listed key is chainsizer:schematic_table:f_low,
+       which only the schematic table reads; the extracted f_low stays a
+       gating row of the sign-off (vco:spec:f_low). Reaching f_low on the
+       schematic needs a tuning ratio of about 1.53 on the schematic
+       (1.42 extracted), which moves fixed capacitance into the varactor
+       share; the range study that would try it was not run in this issue.
+     - make schematic-table and the sign-off run, both in make check.
+   * - 3
+     - The prediction row on the schematic was computed with the layout's
+       parasitics and missed by 8.7 % to 11.1 %.
+     - low
+     - Fixed before this review: on the schematic the prediction leaves the
+       parasitics out (1.40 %, 0.53 % and 2.25 % at tt, ss_hot, ff_cold).
+     - make schematic-table, prediction row.
+   * - 4
+     - Case A: a substrate ring drawn in p+ Activ without contacts or
+       Metal1 passed both LU.b and the closed-ring check. Case B: a ring
+       with a gap in pSD. Case C: a tie at 20 um along each axis but more
+       than 20 um away diagonally.
+     - low to medium
+     - Case A fixed: a tie or ring counts only where a contact lands under
+       Metal1. Cases B and C were already caught (ties are Activ and pSD;
+       the distance is Euclidean), and case B now has its own test. Whether the ring's Metal1 reaches VSS is
+       not checked by the script; LVS holds the connection.
+     - tests/test_rules.py: tie and ring without a landed contact, ring
+       with a gap in pSD over unbroken Activ, and
+       test_latchup_distance_is_euclidean.

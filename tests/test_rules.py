@@ -185,6 +185,12 @@ def test_ring_with_a_gap_fails(tmp_path, gap_um):
         violations[0].text
 
 
+@pytest.mark.parametrize("gap_um", [0.005, 0.5])
+def test_ring_with_a_gap_in_psd_fails(tmp_path, gap_um):
+    violations = found(cases.ring_alone(tmp_path / "pair.gds", "psd_gap", gap_um), "closed ring")
+    assert len(violations) == 1
+
+
 def test_missing_ring_fails_where_latchup_passes(tmp_path):
     violations = found(cases.ring_alone(tmp_path / "pair.gds", "none", neighbour_tie=True))
     assert [violation.rule for violation in violations] == ["closed ring"]

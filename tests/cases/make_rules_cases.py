@@ -62,8 +62,10 @@ class Drawing:
             self.box(METAL["Metal1"], x - LANDING / 2, y - LANDING / 2, x + LANDING / 2,
                      y + LANDING / 2, cell)
 
-    def ring(self, x1, y1, x2, y2, width=RING_WIDTH, gap=0.0, cell=None, contact="metal"):
-        """Closed tie ring round an inner box, or cut by a gap in its right side."""
+    def ring(self, x1, y1, x2, y2, width=RING_WIDTH, gap=0.0, cell=None, contact="metal",
+             gap_layer="activ"):
+        """Closed tie ring round an inner box, or cut by a gap in its right side,
+        in Activ (gap_layer "activ") or in pSD over unbroken Activ ("psd")."""
         self.tie(x1 - width, y1 - width, x2 + width, y1, cell, contact)
         self.tie(x1 - width, y2, x2 + width, y2 + width, cell, contact)
         self.tie(x1 - width, y1, x1, y2, cell, contact)
@@ -71,9 +73,16 @@ class Drawing:
             self.tie(x2, y1, x2 + width, y2, cell, contact)
             return
         middle = (y1 + y2) / 2
-        self.box(ACTIV, x2, y1, x2 + width, middle, cell)
-        self.box(ACTIV, x2, middle + gap, x2 + width, y2, cell)
-        self.box(PSD, x2 - TIE_MARGIN, y1, x2 + width + TIE_MARGIN, y2, cell)
+        if gap_layer == "activ":
+            self.box(ACTIV, x2, y1, x2 + width, middle, cell)
+            self.box(ACTIV, x2, middle + gap, x2 + width, y2, cell)
+            self.box(PSD, x2 - TIE_MARGIN, y1, x2 + width + TIE_MARGIN, y2, cell)
+        elif gap_layer == "psd":
+            self.box(ACTIV, x2, y1, x2 + width, y2, cell)
+            self.box(PSD, x2 - TIE_MARGIN, y1, x2 + width + TIE_MARGIN, middle, cell)
+            self.box(PSD, x2 - TIE_MARGIN, middle + gap, x2 + width + TIE_MARGIN, y2, cell)
+        else:
+            raise ValueError(f"unknown gap layer {gap_layer!r}")
 
     def write(self, path):
         path = Path(path)
@@ -182,7 +191,8 @@ RING_SPACE  = 1.0
 
 
 def pair_cell(drawing, ring="closed", gap_um=0.005, gates=True, contact="metal"):
-    """Cell vco_pair with its ring closed, cut by a gap, short of a gate or left out."""
+    """Cell vco_pair with its ring closed, cut by a gap in Activ or pSD, short of a
+    gate or left out."""
     cell = drawing.layout.create_cell("vco_pair")
     drawing.box(ACTIV, *PAIR_ACTIVE, cell=cell)
     if gates:
@@ -192,9 +202,9 @@ def pair_cell(drawing, ring="closed", gap_um=0.005, gates=True, contact="metal")
     if ring == "closed":
         drawing.ring(x1 - RING_SPACE, y1 - RING_SPACE, x2 + RING_SPACE, y2 + RING_SPACE,
                      cell=cell, contact=contact)
-    elif ring == "gap":
+    elif ring in ("gap", "psd_gap"):
         drawing.ring(x1 - RING_SPACE, y1 - RING_SPACE, x2 + RING_SPACE, y2 + RING_SPACE,
-                     gap=gap_um, cell=cell)
+                     gap=gap_um, cell=cell, gap_layer="psd" if ring == "psd_gap" else "activ")
     elif ring == "short":
         # the ring closes round the first gate only
         drawing.ring(x1 - RING_SPACE, y1 - RING_SPACE, 2.0, y2 + RING_SPACE, cell=cell)

@@ -18,7 +18,8 @@ spiral's ngspice subcircuit models/inductor3.spice, and the schematics of the
 core, its cells and its testbenches under xschem/. On the extracted core the
 sign-off holds every binding row at tt, ss_hot and ff_cold, with the mismatch
 rows (doc/vco_core.md, section 5). On the schematic, which carries none of
-the layout's capacitance, f_low and the prediction row are missed.
+the layout's capacitance, every binding row but f_low is met at the same
+corners.
 
 ## 1. Set-up
 
@@ -27,7 +28,8 @@ netlist and layout from source into build/:
 
     make JOBS=4
 
-The test command runs the unit tests and then the sign-off whole:
+The test command runs the unit tests, the own layout rules on every drawn
+cell, the sign-off whole and the schematic table:
 
     make check
 
@@ -124,6 +126,15 @@ entries of signoff/vco.toml. Each is netlisted from its schematic under
 build/xschem/, and its post script `python3 -m chainsizer measure BENCH`
 reads the files the deck wrote. The tuning and negr post scripts compare the
 tool's prediction for the corner (doc/vco_core.md, section 11).
+
+Two checks of `make check` stand beside the sign-off. `make rules` runs
+layout/rules.py on every GDS of `make layout` for LU.b, the wide-line spacing
+rules and the pair's closed substrate ring (doc/vco_core.md, section 14.1).
+`make schematic-table` runs every bench on the netlisted schematic with
+`signoff sim --schematic` at tt, ss_hot and ff_cold, with the mismatch
+samples, and writes build/schematic_table/table.md. It fails where a
+binding row is missed or a row is not measured, unless signoff/pending lists
+the row as chainsizer:schematic_table:ROW with its best figure.
 
 ## 5. Sign-off figures
 

@@ -101,12 +101,13 @@ and reference are longer; tests/test_schematic.py holds the tt taps within
 
 Every row of the specification is held by `signoff run signoff/vco.toml` on
 the project's extraction of the laid-out core (section 15) at each corner.
-The extracted figures below come from that run on commit 57b4e67
-(build/signoff/vco/spec/values.csv). The schematic figures come from `signoff
-sim signoff/vco.toml startup tuning negr --schematic --corner
-tt,ss_hot,ff_cold` on the same commit, which simulates the netlisted
-schematic. The least or greatest value over tune 0, 0.5 and 1 is given where
-the row is held at those points.
+The extracted figures below come from that run on commit 36af40e
+(build/signoff/vco/spec/values.csv). The schematic figures come from `make
+schematic-table` on commit 15057e5, which runs `signoff sim signoff/vco.toml
+startup tuning negr pushing noise --schematic` on the netlisted schematic at
+the same corners and writes build/schematic_table/table.md. Both commits
+carry the sizes of commit 57b4e67. The least or greatest value over tune 0,
+0.5 and 1 is given where the row is held at those points.
 
 | Row | Limit | tt extracted | tt schematic | ss_hot extracted | ss_hot schematic | ff_cold extracted | ff_cold schematic |
 |---|---|---|---|---|---|---|---|
@@ -116,23 +117,27 @@ the row is held at those points.
 | f_high (GHz) | at least 10.5 | 10.740 | 12.157 | | | | |
 | span (GHz) | at least 0.8 | 1.386 | 1.957 | 1.309 | 1.860 | 1.420 | 1.991 |
 | amplitude, least (V) | at least 0.4 | 0.994 | 1.052 | 0.847 | 0.938 | 1.066 | 1.140 |
-| prediction (%) | at most 8 | 0.22 | 9.92 (missed) | 0.43 | 11.08 (missed) | 0.97 | 8.74 (missed) |
-| alpha_prediction (%) | at most 25 | 1.59 | 17.23 | 1.10 | 18.72 | 1.91 | 15.95 |
+| prediction (%) | at most 8 | 0.22 | 1.40 | 0.43 | 0.53 | 0.97 | 2.25 |
+| alpha_prediction (%) | at most 25 | 1.59 | 1.36 | 1.10 | 1.17 | 1.91 | 1.32 |
 | tuning_monotonic | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Under mismatch, 20 samples with fixed seeds gave on the extracted core alpha
 from 3.90 to 4.05 and amplitude from 0.980 V to 1.014 V at tt, and power from
 1.669 mW to 1.752 mW at ff_cold, tune 0.5 (the own row power_mismatch). On the
-schematic the same samples gave alpha from 4.83 to 5.01, amplitude from
-1.040 V to 1.082 V and power up to 1.760 mW.
+schematic the same samples gave alpha down to 4.83, amplitude down to 1.040 V
+and power up to 1.760 mW.
 
 The tuning window is placed on the extracted tank node, because the sign-off
 judges the extracted netlist. The schematic carries none of the layout's
 capacitance (about 35 fF on each node and 9 fF on each varactor gate), so it
-runs 9 % to 13 % higher. Its f_low misses 9.5 GHz at tt, and its prediction
-row misses at every corner, because the prediction includes the layout's
-parasitics (chainsizer VCO design review, section 9, case 3). Nothing in CI holds the
-schematic yet, and signoff/pending keeps the item.
+runs 9 % to 13 % higher, and its f_low of 10.199 GHz misses 9.5 GHz at tt.
+The tool predicts the schematic without the parasitics, so the prediction
+rows are met on both netlists. `make check` runs the schematic table in CI.
+It fails on any missed binding row except f_low, which signoff/pending lists
+as chainsizer:schematic_table:f_low with its best figure. Holding f_low on
+the schematic and f_high on the extraction together needs a tuning ratio of
+about 1.53 on the schematic against 1.42 on the extraction (chainsizer VCO
+design review, section 10, case 2), and no such sizing was tried here.
 
 The stretch rows, which gate nothing, are listed in the following table from
 the extracted run.
@@ -142,16 +147,34 @@ the extracted run.
 | phase_noise, Leeson at tune 0.5 (dBc/Hz) | at most -100 | -106.19 | -103.91 | -108.40 |
 | fom, tune 0.5 (dBc/Hz) | at most -188.95 | -184.68 | -183.21 | -186.02 |
 | pushing, VTUNE held at 0.6 V (MHz/V) | at most 150 | 299 | 387 | 245 |
-| device_voltage, greatest (V) | at most 1.5 | 1.549 | 1.366 | 1.713 |
+| device_voltage, greatest (V) | at most 1.5 | 1.621 | 1.438 | 1.786 |
 | phase_noise_bias, worse of two points (dBc/Hz) | at most -100 | -104.90 | -103.20 | -105.49 |
 
 The FOM row is missed at every corner, because the noise factor of the tank
 at its operating point is well above the Leeson assumption (section 7). The
 pushing row is missed because the varactors' n-wells sit on VDD, so the body
-effect moves their capacitance with the supply. The device_voltage row is
-missed at tune 1 of tt and ff_cold by the gate-source voltage of the
-varactor section biased at 0.1 V, where VTUNE is at VDD and the coupled swing
-adds to the difference between VDD and the gate bias.
+effect moves their capacitance with the supply.
+
+The device_voltage row takes the largest magnitude over the whole start-up
+run of every transistor's drain-source and gate-source voltage, the pair's
+gate-drain voltage and each varactor section's gate-to-well voltage (the
+probes of section 11). The largest stress is 1.786 V at ff_cold, tune 0, on
+the gate-to-well voltage of the varactor section biased at 0.1 V (probe
+vs_var1n_gw). Its n-well sits on VDD, so that section's gate oxide sees VDD
+less its 0.1 V bias plus the swing coupled to its gate, about 1.22 V and
+0.57 V at ff_cold. The same section gives the largest stress at every corner
+and tuning point (1.621 V at tt and 1.438 V at ss_hot, both at tune 0). On
+the schematic the figures are 1.673 V, 1.491 V and 1.847 V. The pair's
+drain-source and gate-drain voltages stay below 1.22 V at every corner. The
+tank node itself peaks at 1.92 V against VSS at ff_cold, tune 0 (1.75 V at
+tt and 1.57 V at ss_hot), which falls on the pair's drain junction and not
+on an oxide, so it is outside the row.
+
+To hold 1.5 V at ff_cold, the lowest tap would have to rise to about 0.39 V
+or the coupled swing fall by 0.29 V. Raising the taps moves every section's
+step up in VTUNE, so the top of the range at ss_hot no longer completes its
+step, and a lower coupling ratio cuts the span that the sections give. The
+study of these knobs is section 5.1.
 
 The figures of sections 6 to 10 and 13 were taken on the schematic at the
 sizes of commit 48d9970, before the layout, and were not rerun at the present
@@ -397,8 +420,17 @@ Frequency is measured from the rising zero crossings of the differential
 output over the last 10 ns. Power is averaged over whole periods of that
 window, and the amplitude is half the peak-to-peak differential voltage in
 it. The start-up time is the first time the differential output reaches 90 %
-of that amplitude. v_stress_v is the largest drain-source or gate-source
-voltage of the pair, the tail and the varactors over the whole run.
+of that amplitude. v_stress_v is the largest magnitude over the whole run of
+the stress probes, which the following table lists.
+
+| Probe | Voltage |
+|---|---|
+| vs_pair_ds_p, vs_pair_ds_n | each pair device's drain to the tail node, which is also the other device's gate-source voltage |
+| vs_pair_gd | OUTP less OUTN, a pair device's gate-drain voltage |
+| vs_tail_ds, vs_tail_gs | the tail node and IBIAS against VSS |
+| vs_varNp_gs, vs_varNn_gs | varactor section N's gate less VTUNE on each side |
+| vs_varNp_gw, vs_varNn_gw | varactor section N's gate less VDD, its n-well |
+
 
 The negr bench drives both outputs differentially about VDD and takes the
 admittance of one node. The small-signal resonance is where its susceptance
@@ -417,9 +449,8 @@ segment lies within 2 % of the steepest slope.
 ## 12. Faults
 
 The faults of the specification that concern this block are listed in the
-following table with the result of the sign-off run that .ci/run started on
-a clean clone of commit 8dda6f4, whose sizes and layout are those of commit
-57b4e67. Each is a patch under tests/faults/ that the sign-off
+following table with the result of `signoff run signoff/vco.toml` on commit
+36af40e, whose sizes and layout are those of commit 57b4e67. Each is a patch under tests/faults/ that the sign-off
 applies to a copy of the project. The size faults are written by
 tests/faults/make_size_patches.py and rebuild the schematics, netlists,
 layouts and the extraction in the copy, so their rows are simulated on the
@@ -430,9 +461,10 @@ patched layout.
 | half_tail_amplitude | tail width halved in design/vco_sizes.json | spec:amplitude | caught: 0.389 V at ss_hot, tune 1 |
 | half_tail_alpha | the same patch | spec:alpha | caught: 1.44 at ss_hot, tune 1 |
 | cut_varactor | varactor fingers cut to a quarter | spec:span | caught: 0.318 GHz at ss_hot |
-| swap_rs_rp | Rs and Rp exchanged in the eq. 6 function | spec:alpha_prediction | caught: 99.8 % at ff_cold |
+| swap_rs_rp | Rs and Rp exchanged in the eq. 6 function | spec:alpha_prediction | caught: 99.76 % at ff_cold |
 | open_gate | one cross-coupled gate connection left out of vco_pair's layout | lvs:vco_pair | caught |
 | spiral_spacing | the spiral's spacing cut to 1.9 um in design/vco_sizes.json | drc:vco_core | caught: 30 TM2.b errors inside the spiral |
+| guard_ring | the pair's substrate ring left out of layout/vco_pair.py | `make rules` says closed ring | caught: closed ring in vco_pair and vco_core, LU.b in vco_pair alone, exit 2 |
 
 ## 13. Limits
 
@@ -514,6 +546,28 @@ are listed in the following table.
 | vco_varactor | 97.8 | 10.7 by 9.1 |
 | vco_bias | 36,540 | 274.2 by 133.2 |
 | vco_core | 160,910 | 300.0 by 536.3 |
+
+### 14.1 Own layout rules
+
+Three rules that the sign-off's DRC run does not hold are checked by
+layout/rules.py, which `make rules` runs on every GDS that `make layout`
+writes and `make check` runs in CI. It prints one line for each violation
+and exits non-zero on any, and on a missing or unreadable GDS or one without
+Activ. The values are those of the SG13G2 Layout Rules, listed in the
+following table.
+
+| Rule | Section of the layout rules | Check |
+|---|---|---|
+| LU.b | 7.2.2, substrate and n-well ties | every part of N+ Activ in PWell at most 20 um from a pSD tie in PWell |
+| M1.e, M1.f | 5.16, Metal1 | 0.22 um beside a line wider than 0.3 um over a run above 1 um, 0.60 um beside one wider than 10 um over a run above 10 um |
+| Mn.e, Mn.f | 5.17, Metal2 to Metal5 | 0.24 um beside a line wider than 0.39 um over a run above 1 um, 0.60 um beside one wider than 10 um over a run above 10 um |
+| TM2.bR | 5.25, TopMetal2 | 5 um beside a line wider than 5 um over a run above 50 um, the wide line taken outside the IND marker only |
+| closed ring | (own) | every placed vco_pair inside the hole of one closed substrate-tie ring |
+
+The ring check stands beside LU.b because the tail's ring lies close enough
+to keep every finger of the pair within 20 um of a tie once the pair's own
+ring is gone. On commit 42b51af every cell of `make layout` has no violation
+and the pair in vco_pair and in vco_core sits in a closed ring.
 
 ## 15. Extraction
 

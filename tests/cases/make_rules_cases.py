@@ -11,7 +11,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-# GDS numbers of the SG13G2 layer table
+# GDS numbers of the SG13G2 layer table, kept apart from the checker's own
+# table so that a wrong number there fails these cases
 ACTIV       = (1, 0)
 GATPOLY     = (5, 0)
 CONT        = (6, 0)

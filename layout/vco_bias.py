@@ -11,10 +11,12 @@ from primitives import (GRID, HEAD, RING_WIDTH, RULE, Canvas, LayoutError, cap_c
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
-# The VG1 and VG2 bypass caps sit in a 2 by 2 block on one Metal5 sheet (VSS),
-# the string's rppd segments stand in one row beside it, and the VG3 cap sits
-# right of the row with the mirror under the row. Every string unit is an odd
-# number of segments, so every tap ends on the top edge.
+# The VG1 and VG2 bypass caps sit on one Metal5 sheet (VSS), either as a 2 by 2
+# block of three VG1 caps and one VG2 cap or, where each tap needs one cap, side
+# by side with their tops level. The string's rppd segments stand in one row
+# beside them, and the VG3 cap sits right of the row with the mirror under the
+# row. Every string unit is an odd number of segments, so every tap ends on the
+# top edge.
 
 TAPS            = 3
 SEGMENT_TARGET  = 100000
@@ -22,6 +24,7 @@ SEGMENT_GAP     = 820       # Sal.b between the SalBlocks of neighbouring bodies
 CAP_GAP         = 2000      # TM1.b between top plates of different taps
 RAIL            = 2000
 SHEET_DROP      = (300, 1700)
+SHEET_STRIP     = 10000     # drop from a lifted cap row to the rail
 MARGIN          = 1000
 TRACK_WIDTH     = 1000
 STACK           = 2000
@@ -68,10 +71,11 @@ def bias_sizes(sizes):
             raise LayoutError(f"gate_bias bypass {index} count must be a whole number of "
                               f"at least 1, got {count!r}")
         caps.append((side, count))
-    if [count for _, count in caps] != [3, 1, 1] or caps[0][0] != caps[1][0]:
+    counts = [count for _, count in caps]
+    if not ((counts == [3, 1, 1] and caps[0][0] == caps[1][0]) or counts == [1, 1, 1]):
         raise LayoutError(f"gate_bias bypass {bypass} does not fit the cap block, which "
-                          f"holds three caps on VG1 and one on VG2 of one side, and one "
-                          f"cap on VG3")
+                          f"holds either three caps on VG1 and one on VG2 of one side, or "
+                          f"one cap on each, and one cap on VG3")
 
     nmos = device_size(bias, "nmos")
     diode = device_size(bias, "pmos_diode")
@@ -179,22 +183,51 @@ def build(sizes):
     pitch = width + SEGMENT_GAP
     canvas = Canvas("vco_bias")
 
-    # cap block, three VG1 caps and the VG2 cap at top right
-    side = caps[0][0]
+    # cap block, VG1 and VG2 bypass on one Metal5 sheet
     left, bottom = MARGIN + RULE["MIM.c"], RAIL + MARGIN + RULE["MIM.c"] + 400
-    step = side + CAP_GAP
-    block = {}
-    for name, column, row in (("C1", 0, 0), ("C2", 0, 1), ("C3", 1, 0), ("C4", 1, 1)):
-        block[name] = cap_cmim(canvas, left + column * step, bottom + row * step, side)
-    mim_top = block["C2"].mim.top
-    sheet = block["C1"].bottom + block["C4"].bottom
-    canvas.box("metal5", sheet.left, sheet.bottom, sheet.right, sheet.top)
+    if caps[0][1] == 3:
+        side = caps[0][0]
+        step = side + CAP_GAP
+        block = {}
+        for name, column, row in (("C1", 0, 0), ("C2", 0, 1), ("C3", 1, 0), ("C4", 1, 1)):
+            block[name] = cap_cmim(canvas, left + column * step, bottom + row * step, side)
+        mim_top = block["C2"].mim.top
+        sheet = block["C1"].bottom + block["C4"].bottom
+        canvas.box("metal5", sheet.left, sheet.bottom, sheet.right, sheet.top)
+        drop = db.Box(sheet.left, sheet.bottom, sheet.right, sheet.bottom)
+        first_plate, second_plate = block["C2"].top, block["C4"].top
 
-    # VG1 plates joined across the gaps
-    quarter = side // 4 // GRID * GRID
-    c1 = block["C1"].top
-    canvas.box("topmetal1", c1.left + quarter, c1.top, c1.right - quarter, block["C2"].top.bottom)
-    canvas.box("topmetal1", c1.right, c1.bottom + quarter, block["C3"].top.left, c1.top - quarter)
+        # VG1 plates joined across the gaps
+        quarter = side // 4 // GRID * GRID
+        c1 = block["C1"].top
+        canvas.box("topmetal1", c1.left + quarter, c1.top, c1.right - quarter,
+                   block["C2"].top.bottom)
+        canvas.box("topmetal1", c1.right, c1.bottom + quarter, block["C3"].top.left,
+                   c1.top - quarter)
+    else:
+        # One cap on each tap, in a row with their tops level. The row is lifted
+        # where it would be lower than the mirror under the resistor row needs,
+        # because the string's top heads are drawn level with the caps.
+        scratch = Canvas("vco_bias_mirror")
+        mirror_top = draw_mirror(scratch, 0, RAIL + RING_WIDTH, nmos, diode, output)[0].top
+        lowest = mirror_top + MARGIN + 2 * (HEAD + RULE["Rppd.b"]) + segment
+        first_side, second_side = caps[0][0], caps[1][0]
+        cap_top = max(bottom + max(first_side, second_side), -(-lowest // GRID) * GRID)
+        first = cap_cmim(canvas, left, cap_top - first_side, first_side)
+        second = cap_cmim(canvas, left + first_side + CAP_GAP, cap_top - second_side,
+                          second_side)
+        mim_top = first.mim.top
+        first_plate, second_plate = first.top, second.top
+
+        # Only the bottom plates and the gap between them carry Metal5, and the
+        # drop to the rail is a narrow strip, because Metal5 wider than 30 um
+        # outside the MIM needs slits (Slt.c.M5).
+        gap = db.Box(first.bottom.right, second.bottom.bottom, second.bottom.left,
+                     second.bottom.top)
+        canvas.box("metal5", gap.left, gap.bottom, gap.right, gap.top)
+        sheet = first.bottom + second.bottom
+        drop = db.Box(first.bottom.left, sheet.bottom, first.bottom.left + SHEET_STRIP,
+                      sheet.bottom)
 
     # resistor row, top heads level with the cap block
     row_left = sheet.right + 2 * MARGIN
@@ -263,9 +296,9 @@ def build(sizes):
             via_stack(canvas, db.Box(x - RISER // 2, low, x + RISER // 2, high),
                       "metal2", "metal3")
 
-    vg1 = plate_stub(block["C2"].top, upper)
+    vg1 = plate_stub(first_plate, upper)
     bus(vg1, taps_x[0], upper, [taps_x[0]])
-    vg2 = plate_stub(block["C4"].top, lower)
+    vg2 = plate_stub(second_plate, lower)
     bus(vg2, taps_x[1], lower, [taps_x[1]])
     vg3 = plate_stub(third.top, lower)
     bus(taps_x[2], vg3, lower, [taps_x[2], riser_x])
@@ -290,8 +323,8 @@ def build(sizes):
     rail = canvas.box("metal1", 0, 0, right, RAIL)
     foot = heads[0][0]
     canvas.box("metal1", foot.left, RAIL, foot.right, foot.top)
-    canvas.box("metal5", sheet.left, SHEET_DROP[0], sheet.right, sheet.bottom)
-    via_stack(canvas, db.Box(sheet.left, SHEET_DROP[0], sheet.right, SHEET_DROP[1]),
+    canvas.box("metal5", drop.left, SHEET_DROP[0], drop.right, drop.bottom)
+    via_stack(canvas, db.Box(drop.left, SHEET_DROP[0], drop.right, SHEET_DROP[1]),
               "metal1", "metal5")
     drop = db.Box(third.bottom.left, SHEET_DROP[0], third.bottom.left + STACK,
                   third.bottom.bottom)

@@ -48,8 +48,8 @@ C {lab_pin.sym} 480 320 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 340 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 80 200 0 0 {name=CF
 model=cap_cmim
-w=2.88e-6
-l=2.88e-6
+w=2.5e-6
+l=2.5e-6
 m=1
 spiceprefix=X
 }
@@ -63,8 +63,8 @@ C {lab_pin.sym} 880 0 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 20 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC1P
 model=cap_cmim
-w=16.5e-6
-l=16.5e-6
+w=18.31e-6
+l=18.31e-6
 m=1
 spiceprefix=X
 }
@@ -89,8 +89,8 @@ C {lab_pin.sym} 880 320 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 340 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 320 0 0 {name=CC1N
 model=cap_cmim
-w=16.5e-6
-l=16.5e-6
+w=18.31e-6
+l=18.31e-6
 m=1
 spiceprefix=X
 }
@@ -115,8 +115,8 @@ C {lab_pin.sym} 1280 0 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 20 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CC2P
 model=cap_cmim
-w=16.46e-6
-l=16.46e-6
+w=17.93e-6
+l=17.93e-6
 m=1
 spiceprefix=X
 }
@@ -141,8 +141,8 @@ C {lab_pin.sym} 1280 320 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 340 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1400 320 0 0 {name=CC2N
 model=cap_cmim
-w=16.46e-6
-l=16.46e-6
+w=17.93e-6
+l=17.93e-6
 m=1
 spiceprefix=X
 }
@@ -167,8 +167,8 @@ C {lab_pin.sym} 1680 0 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1680 20 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CC3P
 model=cap_cmim
-w=16.26e-6
-l=16.26e-6
+w=16.42e-6
+l=16.42e-6
 m=1
 spiceprefix=X
 }
@@ -193,8 +193,8 @@ C {lab_pin.sym} 1680 320 0 1 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1680 340 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1800 320 0 0 {name=CC3N
 model=cap_cmim
-w=16.26e-6
-l=16.26e-6
+w=16.42e-6
+l=16.42e-6
 m=1
 spiceprefix=X
 }

@@ -14,8 +14,8 @@ C {iopin.sym} -140 -140 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -140 -110 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=M1
 l=0.3u
-w=14u
-ng=7
+w=17.55u
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

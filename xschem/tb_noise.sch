@@ -27,7 +27,7 @@ value=\{vhold+tune*(vdd+follow*dvdd)\}
 C {lab_pin.sym} 100 -30 0 0 {name=l9 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 100 30 0 0 {name=l10 sig_type=std_logic lab=0}
 C {isource.sym} 200 0 0 0 {name=IBIAS
-value=55.985u
+value=52.017u
 }
 C {lab_pin.sym} 200 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 30 0 0 {name=l12 sig_type=std_logic lab=IBIAS}
@@ -122,7 +122,7 @@ let z = -(v(outp) - v(outn))
 let zr = real(z)
 let zi = imag(z)
 wrdata noise_mid_ac_off.txt zr zi
-alter ibias dc = 5.5985e-05
+alter ibias dc = 5.2017e-05
 noise v(outp,outn) ikick lin 401 6g 14g
 setplot previous
 wrdata noise_mid_tank.txt inoise_spectrum onoise_spectrum
@@ -230,7 +230,7 @@ let z = -(v(outp) - v(outn))
 let zr = real(z)
 let zi = imag(z)
 wrdata noise_steep_ac_off.txt zr zi
-alter ibias dc = 5.5985e-05
+alter ibias dc = 5.2017e-05
 noise v(outp,outn) ikick lin 401 6g 14g
 setplot previous
 wrdata noise_steep_tank.txt inoise_spectrum onoise_spectrum

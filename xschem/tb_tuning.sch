@@ -27,7 +27,7 @@ value=\{point*vdd/8\}
 C {lab_pin.sym} 100 -30 0 0 {name=l9 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 100 30 0 0 {name=l10 sig_type=std_logic lab=0}
 C {isource.sym} 200 0 0 0 {name=IBIAS
-value=55.985u
+value=52.017u
 }
 C {lab_pin.sym} 200 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 30 0 0 {name=l12 sig_type=std_logic lab=IBIAS}

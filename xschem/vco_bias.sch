@@ -16,7 +16,7 @@ C {iopin.sym} -140 -80 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -140 -50 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 0 0 0 {name=MN1
 l=1u
-w=0.67u
+w=0.66u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -48,8 +48,8 @@ C {lab_pin.sym} 480 320 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 340 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 80 200 0 0 {name=CF
 model=cap_cmim
-w=2.5e-6
-l=2.5e-6
+w=2.17e-6
+l=2.17e-6
 m=1
 spiceprefix=X
 }

@@ -14,7 +14,7 @@ C {iopin.sym} -140 -140 0 0 {name=p3 lab=TAIL}
 C {iopin.sym} -140 -110 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 0 0 0 {name=M1
 l=0.13u
-w=26.8u
+w=28.8u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -26,7 +26,7 @@ C {lab_pin.sym} 100 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=M2
 l=0.13u
-w=26.8u
+w=28.8u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -38,7 +38,7 @@ C {lab_pin.sym} 300 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 300 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 160 0 0 {name=MD1
 l=0.13u
-w=3.35u
+w=3.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -50,7 +50,7 @@ C {lab_pin.sym} 100 190 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 100 160 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 160 0 0 {name=MD2
 l=0.13u
-w=3.35u
+w=3.6u
 ng=1
 m=1
 model=sg13_lv_nmos

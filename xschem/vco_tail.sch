@@ -13,7 +13,7 @@ C {iopin.sym} -140 -170 0 0 {name=p2 lab=IBIAS}
 C {iopin.sym} -140 -140 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 0 0 0 {name=M1
 l=1u
-w=124u
+w=114u
 ng=40
 m=1
 model=sg13_lv_nmos
@@ -25,7 +25,7 @@ C {lab_pin.sym} 100 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=M2
 l=1u
-w=6.2u
+w=5.7u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -37,7 +37,7 @@ C {lab_pin.sym} 300 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 160 0 0 {name=MD1
 l=1u
-w=3.1u
+w=2.85u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -49,7 +49,7 @@ C {lab_pin.sym} 100 190 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 160 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 160 0 0 {name=MD2
 l=1u
-w=3.1u
+w=2.85u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -279,9 +279,12 @@ def test_bias_follows_resized_string_and_caps():
     sizes["gate_bias"]["bypass"][2]["side_um"] = 30.0
     canvas = vco_bias.build(sizes)
     bodies = resistor_bodies(canvas)
-    assert sum(body.height() for body in bodies) == pytest.approx(5 * 1200e3, rel=1e-4)
-    assert sorted(box.bbox().width() for box in canvas.region("mim").each()) == \
-        [30000] + [50000] * 4
+    units = max(sizes["gate_bias"]["taps"])
+    assert sum(body.height() for body in bodies) == pytest.approx(units * 1200e3, rel=1e-4)
+    drawn = sorted(box.bbox().width() for box in canvas.region("mim").each())
+    assert drawn == sorted(round(entry["side_um"] * 1000) for entry in sizes["gate_bias"]["bypass"]
+                           for _ in range(entry["count"]))
+    assert drawn[0] == 30000 and drawn[-1] == 50000
 
 
 @pytest.mark.parametrize("length, count, segment", [
@@ -322,7 +325,7 @@ def broken(path, changes):
     (("gate_bias", "unit_resistor"),         {"l_um": "1.5m"},          "must be a number"),
     (("gate_bias", "unit_resistor"),         None,                      "no unit_resistor"),
     (("gate_bias", "bypass", 1),             {"count": 2},              "does not fit"),
-    (("gate_bias", "bypass", 1),             {"side_um": 46.02},        "does not fit"),
+    (("gate_bias", "bypass", 0),             {"count": 3},              "does not fit"),
     (("gate_bias", "bypass", 2),             {"side_um": 59.421},       "5 nm grid"),
     (("gate_bias", "bypass", 0),             {"count": 0},              "at least 1"),
     (("gate_bias", "nmos"),                  {"ng": 2, "w_um": 1.02},   "one finger"),
@@ -337,9 +340,9 @@ def test_bias_broken_size_fails(path, changes, message):
 
 def test_bias_mirror_just_wider_than_the_string_fails():
     sizes = copy.deepcopy(SIZES)
-    sizes["gate_bias"]["pmos_diode"].update(w_um=60.0, ng=60)
+    sizes["gate_bias"]["pmos_diode"].update(w_um=116.0, ng=116)
     assert drawn_gates(vco_bias.build(sizes)) == bias_expected(sizes)
-    sizes["gate_bias"]["pmos_diode"].update(w_um=62.0, ng=62)
+    sizes["gate_bias"]["pmos_diode"].update(w_um=118.0, ng=118)
     with pytest.raises(LayoutError, match="does not fit under the resistor row"):
         vco_bias.build(sizes)
 
@@ -353,12 +356,28 @@ def test_bias_copy_just_wider_than_its_room_fails():
         vco_bias.build(sizes)
 
 
+# The 2 by 2 cap block sets the row's height, so a taller mirror can meet it.
+BLOCK_BYPASS = [{"side_um": 59.42, "count": 3}, {"side_um": 59.42, "count": 1},
+                {"side_um": 46.02, "count": 1}]
+
+
 def test_bias_mirror_just_taller_than_its_room_fails():
     sizes = copy.deepcopy(SIZES)
-    sizes["gate_bias"]["pmos_diode"]["w_um"] = 494.4
-    sizes["gate_bias"]["pmos_output"]["w_um"] = 10.3
+    sizes["gate_bias"]["bypass"] = copy.deepcopy(BLOCK_BYPASS)
+    sizes["gate_bias"]["pmos_diode"]["w_um"] = 1207.2
+    sizes["gate_bias"]["pmos_output"]["w_um"] = 25.15
     assert drawn_gates(vco_bias.build(sizes)) == bias_expected(sizes)
-    sizes["gate_bias"]["pmos_diode"]["w_um"] = 496.8
-    sizes["gate_bias"]["pmos_output"]["w_um"] = 10.35
+    sizes["gate_bias"]["pmos_diode"]["w_um"] = 1209.6
+    sizes["gate_bias"]["pmos_output"]["w_um"] = 25.2
     with pytest.raises(LayoutError, match="reaches into the resistor row"):
         vco_bias.build(sizes)
+
+
+def test_bias_cap_row_lifts_over_a_taller_mirror():
+    sizes = copy.deepcopy(SIZES)
+    low = vco_bias.build(sizes).region("mim").bbox()
+    sizes["gate_bias"]["pmos_diode"]["w_um"] = 1209.6
+    sizes["gate_bias"]["pmos_output"]["w_um"] = 25.2
+    canvas = vco_bias.build(sizes)
+    assert drawn_gates(canvas) == bias_expected(sizes)
+    assert canvas.region("mim").bbox().top > low.top

@@ -488,7 +488,7 @@ def test_tap_riser_clearance(monkeypatch, side, clearance, fails):
 def test_bias_cell_slides_clear_of_the_supply_landings():
     sizes = copy.deepcopy(SIZES)
     for section in sizes["varactor"]:
-        section["coupling_side_um"] = 12.0
+        section["coupling_side_um"] = 11.0
     canvas = vco_core.build(sizes)
     bias = [instance for instance in canvas.cell.each_inst()
             if instance.cell.name == "vco_bias"][0]

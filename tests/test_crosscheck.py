@@ -420,7 +420,9 @@ def test_resistors_at_the_operating_point(densities):
     for name, ohm in densities.resistance.items():
         expected = string if ".xbias." in name else gate
         assert ohm == pytest.approx(expected, rel=0.05), name
-    assert len(densities.resistance) == 11
+    # the string's units and one gate resistor a varactor half
+    units = max(sizes["gate_bias"]["taps"])
+    assert len(densities.resistance) == units + 2 * len(sizes["varactor"])
 
 
 def test_tank_density_exceeds_the_tank_loss(densities):

@@ -447,9 +447,10 @@ def test_schematic_run_takes_the_schematic_prediction(tmp_path, swept_tables, pr
                         cells=SCHEMATIC_CELLS)
     assert figures["f0_error_pct"] == pytest.approx(0.0, abs=1e-3)
 
+    # the figure is printed to six significant digits
     figures = run_bench("tuning", tmp_path, swept_tables, monkeypatch, capsys)
     assert figures["f0_error_pct"] == pytest.approx(
-        100 * (centre - prediction.centre) / centre, rel=1e-6)
+        100 * (centre - prediction.centre) / centre, rel=5e-6)
 
 
 def test_schematic_negr_takes_the_schematic_prediction(tmp_path, swept_tables,

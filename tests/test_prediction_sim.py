@@ -412,16 +412,7 @@ def admittance(core, sizes, load, prediction, tmp_path_factory):
 # Comparisons
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("tune", [
-    pytest.param(0.0, marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError,
-        reason="at tune 0 the core oscillates at 10.686 GHz against the predicted "
-               "10.799 GHz (error +1.05 %) with the pair and the varactor averaged over "
-               "the swing in eq. 5. The small-signal eq. 5 gives 10.811 GHz (+1.17 %), "
-               "and the AC resonance of the core sits under it as well")),
-    0.5,
-    1.0,
-])
+@pytest.mark.parametrize("tune", [0.0, 0.5, 1.0])
 def test_frequency(prediction, oscillation, tune):
     predicted = predicted_frequency(prediction, tune) / 1e9
     simulated = oscillation[tune]["f_ghz"]
@@ -709,14 +700,8 @@ def varactor_runs(sizes, prediction, tt_model, tmp_path_factory):
 @pytest.mark.parametrize("index, amplitude", [
     (0, 0.02),
     (0, 1.0),
-    pytest.param(2, 0.02, marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError,
-        reason="section 3 at rest, with its layout parasitics: driven 25.67 fF "
-               "against 24.80 fF from the tables (-3.4 %)")),
-    pytest.param(2, 1.0, marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError,
-        reason="section 3 at 1 V, with its layout parasitics: driven 27.27 fF "
-               "against 26.47 fF from the tables (3.0 % of the tables)")),
+    (2, 0.02),
+    (2, 1.0),
 ], ids=["section 1 at rest", "section 1 at 1 V", "section 3 at rest", "section 3 at 1 V"])
 def test_varactor_capacitance_in_oscillation(varactor_runs, index, amplitude):
     simulated, predicted = varactor_runs[index, amplitude]
@@ -725,7 +710,14 @@ def test_varactor_capacitance_in_oscillation(varactor_runs, index, amplitude):
         f"tables {predicted * 1e15:.2f} fF")
 
 
-@pytest.mark.parametrize("index", VARACTOR_SECTIONS, ids=["section 1", "section 3"])
+@pytest.mark.parametrize("index", [
+    0,
+    pytest.param(2, marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="section 3 on its 0.76 V tap sits below its step at tune 0.5, where the "
+               "swing moves it +0.04 fF driven against -0.01 fF from the tables, both "
+               "under 0.2 % of its 30.4 fF")),
+], ids=["section 1", "section 3"])
 def test_varactor_swing_in_oscillation(varactor_runs, index):
     low, high = VARACTOR_SWINGS
     simulated = varactor_runs[index, high][0] - varactor_runs[index, low][0]

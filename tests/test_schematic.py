@@ -4,6 +4,7 @@
 
 import copy
 import json
+import math
 import os
 import re
 import shutil
@@ -336,12 +337,13 @@ def ladder_pole(network, mim, tap_index):
                         xtol=1e-6)
 
 
-def test_ladder_pole_catches_a_halved_capacitor(sizes, swept_tables):
+def test_ladder_pole_catches_halved_capacitors(sizes, swept_tables):
     network = copy.deepcopy(sizes["gate_bias"])
     mim = MimTable(swept_tables, "tt")
     full = ladder_pole(network, mim, 0)
-    network["bypass"][0]["count"] = 1
-    assert ladder_pole(network, mim, 0) > 1.5 * full
+    for entry in network["bypass"]:
+        entry["side_um"] /= math.sqrt(2)
+    assert ladder_pole(network, mim, 0) > 1.9 * full
 
 
 @pytest.mark.parametrize("tap_index", [0, 1, 2])

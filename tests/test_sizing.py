@@ -630,11 +630,11 @@ def test_gate_bias_network_by_hand(flow, sized):
     network = extra["gate_bias"]
     design = flow.design["gate_bias"]
 
-    # taps 0.1, 0.3 and 0.5 V are 1, 3 and 5 units of 0.1 V
-    assert network["unit_v"] == pytest.approx(0.1)
-    assert network["taps"] == [1, 3, 5]
+    # taps 0.44, 0.6 and 0.76 V are 11, 15 and 19 units of 0.04 V
+    assert network["unit_v"] == pytest.approx(0.04)
+    assert network["taps"] == [11, 15, 19]
     unit = network["unit_resistor"]
-    assert unit["ohm"] == pytest.approx(0.1 / (design["current_ua"] * 1e-6))
+    assert unit["ohm"] == pytest.approx(0.04 / (design["current_ua"] * 1e-6))
     # kit rppd: 70 ohm um / w plus 260 ohm a square over w + 6 nm
     assert 140 + 260 * unit["l_um"] / 0.506 == pytest.approx(unit["ohm"], rel=2e-4)
 
@@ -731,10 +731,7 @@ def test_window_bottom_without_parasitics_is_missed(flow, baseline):
 
 @pytest.mark.parametrize("resistance, fails", [
     (0.0, False),
-    pytest.param(0.6, True, marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError,
-        reason="0.6 ohm a node leaves the worst alpha at 1.037 of its requirement, because "
-               "the sizes closed on the extraction have a margin of 1.104 at 0.223 ohm")),
+    (0.6, True),
     (1.0, True),
 ], ids=["without routing", "0.6 ohm", "1.0 ohm"])
 def test_routing_resistance_counts_in_start_up(flow, baseline, resistance, fails):
@@ -760,10 +757,11 @@ def test_top_of_the_window_is_set_in_oscillation(flow, baseline):
     assert typical.f_max >= flow.f_high - rest_of_margin
 
 
-@pytest.mark.parametrize("current_ua, fails", [(250.0, False), (256.0, True)],
+@pytest.mark.parametrize("current_ua, fails", [(101.4, False), (101.5, True)],
                          ids=["unit just long enough", "unit just too short"])
 def test_gate_bias_unit_length_limit(flow, current_ua, fails):
-    # 0.1 V over the current against 140 ohm + 260 ohm x 0.5 / 0.506 = 396.9 ohm
+    # 0.04 V over the current against 140 ohm + 260 ohm x 0.495 / 0.506 = 394.4 ohm,
+    # where the length rounds down to 0.49 um
     other = moved(flow)
     other.design["gate_bias"]["current_ua"] = current_ua
     if fails:

@@ -11,7 +11,7 @@ limits: signoff/vco.limits.toml
 
 power:
   limit_mw:         1.8
-  design_mw:        1.56        # at rest, eq. 1 at the highest supply of the corners
+  design_mw:        1.45        # at rest, eq. 1 at the highest supply of the corners
   oscillation_rise: 1.10        # supply current in oscillation over rest, ff_cold
 
 frequency:
@@ -45,15 +45,15 @@ load:
   output_ff:        15          # LO buffer input with its wiring, each output
 
 parasitics:
-  node_capacitance_ff: 35.2
-  node_series_ohm:     0.223
+  node_capacitance_ff: 36.4
+  node_series_ohm:     0.231
   sections:
-    - {coupling_ff: 3.9, gate_ff: 9.0}
-    - {coupling_ff: 3.5, gate_ff: 9.4}
-    - {coupling_ff: 3.4, gate_ff: 9.2}
+    - {coupling_ff: 4.4, gate_ff: 10.3}
+    - {coupling_ff: 3.8, gate_ff: 10.6}
+    - {coupling_ff: 3.3, gate_ff: 10.4}
   source: >-
-    python3 extract/tank.py build/pex/vco_core.spice after make design layout
-    extraction on commit bff52c8, the larger of OUTP and OUTN.
+    python3 extract/tank.py build/pex/vco_core.spice --split after make design
+    layout extraction on commit 49918d5, the larger of OUTP and OUTN.
 
 pair:
   length_um:        0.13
@@ -71,7 +71,7 @@ tail:
 varactor:
   length_um:        0.3
   finger_width_um:  2.0
-  gate_bias_v:      [0.1, 0.3, 0.5]
+  gate_bias_v:      [0.44, 0.6, 0.76]
   coupling_ratio:   8           # coupling cap over the section's largest capacitance
   bias_resistance_kohm: 7.5
 

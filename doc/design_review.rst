@@ -805,3 +805,19 @@ window it found none (the ff_cold tune 0 schematic sits at about 1.28 to
      - tests/test_rules.py: tie and ring without a landed contact, ring
        with a gap in pSD over unbroken Activ, and
        test_latchup_distance_is_euclidean.
+   * - 5
+     - Found while the taps were raised for the device-stress row, not by
+       the review. With the taps at 0.44 V, 0.6 V and 0.76 V the last
+       section's tap sits at 0.796 V at ss_hot, and VTUNE reaches only
+       1.08 V there, so that section's step is not complete at the top of
+       the range: the tuning curve still falls at its peak gain of
+       2.75 GHz/V between the last two points, against the plan's wish that
+       every step lie inside the range.
+     - low
+     - None. The span at ss_hot is 1.156 GHz against the 0.8 GHz row, and
+       the curve stays monotonic. A lower top tap would crowd the three
+       steps together and raise the peak tuning gain, because the lowest
+       tap cannot fall under about 0.39 V without its gate-to-well voltage
+       passing 1.5 V at ff_cold.
+     - sign-off run of commit 5b4ed10, tuning bench at ss_hot (datasheet,
+       section 6).

@@ -17,9 +17,10 @@ the tank's parasitics read from the extraction of the drawn core, the
 spiral's ngspice subcircuit models/inductor3.spice, and the schematics of the
 core, its cells and its testbenches under xschem/. On the extracted core the
 sign-off holds every binding row at tt, ss_hot and ff_cold, with the mismatch
-rows (doc/vco_core.md, section 5). On the schematic, which carries none of
-the layout's capacitance, every binding row but f_low is met at the same
-corners.
+rows (doc/vco_core.md, section 5), and the stretch row device_voltage is met
+as well since the varactor taps were raised (section 5.1 of the datasheet).
+On the schematic, which carries none of the layout's capacitance, every
+binding row but f_low is met at the same corners.
 
 ## 1. Set-up
 
@@ -139,24 +140,24 @@ the row as chainsizer:schematic_table:ROW with its best figure.
 ## 5. Sign-off figures
 
 The following figures were reported by `signoff run signoff/vco.toml`
-(signoff 1.6c) on commit 57b4e67. Area is the layout's, matched devices are
+(signoff 1.6c) on commit 5b4ed10. Area is the layout's, matched devices are
 counted by LVS after parallel fingers are merged, and wiring capacitance is
 the total of the netlist that the rows simulate (for vco_core the project's
-own extraction, 576 resistors with it).
+own extraction, 646 resistors with it).
 
 | Cell         | Area (um2) | Matched devices | Drawn fingers | Wiring (fF) |
 |--------------|------------|-----------------|---------------|-------------|
-| vco_pair     | 93.26      | 4               | 18            | 17.96       |
-| vco_tail     | 413.50     | 4               | 44            | 53.93       |
-| vco_varactor | 97.84      | 1               | 7             | 4.20        |
-| vco_bias     | 36,540     | 13              | 50            | 1,044       |
-| vco_core     | 160,911    | 41              | 154           | 1,353       |
+| vco_pair     | 91.48      | 4               | 18            | 17.57       |
+| vco_tail     | 397.64     | 4               | 44            | 51.43       |
+| vco_varactor | 109.63     | 1               | 9             | 5.08        |
+| vco_bias     | 34,289     | 25              | 50            | 1,491       |
+| vco_core     | 160,756    | 53              | 166           | 1,773       |
 
 The rows of the specification on the extracted core, from the same run, are
 given in doc/vco_core.md, section 5, beside the schematic's. Every binding row
 is met at every corner, with the 20 mismatch samples at tt and the project's
-own row of power under 20 mismatch samples at ff_cold (1.752 mW at most).
-All seven faults are caught in the CI run of commit a81f471 (section 6).
+own row of power under 20 mismatch samples at ff_cold (1.627 mW at most).
+All seven faults are caught in the same run and in the CI run of section 6.
 
 ## 6. Runs
 

@@ -129,7 +129,7 @@ following table.
 
 | Input | Value | Reason |
 |---|---|---|
-| design_mw | 1.56 mW at rest | the mismatch spread of power at ff_cold stays under the 1.8 mW limit (section 7) |
+| design_mw | 1.45 mW at rest | the mismatch spread of power at ff_cold stays under the 1.8 mW limit (section 7), and the swing coupled to the varactor gates at ff_cold keeps their oxide under 1.5 V |
 | oscillation_rise | 1.10 | supply current in oscillation over rest with the long-channel tail |
 | low_margin_ghz | 0.15 GHz | below 9.5 GHz at tt |
 | high_margin_ghz | 0.3 GHz | above 10.5 GHz at tt, because eq. 5 in oscillation still runs about 1 % above the oscillating core at tune 0 (section 6) |
@@ -138,10 +138,10 @@ following table.
 | amplitude margin | 1.2 | 0.48 V differential peak is asked of the model |
 | spirals | w 5 um to 10 um, d 170 um to 190 um, two turns, s 5 um beside lines over 5 um and 2.1 um otherwise | the range of inductor3 geometries that has passed the kit's DRC and LVS |
 | output_ff | 15 fF per node | LO buffer input with its wiring |
-| parasitics | 35.2 fF and 0.223 ohm a node, and for each section 3.4 fF to 3.9 fF across its coupling cap and 9.0 fF to 9.4 fF on its gate net | the project's extraction of the drawn core (see below) |
+| parasitics | 36.4 fF and 0.231 ohm a node, and for each section 3.3 fF to 4.4 fF across its coupling cap and 10.3 fF to 10.6 fF on its gate net | the project's extraction of the drawn core (see below) |
 | bottom_without_parasitics | false | the tt window is placed on the extracted node (section 1) |
 | tail length_um | 1.0 um, tail and reference | mismatch of the mirror, which sets the spread of power |
-| gate_bias_v | 0.1 V, 0.3 V, 0.5 V | three varactor sections whose capacitance steps fall inside 0 V to 1.08 V at every corner |
+| gate_bias_v | 0.44 V, 0.6 V, 0.76 V | three varactor sections whose capacitance steps spread over the tuning range, the lowest tap high enough that its section's gate-to-well voltage stays under 1.5 V at ff_cold (doc/vco_core.md, section 5.1); the last step is not complete at 1.08 V at ss_hot |
 | coupling_ratio | 8 | coupling cap over the section's largest capacitance at tt |
 | bias_resistance_kohm | 7.5 kohm | rppd from each varactor gate to its bias, low for its noise, which frequency-modulates the tank |
 | gate_bias | 0.125 uA string, PMOS mirror ratio 48, l 1 um, rppd 0.5 um wide, bypass pole 12.5 kHz, squares up to 60 um | the gate-bias network from IBIAS, set by its noise at 1 MHz (doc/vco_core.md, sections 4 and 7) |
@@ -196,23 +196,23 @@ thousands at 10 GHz.
 
 The sizes below were written by `make design` on the design file of this
 revision and are the committed design/vco_sizes.json. The flow chose the
-spiral of w 10 um and d 190 um, with an alpha margin of 1.104 over 1.081 for
-d 180 um. Spirals of w 8 um to 10 um have solutions, and the narrower ones
-have none (alpha 1.84 to 2.16 at ss_hot with the widest pair that leaves room
+spiral of w 10 um and d 190 um, with an alpha margin of 1.050 over 1.036 for
+d 180 um. Spirals of w 9 um and 10 um have solutions, and the narrower ones
+have none (alpha 1.70 to 2.16 at ss_hot with the widest pair that leaves room
 for the fixed capacitor, where 2.21 is needed).
 
 | Device | Size |
 |---|---|
 | Spiral | inductor3, w 10 um, s 5 um, d 190 um, two turns (1.779 nH, Q 18.74 at tt, 13.26 at ss_hot, 26.82 at ff_cold) |
-| Pair, each device | w 30.0 um, l 0.13 um, ng 8 |
-| Tail | w 124 um, l 1.0 um, ng 40 |
-| Reference | w 6.2 um, l 1.0 um, ng 2 |
-| Varactor sections, each node | three of w 14.0 um, l 0.3 um, ng 7, at gate bias 0.1 V, 0.3 V and 0.5 V |
-| Coupling cap_cmim | 16.50 um, 16.46 um and 16.26 um a side (411.0 fF, 409.0 fF and 399.2 fF at tt) |
-| Fixed cap_cmim | 2.88 um a side (12.90 fF at tt) |
+| Pair, each device | w 28.8 um, l 0.13 um, ng 8 |
+| Tail | w 114 um, l 1.0 um, ng 40 |
+| Reference | w 5.7 um, l 1.0 um, ng 2 |
+| Varactor sections, each node | three of w 17.55 um, l 0.3 um, ng 9, at gate bias 0.44 V, 0.6 V and 0.76 V |
+| Coupling cap_cmim | 18.31 um, 17.93 um and 16.42 um a side (505.8 fF, 485.1 fF and 407.1 fF at tt) |
+| Fixed cap_cmim | 2.17 um a side (7.41 fF at tt) |
 | Gate resistors | rppd of 7.5 kohm (w 0.5 um, l 14.32 um), one to each varactor gate |
-| Gate-bias network | five rppd units of 800 kohm (l 1556.65 um), NMOS copy w 0.67 um, PMOS mirror 48 to 1, bypass 3, 1 and 1 squares |
-| Bias currents | tail 1119.7 uA, reference 56.0 uA, gate bias 6.1 uA |
+| Gate-bias network | 19 rppd units of 320 kohm (l 622.5 um), NMOS copy w 0.66 um, PMOS mirror 48 to 1, one bypass square on each tap |
+| Bias currents | tail 1040.3 uA, reference 52.0 uA, gate bias 6.1 uA |
 
 Each change of inputs moved the sizes as listed in the following table. Each
 row is a run of `chainsizer size` on the swept tables of this worktree.
@@ -223,7 +223,8 @@ row is a run of `chainsizer size` on the swept tables of this worktree.
 | 45 fF and 0.2 ohm estimate, 0.3 GHz top margin, tail l 1.0 um, 1.56 mW, bottom held without parasitics | 32.8 um | 124 um and 6.2 um, l 1.0 um | 1.80 um (5.15 fF) | 20.9 um, 19.88 um to 20.18 um |
 | split figures of the first layout of the sizes above (41.9 fF, 0.203 ohm, sections 4.3 fF to 4.9 fF and 13.2 fF to 13.7 fF), bottom held with them | 26.0 um | unchanged | 2.37 um (8.80 fF) | 14.4 um, 16.50 um to 16.74 um |
 | split figures of the first layout of the sizes above (36.6 fF, 0.243 ohm, 3.5 fF to 4.1 fF and 10.6 fF to 11.0 fF) | 28.8 um | unchanged | 2.74 um (11.70 fF) | 14.0 um, 16.26 um to 16.50 um |
-| split figures of the leaner layout of the sizes above (35.2 fF, 0.223 ohm, 3.4 fF to 3.9 fF and 9.0 fF to 9.4 fF, committed) | 30.0 um | unchanged | 2.88 um (12.90 fF) | 14.0 um, 16.26 um to 16.50 um |
+| split figures of the leaner layout of the sizes above (35.2 fF, 0.223 ohm, 3.4 fF to 3.9 fF and 9.0 fF to 9.4 fF) | 30.0 um | unchanged | 2.88 um (12.90 fF) | 14.0 um, 16.26 um to 16.50 um |
+| taps 0.44 V, 0.6 V and 0.76 V, 1.45 mW, split figures of the layout of these sizes (36.4 fF, 0.231 ohm, 3.3 fF to 4.4 fF and 10.3 fF to 10.6 fF, committed) | 28.8 um | 114 um and 5.7 um, l 1.0 um | 2.17 um (7.41 fF) | 17.55 um, 16.42 um to 18.31 um |
 
 Placing the bottom of the window on the extracted node, instead of on the
 schematic, shrinks the varactor sections by a third. Their least capacitance
@@ -238,17 +239,17 @@ range.
 
 | Corner | f_min (GHz) | f_max (GHz) | Span (GHz) | Centre (GHz) | Lowest alpha | Amplitude (V) |
 |---|---|---|---|---|---|---|
-| tt | 9.340 | 10.799 | 1.459 | 10.069 | 3.51 | 1.056 |
-| ss_hot | 9.449 | 10.841 | 1.392 | 10.145 | 2.43 | 0.834 |
-| ff_cold | 9.239 | 10.720 | 1.481 | 9.979 | 4.80 | 1.303 |
+| tt | 9.307 | 10.798 | 1.492 | 10.053 | 3.21 | 1.015 |
+| ss_hot | 9.565 | 10.844 | 1.279 | 10.204 | 2.31 | 0.796 |
+| ff_cold | 9.079 | 10.720 | 1.641 | 9.900 | 4.32 | 1.259 |
 
 Without the layout parasitics, as on the schematic, the tt range is
-predicted at 10.295 GHz to 12.374 GHz. The fixed capacitor is 1.74 um over
+predicted at 10.360 GHz to 12.544 GHz. The fixed capacitor is 1.03 um over
 the smallest cap_cmim side of 1.14 um.
 
-At tt and mid tuning the report gives a loaded Q of 10.23, a Leeson phase
-noise of -107.6 dBc/Hz at 1 MHz with a noise factor of 2, a FOM of
--186.3 dBc/Hz and a FOM_T of -189.4 dBc/Hz. These are the tool's estimates
+At tt and mid tuning the report gives a loaded Q of 10.28, a Leeson phase
+noise of -106.8 dBc/Hz at 1 MHz with a noise factor of 2, a FOM of
+-186.1 dBc/Hz and a FOM_T of -189.1 dBc/Hz. These are the tool's estimates
 with an assumed noise factor.
 
 ## 5. Paper figures
@@ -270,29 +271,31 @@ paper's figure.
 
 Each kind of figure that the tool reports is compared at one point with a
 direct ngspice run or a hand calculation by the unit tests. The comparisons
-are listed in the following table. The figures are from the committed sizes.
+are listed in the following table. The figures are from the sizes of commit
+cc0bd48, from the failure messages of the tests run once with their
+tolerances set to zero.
 
 | Figure | Tool | Second figure | Test |
 |---|---|---|---|
 | gm/ID lookup, tt nmos between grid points | ids +0.68 %, gm +0.23 %, gds +0.15 % | direct operating point | tests/test_gmid.py |
 | Pair node capacitance at rest, tt, 40 um | -0.91 % | AC run of the cross-coupled pair, 112.0 fF | tests/test_gmid.py |
-| Pair capacitance in oscillation, tt, 1.1 V swing | 84.76 fF | pair driven by a differential sine, 84.58 fF | tests/test_prediction_sim.py |
-| Pair capacitance in oscillation, tt, 0.6 V and 1.4 V | 82.1 fF and 86.4 fF | driven pair, 73.2 fF and 92.7 fF | tests/test_prediction_sim.py, listed misses |
-| Varactor section in oscillation with its layout parasitics, tt, tune 0.5, 1 V swing, change from rest | -2.23 fF for section 1, +1.67 fF for section 3 | section driven by a sine behind its coupling cap, with both parasitics as capacitors, -2.47 fF and +1.61 fF | tests/test_prediction_sim.py |
-| Varactor section 1 with its layout parasitics, tt, tune 0.5, at rest and at 1 V | 41.31 fF and 39.08 fF | driven section, 42.18 fF and 39.71 fF | tests/test_prediction_sim.py |
-| Varactor section 3 with its layout parasitics, tt, tune 0.5, at rest and at 1 V | 24.80 fF and 26.47 fF | driven section, 25.67 fF and 27.27 fF | tests/test_prediction_sim.py, listed misses at 3 % |
+| Pair capacitance in oscillation, tt, 1.1 V swing | 81.32 fF | pair driven by a differential sine, 81.23 fF | tests/test_prediction_sim.py |
+| Pair capacitance in oscillation, tt, 0.6 V and 1.4 V | 78.72 fF and 82.90 fF | driven pair, 70.17 fF and 89.07 fF | tests/test_prediction_sim.py, listed misses |
+| Varactor section in oscillation with its layout parasitics, tt, tune 0.5, 1 V swing, change from rest | +3.76 fF for section 1, -0.01 fF for section 3 | section driven by a sine behind its coupling cap, with both parasitics as capacitors, +3.65 fF and +0.04 fF | tests/test_prediction_sim.py, section 3 a listed miss |
+| Varactor section 1 with its layout parasitics, tt, tune 0.5, at rest and at 1 V | 30.05 fF and 33.82 fF | driven section, 30.88 fF and 34.52 fF | tests/test_prediction_sim.py |
+| Varactor section 3 with its layout parasitics, tt, tune 0.5, at rest and at 1 V | 29.56 fF and 29.55 fF | driven section, 30.36 fF and 30.40 fF | tests/test_prediction_sim.py |
 | Section branch with its layout parasitics, tt, tune 0.5 | varactor_admittance() | (Cc + Cp) (Cv + Cg) / (Cc + Cp + Cv + Cg) by hand, within 0.5 % | tests/test_predict.py |
-| Routing loss, 0.6 ohm, tt, tune 0.5, core without its pair | 105.7 uS | AC run of the core with and without the resistors, 107.6 uS | tests/test_prediction_sim.py |
+| Routing loss, 0.6 ohm, tt, tune 0.5, core without its pair | 98.0 uS | AC run of the core with and without the resistors, 99.8 uS | tests/test_prediction_sim.py |
 | Routing loss, 0.6 ohm, ff_cold, tune 0.5 | r (omega C')^2 | r C'^2 / (L C) by hand, within 2 % | tests/test_predict.py |
 | Pair gm - gds, tt, 40 um | +0.86 % | AC run of the pair, 5.71 mS | tests/test_gmid.py |
 | Eq. 4 | 0.441 V | ideal-switch transient, 0.4408 V | tests/test_eq4_switch.py |
 | Describing-function amplitude, 200 um pair, Rp_half 350 ohm | 0.515 V at tt | eq. 4, 0.524 V | tests/test_predict.py |
-| f at tune 0, tt | 10.799 GHz | transient of the netlisted core, 10.686 GHz (+1.05 %) | tests/test_prediction_sim.py, a listed miss at 1 % |
-| f at tune 0.5 and 1, tt | 10.255 GHz and 9.340 GHz | transient of the netlisted core, 10.194 GHz and 9.323 GHz | tests/test_prediction_sim.py |
-| Amplitude at tune 1, tt | 0.915 V | transient of the netlisted core, 1.006 V (-9.1 %, within 10 % of the prediction by 0.03 %) | tests/test_prediction_sim.py |
-| alpha at tune 0.5, tt | 4.041 | AC run of the core with IBIAS on and off, 4.017 | tests/test_prediction_sim.py |
+| f at tune 0, tt | 10.799 GHz | transient of the netlisted core, 10.711 GHz (+0.82 %) | tests/test_prediction_sim.py |
+| f at tune 0.5 and 1, tt | 10.608 GHz and 9.307 GHz | transient of the netlisted core, 10.526 GHz and 9.309 GHz | tests/test_prediction_sim.py |
+| Amplitude at tune 1, tt | 0.828 V | transient of the netlisted core, 0.886 V (-6.6 %) | tests/test_prediction_sim.py |
+| alpha at tune 0.5, tt | 3.920 | AC run of the core with IBIAS on and off, 3.914 | tests/test_prediction_sim.py |
 | Tank Q at tune 0.5, tt, without the pair | 13.72 | AC run of the core without its pair, 13.59 | tests/test_prediction_sim.py |
-| Gate-bias taps, tt | 0.1, 0.3 and 0.5 V | operating point of vco_bias, within 3 % | tests/test_schematic.py |
+| Gate-bias taps, tt | 0.44, 0.6 and 0.76 V | operating point of vco_bias, 0.436, 0.594 and 0.753 V | tests/test_schematic.py |
 | Bypass poles, tt | nodal calculation of the string | AC run of vco_bias, within 5 % | tests/test_schematic.py |
 
 The transient and AC runs of the core use the netlist that xschem writes from

@@ -4,7 +4,7 @@
 
 The stretch row device_voltage holds the largest drain-source or
 gate-source voltage on any transistor of the core to 1.5 V. On the
-extracted core of commit 15057e5 it was missed at ff_cold, tune 0, on
+extracted core in the sign-off run of commit 36af40e it was missed at ff_cold, tune 0, on
 vs_var1n_gw (1.786 V), the gate-to-well voltage of the varactor section on
 the lowest tap. The n-wells sit on VDD and the gate sits at its tap, so the
 peak is VDD minus the tap plus the swing that the coupling cap passes to the
@@ -16,7 +16,7 @@ core.
 
 ## 2. Estimate
 
-At ff_cold the gate of section 1 swung 0.57 V on 15057e5, so the lowest
+At ff_cold the gate of section 1 swung 0.57 V in that run, so the lowest
 tap must reach 1.32 V + 0.57 V - 1.5 V = 0.39 V. The highest tap is held
 from the other side, because at tune 0 its gate-source voltage is the tap
 plus the same swing, so it must stay under about 0.93 V. Taps of 0.44 V,
@@ -84,11 +84,10 @@ met. Over the 20 mismatch samples at ff_cold, tune 0.5, the stress reached
 1.474 V in attempt 1 and 1.451 V in attempt 2. Attempt 2 trades 0.06 of alpha at
 ss_hot for 28 mV more stress margin and 0.12 mW less power.
 
-## 5. Open items
+## 5. Adoption
 
-The unit tests pin the committed design, and 17 of them fail on 49918d5
-(`make test`), among them the gate-bias network, the vco_bias cap block,
-the design power and the parasitics' source. The fault patch
-tests/faults/cut_varactor.patch no longer applies to design/vco_sizes.json.
-The datasheet, doc/sizing.md and the full `signoff run` with its faults and
-noise benches were not renewed for these sizes.
+The design of attempt 2 was merged into main. With the unit tests brought to
+its sizes and the size fault patches written afresh, `signoff run
+signoff/vco.toml` on commit 5b4ed10 ended in SIGNOFF PASS with all seven
+faults caught, and gave device_voltage 1.267 V, 1.249 V and 1.430 V at tt,
+ss_hot and ff_cold.

@@ -38,169 +38,196 @@ subcircuit.
 | OUTP  | output    | tank node, positive |
 | OUTN  | output    | tank node, negative |
 | VTUNE | input     | tuning voltage, 0 V to VDD, frequency falling as it rises |
-| IBIAS | input     | 56.0 uA reference current into the diode-connected mirror device, supplied from VDD |
+| IBIAS | input     | 52.0 uA reference current into the diode-connected mirror device, supplied from VDD |
 
 ## 3. Devices
 
-The devices below are those of design/vco_sizes.json at commit 57b4e67.
+The devices below are those of design/vco_sizes.json at commit 908695a.
 Widths are totals over the fingers.
 
 | Block | Device | Size |
 |---|---|---|
 | Spiral | inductor3 | w 10 um, s 5 um, d 190 um, two turns (1.779 nH, Q 18.7 at tt, 13.3 at ss_hot, 26.8 at ff_cold) |
-| vco_pair | M1, M2 | sg13_lv_nmos, w 30 um, l 0.13 um, ng 8, and one dummy finger at each end |
-| vco_tail | M1 (tail) | sg13_lv_nmos, w 124 um, l 1 um, ng 40 |
-| vco_tail | M2 (reference) | sg13_lv_nmos, w 6.2 um, l 1 um, ng 2 |
-| vco_varactor | M1, six per core | sg13_lv_pmos, w 14 um, l 0.3 um, ng 7 |
-| Coupling | CC1 to CC3, each node | cap_cmim 16.5 um, 16.46 um and 16.26 um a side (411 fF for the first at tt) |
+| vco_pair | M1, M2 | sg13_lv_nmos, w 28.8 um, l 0.13 um, ng 8, and one dummy finger at each end |
+| vco_tail | M1 (tail) | sg13_lv_nmos, w 114 um, l 1 um, ng 40 |
+| vco_tail | M2 (reference) | sg13_lv_nmos, w 5.7 um, l 1 um, ng 2 |
+| vco_varactor | M1, six per core | sg13_lv_pmos, w 17.55 um, l 0.3 um, ng 9 |
+| Coupling | CC1 to CC3, each node | cap_cmim 18.31 um, 17.93 um and 16.42 um a side (506 fF, 485 fF and 407 fF at tt) |
 | Gate resistors | RG1 to RG3, each node | rppd, w 0.5 um, l 14.32 um (7.5 kohm) |
-| Fixed capacitor | CF | cap_cmim 2.88 um a side (12.9 fF at tt) |
+| Fixed capacitor | CF | cap_cmim 2.17 um a side (7.4 fF at tt) |
 | vco_bias | string and mirror | section 4 |
 
 The spiral was chosen among the two-turn geometries of w 5 um to 10 um and d
 170 um to 190 um, which passed the kit's DRC and LVS. The widest line gave the
-most start-up margin (alpha 1.104 times its requirement over the corners,
-against 1.081 for d 180 um), because most of the tank's loss at ss_hot is the
+most start-up margin (alpha 1.050 times its requirement over the corners,
+against 1.036 for d 180 um), because most of the tank's loss at ss_hot is the
 spiral's.
 
 ## 4. Gate bias
 
-The varactor sections are biased at 0.1 V, 0.3 V and 0.5 V, so that the step
-of each section's capacitance, where VTUNE rises a threshold above its gate,
-falls at a different point of the tuning range. The biases are taps of a
-string of five equal rppd units (w 0.5 um, l 1556.65 um, 800 kohm) from a
-0.125 uA current. That current is copied from IBIAS by an NMOS (w 0.67 um,
-l 1 um, scaled from the drawn reference) into a PMOS mirror of ratio 48 (w 48 um and 1 um, l 1 um), so the
-taps follow IBIAS and the resistors but not VDD. Each tap is bypassed to VSS
-by cap_cmim squares: three of 59.42 um on the 0.1 V tap, one of 59.42 um on
-the 0.3 V tap and one of 46.02 um on the 0.5 V tap. The branches draw 6.1 uA
-from VDD.
+The varactor sections are biased at 0.44 V, 0.6 V and 0.76 V, so that the
+step of each section's capacitance, where VTUNE rises a threshold above its
+gate, falls at a different point of the tuning range. The lowest bias is set
+by the gate oxide of its section, whose n-well sits on VDD (section 5.1). The
+biases are taps 11, 15 and 19 of a string of 19 equal rppd units (w 0.5 um,
+l 622.5 um, 320 kohm) from a 0.125 uA current. That current is copied from
+IBIAS by an NMOS (w 0.66 um, l 1 um, scaled from the drawn reference) into a
+PMOS mirror of ratio 48 (w 48 um and 1 um, l 1 um), so the taps follow IBIAS
+and the resistors but not VDD. Each tap is bypassed to VSS by one cap_cmim
+square, 49.06 um on VG1, 42 um on VG2 and 37.32 um on VG3. The branches draw
+6.1 uA from VDD at tt.
 
 The string current, the gate resistors and the bypass pole are set by the
 noise of the network at 1 MHz, which frequency-modulates the tank through
 each gate's tuning gain (section 7). The 7.5 kohm gate resistors load the
-tank, and the string's slowest time constant is about 27 us, so the taps
-settle to 1 % about 0.13 ms after power-up.
+tank.
 
 The taps and the poles of their bypass are listed in the following table.
 They come from operating-point and AC runs (a 1 A probe at each tap) of the
-netlisted vco_bias with vco_tail at commit 48d9970, in the connection of the
-decks of tests/test_schematic.py, run once outside the tests at all three
-corners. The tests hold the tt taps within 3 % and the tt poles within 5 % of
-a nodal calculation of the string. The table was not rerun at the present sizes, whose copy
-and reference are longer; tests/test_schematic.py holds the tt taps within
-3 % at them.
+netlisted vco_bias with vco_tail of commit 908695a at the three corners, in
+the connection of the decks of tests/test_schematic.py, run once outside the
+tests. The tests hold the tt taps within 3 % of their targets and the tt
+poles within 5 % of a nodal calculation of the string.
 
-| Tap | Target (V) | tt (V) | ss_hot (V) | ff_cold (V) | Pole at tt (kHz) | Pole at ff_cold (kHz) |
-|---|---|---|---|---|---|---|
-| VG1 | 0.1 | 0.101 | 0.099 | 0.106 | 7.6 | 9.5 |
-| VG2 | 0.3 | 0.304 | 0.298 | 0.319 | 5.9 | 7.3 |
-| VG3 | 0.5 | 0.506 | 0.496 | 0.532 | 6.3 | 7.8 |
+| Tap | Target (V) | tt (V) | ss_hot (V) | ff_cold (V) | Pole at tt (kHz) | Pole at ss_hot (kHz) | Pole at ff_cold (kHz) |
+|---|---|---|---|---|---|---|---|
+| VG1 | 0.44 | 0.436 | 0.461 | 0.430 | 4.8 | 4.0 | 6.0 |
+| VG2 | 0.60 | 0.594 | 0.629 | 0.586 | 4.6 | 3.8 | 5.8 |
+| VG3 | 0.76 | 0.753 | 0.796 | 0.743 | 4.8 | 4.0 | 5.9 |
 
 ## 5. Specification
 
 Every row of the specification is held by `signoff run signoff/vco.toml` on
 the project's extraction of the laid-out core (section 15) at each corner.
-The extracted figures below come from that run on commit 36af40e
+The extracted figures below come from that run on commit 5b4ed10
 (build/signoff/vco/spec/values.csv). The schematic figures come from `make
-schematic-table` on commit 15057e5, which runs `signoff sim signoff/vco.toml
-startup tuning negr pushing noise --schematic` on the netlisted schematic at
-the same corners and writes build/schematic_table/table.md. Both commits
-carry the sizes of commit 57b4e67. The least or greatest value over tune 0,
+schematic-table` on the same design, which runs `signoff sim
+signoff/vco.toml startup tuning negr pushing noise --schematic` on the
+netlisted schematic at the same corners and writes
+build/schematic_table/table.md. The least or greatest value over tune 0,
 0.5 and 1 is given where the row is held at those points.
 
 | Row | Limit | tt extracted | tt schematic | ss_hot extracted | ss_hot schematic | ff_cold extracted | ff_cold schematic |
 |---|---|---|---|---|---|---|---|
-| alpha, least | at least 2 | 3.46 | 4.13 | 2.40 | 2.88 | 4.74 | 5.59 |
-| power, greatest (mW) | at most 1.8 | 1.487 | 1.486 | 1.286 | 1.285 | 1.712 | 1.708 |
-| f_low (GHz) | at most 9.5 | 9.354 | 10.199 (missed) | | | | |
-| f_high (GHz) | at least 10.5 | 10.740 | 12.157 | | | | |
-| span (GHz) | at least 0.8 | 1.386 | 1.957 | 1.309 | 1.860 | 1.420 | 1.991 |
-| amplitude, least (V) | at least 0.4 | 0.994 | 1.052 | 0.847 | 0.938 | 1.066 | 1.140 |
-| prediction (%) | at most 8 | 0.22 | 1.40 | 0.43 | 0.53 | 0.97 | 2.25 |
-| alpha_prediction (%) | at most 25 | 1.59 | 1.36 | 1.10 | 1.17 | 1.91 | 1.32 |
+| alpha, least | at least 2 | 3.22 | 3.82 | 2.33 | 2.84 | 4.35 | 5.10 |
+| power, greatest (mW) | at most 1.8 | 1.383 | 1.383 | 1.195 | 1.195 | 1.592 | 1.588 |
+| f_low (GHz) | at most 9.5 | 9.349 | 10.258 (missed) | | | | |
+| f_high (GHz) | at least 10.5 | 10.767 | 12.33 | | | | |
+| span (GHz) | at least 0.8 | 1.417 | 2.071 | 1.156 | 1.728 | 1.583 | 2.264 |
+| amplitude, least (V) | at least 0.4 | 0.902 | 0.960 | 0.757 | 0.824 | 1.044 | 1.124 |
+| prediction (%) | at most 8 | 0.05 | 1.40 | 0.74 | 0.32 | 0.68 | 2.42 |
+| alpha_prediction (%) | at most 25 | 1.51 | 0.92 | 1.48 | 1.23 | 1.58 | 0.49 |
 | tuning_monotonic | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Under mismatch, 20 samples with fixed seeds gave on the extracted core alpha
-from 3.90 to 4.05 and amplitude from 0.980 V to 1.014 V at tt, and power from
-1.669 mW to 1.752 mW at ff_cold, tune 0.5 (the own row power_mismatch). On the
-schematic the same samples gave alpha down to 4.83, amplitude down to 1.040 V
-and power up to 1.760 mW.
+from 3.79 to 3.93 and amplitude from 1.010 V to 1.048 V at tt, and power from
+1.548 mW to 1.627 mW at ff_cold, tune 0.5 (the own row power_mismatch). On the
+schematic the same samples gave alpha down to 4.82, amplitude down to 1.070 V
+and power up to 1.635 mW.
 
 The tuning window is placed on the extracted tank node, because the sign-off
 judges the extracted netlist. The schematic carries none of the layout's
-capacitance (about 35 fF on each node and 9 fF on each varactor gate), so it
-runs 9 % to 13 % higher, and its f_low of 10.199 GHz misses 9.5 GHz at tt.
-The tool predicts the schematic without the parasitics, so the prediction
-rows are met on both netlists. `make check` runs the schematic table in CI.
-It fails on any missed binding row except f_low, which signoff/pending lists
-as chainsizer:schematic_table:f_low with its best figure. Holding f_low on
-the schematic and f_high on the extraction together needs a tuning ratio of
-about 1.53 on the schematic against 1.42 on the extraction (chainsizer VCO
-design review, section 10, case 2), and no such sizing was tried here.
+capacitance (about 36 fF on each node and 10 fF on each varactor gate), so
+it runs 10 % to 15 % higher, and its f_low of 10.258 GHz misses 9.5 GHz at
+tt. The tool predicts the schematic without the parasitics, so the
+prediction rows are met on both netlists. `make check` runs the schematic
+table in CI. It fails on any missed binding row except f_low, which
+signoff/pending lists as chainsizer:schematic_table:f_low with its best
+figure. Holding f_low on the schematic and f_high on the extraction together
+needs a tuning ratio of about 1.53 on the schematic against 1.42 on the
+extraction (chainsizer VCO design review, section 10, case 2), and no such
+sizing was tried here.
 
 The stretch rows, which gate nothing, are listed in the following table from
 the extracted run.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| phase_noise, Leeson at tune 0.5 (dBc/Hz) | at most -100 | -106.19 | -103.91 | -108.40 |
-| fom, tune 0.5 (dBc/Hz) | at most -188.95 | -184.68 | -183.21 | -186.02 |
-| pushing, VTUNE held at 0.6 V (MHz/V) | at most 150 | 299 | 387 | 245 |
-| device_voltage, greatest (V) | at most 1.5 | 1.621 | 1.438 | 1.786 |
-| phase_noise_bias, worse of two points (dBc/Hz) | at most -100 | -104.90 | -103.20 | -105.49 |
+| phase_noise, Leeson at tune 0.5 (dBc/Hz) | at most -100 | -107.05 | -104.76 | -108.86 |
+| fom, tune 0.5 (dBc/Hz) | at most -188.95 | -186.14 | -184.62 | -187.13 |
+| pushing, VTUNE held at 0.6 V (MHz/V) | at most 150 | 262 | 326 | 237 |
+| device_voltage, greatest (V) | at most 1.5 | 1.267 | 1.249 | 1.430 |
+| phase_noise_bias, worse of two points (dBc/Hz) | at most -100 | -102.12 | -101.00 | -103.38 |
 
 The FOM row is missed at every corner, because the noise factor of the tank
 at its operating point is well above the Leeson assumption (section 7). The
 pushing row is missed because the varactors' n-wells sit on VDD, so the body
-effect moves their capacitance with the supply.
+effect moves their capacitance with the supply. On the schematic, which
+lacks the layout's capacitance on the varactor gates, device_voltage reaches
+1.503 V at ff_cold and phase_noise_bias -99.1 dBc/Hz at tt, so both stretch
+rows are missed there.
 
 The device_voltage row takes the largest magnitude over the whole start-up
 run of every transistor's drain-source and gate-source voltage, the pair's
 gate-drain voltage and each varactor section's gate-to-well voltage (the
-probes of section 11). The largest stress is 1.786 V at ff_cold, tune 0, on
-the gate-to-well voltage of the varactor section biased at 0.1 V (probe
-vs_var1n_gw). Its n-well sits on VDD, so that section's gate oxide sees VDD
-less its 0.1 V bias plus the swing coupled to its gate, about 1.22 V and
-0.57 V at ff_cold. The same section gives the largest stress at every corner
-and tuning point (1.621 V at tt and 1.438 V at ss_hot, both at tune 0). On
-the schematic the figures are 1.673 V, 1.491 V and 1.847 V. The pair's
-drain-source and gate-drain voltages stay below 1.22 V at every corner. The
-tank node itself peaks at 1.92 V against VSS at ff_cold, tune 0 (1.75 V at
-tt and 1.57 V at ss_hot), which falls on the pair's drain junction and not
-on an oxide, so it is outside the row.
+probes of section 11). On the extracted core the largest is 1.430 V at
+ff_cold, tune 0, on the gate-to-well voltage of the section on the 0.44 V tap
+(probe vs_var1n_gw), and over the 20 mismatch samples at ff_cold, tune 0.5,
+it reaches 1.451 V. At tt and ss_hot the largest is the gate-source voltage
+of the section on the 0.76 V tap at tune 0 (vs_var3n_gs). The pair's
+drain-source and gate-drain voltages stay below 1.18 V at every corner. The
+tank node itself peaks at 1.90 V against VSS at ff_cold, tune 0 (1.74 V at tt
+and 1.55 V at ss_hot), which falls on the pair's drain junction and not on
+an oxide, so it is outside the row.
 
-To hold 1.5 V at ff_cold, the lowest tap would have to rise to about 0.39 V
-or the coupled swing fall by 0.29 V. Raising the taps moves every section's
-step up in VTUNE, so the top of the range at ss_hot no longer completes its
-step, and a lower coupling ratio cuts the span that the sections give. The
-study of these knobs is section 5.1.
+### 5.1 Device stress
 
-The figures of sections 6 to 10 and 13 were taken on the schematic at the
+The n-wells of the varactors sit on VDD, so the gate oxide of a section sees
+VDD less its tap plus the swing that its coupling cap passes to the gate.
+With the taps at 0.1 V, 0.3 V and 0.5 V (commit 36af40e) this reached
+1.786 V at ff_cold, tune 0, on the section on the lowest tap. At tune 0 the
+highest tap bounds the other side, because its gate-source voltage is the
+tap plus the same swing. With about 0.57 V of coupled swing at ff_cold, the
+lowest tap must be at least 0.39 V and the highest at most about 0.93 V. A
+lower coupling ratio alone was estimated with the tool's model to leave about
+1.7 V, because the tool widens the varactor to keep the span, and was not
+simulated.
+
+Two designs were tried on the extracted core with `signoff sim
+signoff/vco.toml startup tuning negr` at the three corners. Their figures
+are listed in the following table, from the vco_core device-stress study
+(section 4) and, for the first design, the sign-off run.
+
+| Design | Commit | device_voltage, ff_cold (V) | alpha, least | power, greatest (mW) | span, least (GHz) |
+|---|---|---|---|---|---|
+| taps 0.1 V, 0.3 V, 0.5 V, 1.56 mW | 36af40e | 1.786 | 2.40 | 1.712 | 1.309 |
+| taps 0.44 V, 0.6 V, 0.76 V, 1.56 mW | 1c4a24c | 1.458 | 2.40 | 1.707 | 1.149 |
+| taps 0.44 V, 0.6 V, 0.76 V, 1.45 mW | 49918d5 | 1.430 | 2.33 | 1.592 | 1.156 |
+
+The last design is the one signed off. It keeps 70 mV below the row on the
+extracted core and trades 0.06 of alpha at ss_hot for 0.12 mW of power
+margin at ff_cold. The raised taps move the last section's step towards the
+top of VTUNE, which cuts the span at ss_hot (section 6).
+
+The figures of sections 7 to 10 and 13 were taken on the schematic at the
 sizes of commit 48d9970, before the layout, and were not rerun at the present
 sizes.
 
 ## 6. Tuning
 
 The tuning bench runs the core at nine points of VTUNE from 0 V to VDD. The
-curves of the same run are plotted in doc/vco_tuning.svg, which
+figures below come from the extracted core in the sign-off run of commit
+5b4ed10. The curves of the same run are plotted in doc/vco_tuning.svg, which
 doc/tuning_plot.py writes from the run's figures, and listed in the following
 table.
 
 | VTUNE / VDD | tt (GHz) | ss_hot (GHz) | ff_cold (GHz) |
 |---|---|---|---|
-| 0     | 11.259 | 11.422 | 11.065 |
-| 0.125 | 11.197 | 11.381 | 10.966 |
-| 0.25  | 11.052 | 11.274 | 10.768 |
-| 0.375 | 10.812 | 11.079 | 10.474 |
-| 0.5   | 10.483 | 10.790 | 10.117 |
-| 0.625 | 10.103 | 10.421 | 9.745 |
-| 0.75  | 9.748 | 10.045 | 9.437 |
-| 0.875 | 9.497 | 9.753 | 9.238 |
-| 1     | 9.350 | 9.566 | 9.135 |
+| 0     | 10.767 | 10.858 | 10.624 |
+| 0.125 | 10.742 | 10.839 | 10.595 |
+| 0.25  | 10.718 | 10.819 | 10.564 |
+| 0.375 | 10.684 | 10.799 | 10.495 |
+| 0.5   | 10.582 | 10.750 | 10.322 |
+| 0.625 | 10.380 | 10.627 | 10.033 |
+| 0.75  | 10.068 | 10.405 | 9.656 |
+| 0.875 | 9.680 | 10.074 | 9.283 |
+| 1     | 9.349 | 9.702 | 9.041 |
 
-The peak tuning gain is 2.53 GHz/V at tt, 2.78 GHz/V at ss_hot and
-2.25 GHz/V at ff_cold, between adjacent points.
+The peak tuning gain is 2.59 GHz/V at tt, 2.75 GHz/V at ss_hot and
+2.28 GHz/V at ff_cold, between adjacent points. At ss_hot VTUNE reaches only
+1.08 V, and the step of the section on the 0.76 V tap (0.796 V at that
+corner) is not complete at the top of the range, so the curve still falls at
+its peak gain there. The span is 1.156 GHz at that corner.
 
 ![Tuning curves](vco_tuning.svg)
 
@@ -450,7 +477,7 @@ segment lies within 2 % of the steepest slope.
 
 The faults of the specification that concern this block are listed in the
 following table with the result of `signoff run signoff/vco.toml` on commit
-36af40e, whose sizes and layout are those of commit 57b4e67. Each is a patch under tests/faults/ that the sign-off
+5b4ed10. Each is a patch under tests/faults/ that the sign-off
 applies to a copy of the project. The size faults are written by
 tests/faults/make_size_patches.py and rebuild the schematics, netlists,
 layouts and the extraction in the copy, so their rows are simulated on the
@@ -458,22 +485,22 @@ patched layout.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| half_tail_amplitude | tail width halved in design/vco_sizes.json | spec:amplitude | caught: 0.389 V at ss_hot, tune 1 |
-| half_tail_alpha | the same patch | spec:alpha | caught: 1.44 at ss_hot, tune 1 |
-| cut_varactor | varactor fingers cut to a quarter | spec:span | caught: 0.318 GHz at ss_hot |
-| swap_rs_rp | Rs and Rp exchanged in the eq. 6 function | spec:alpha_prediction | caught: 99.76 % at ff_cold |
+| half_tail_amplitude | tail width halved in design/vco_sizes.json | spec:amplitude | caught: 0.348 V at ss_hot, tune 1 |
+| half_tail_alpha | the same patch | spec:alpha | caught: 1.40 at ss_hot, tune 1 |
+| cut_varactor | varactor fingers cut to a quarter | spec:span | caught: 0.432 GHz at ss_hot |
+| swap_rs_rp | Rs and Rp exchanged in the eq. 6 function | spec:alpha_prediction | caught: 99.75 % at ff_cold |
 | open_gate | one cross-coupled gate connection left out of vco_pair's layout | lvs:vco_pair | caught |
 | spiral_spacing | the spiral's spacing cut to 1.9 um in design/vco_sizes.json | drc:vco_core | caught: 30 TM2.b errors inside the spiral |
 | guard_ring | the pair's substrate ring left out of layout/vco_pair.py | `make rules` says closed ring | caught: closed ring in vco_pair and vco_core, LU.b in vco_pair alone, exit 2 |
 
 ## 13. Limits
 
-The tool's small-signal eq. 5 puts the top of the tt range above the
-oscillating core. In tests/test_prediction_sim.py the core with the 20 fF
-wiring estimate oscillates at 10.813 GHz at tune 0 against 10.998 GHz
-predicted (+1.7 %), a listed miss against its 1 % tolerance. The sizing
-keeps 0.5 GHz above the window at tt. The window is held with the wiring estimate at its top and without it at
-its bottom, because the schematic carries no wiring.
+The tool's eq. 5 puts the top of the tt range above the oscillating core.
+In tests/test_prediction_sim.py, with the extracted parasitics as
+capacitors, the core oscillates at 10.711 GHz at tune 0 against 10.799 GHz
+predicted (+0.82 %), inside the test's 1 % tolerance since the raised taps
+(commit cc0bd48). At the taps of commit 57b4e67 the error was +1.05 %, a
+listed miss. The sizing keeps 0.3 GHz above the window at tt.
 
 The describing function of the pair over-predicts the amplitude where the
 tail leaves saturation. At ff_cold, tune 0, it gives 1.95 V against 1.51 V
@@ -519,9 +546,9 @@ x = 0.
 | Gate resistors | beside each section, on its outer side |
 | vco_tail | under the fixed cap, its TAIL rail on the centre line |
 | Supply and bias lines | VTUNE (TopMetal1), VG1 to VG3 (Metal3), VDD (TopMetal2, from the centre tap), VSS and IBIAS (Metal3) |
-| vco_bias | below the lines, 274.2 um by 133.2 um, taps up on Metal4 |
+| vco_bias | below the lines, 314.3 um by 109.1 um, taps up on Metal4 |
 
-The cell is 300.0 um wide and 536.3 um tall (160,911 um2, the sign-off's
+The cell is 314.3 um wide and 511.4 um tall (160,756 um2, the sign-off's
 vco_core.area_um2), of which the spiral's keep-out takes 301 um and the bias
 cell's bypass caps most of the rest. Every port and every probed inner net
 (TAIL, G1P to G3N, VG1 to VG3) is labelled on metal in the top cell, and
@@ -541,11 +568,11 @@ are listed in the following table.
 
 | Cell | Area (um2) | Drawn size (um) |
 |---|---|---|
-| vco_pair | 93.3 | 11.9 by 7.9 |
-| vco_tail | 413.5 | 63.4 by 6.5 |
-| vco_varactor | 97.8 | 10.7 by 9.1 |
-| vco_bias | 36,540 | 274.2 by 133.2 |
-| vco_core | 160,910 | 300.0 by 536.3 |
+| vco_pair | 91.5 | 11.9 by 7.7 |
+| vco_tail | 397.6 | 63.4 by 6.3 |
+| vco_varactor | 109.6 | 12.1 by 9.1 |
+| vco_bias | 34,289 | 314.3 by 109.1 |
+| vco_core | 160,756 | 314.3 by 511.4 |
 
 ### 14.1 Own layout rules
 
@@ -566,7 +593,7 @@ following table.
 
 The ring check stands beside LU.b because the tail's ring lies close enough
 to keep every finger of the pair within 20 um of a tie once the pair's own
-ring is gone. On commit 42b51af every cell of `make layout` has no violation
+ring is gone. On commit cc0bd48 every cell of `make layout` has no violation
 and the pair in vco_pair and in vco_core sits in a closed ring.
 
 ## 15. Extraction
@@ -581,8 +608,8 @@ parameters read from the PCell. The spiral's own capacitance stays inside the
 project's inductor3 model, so it is counted once. Parallel fingers of one
 device are merged into one instance with ng, and resistors under 1 ohm off
 the tank nets are shorted. extract/README.md gives the method and the
-corrections made to Magic's output. On commit 57b4e67 the netlist holds 36
-devices (154 fingers merged), 576 resistors and 269 capacitors on 267 nodes.
+corrections made to Magic's output. On commit 5b4ed10 the netlist holds 34
+devices (166 fingers merged), 646 resistors and 264 capacitors on 321 nodes.
 
 The tank figures below come from `python3 extract/tank.py
 build/pex/vco_core.spice --split` on that netlist (tt, tune 0.5, 10 GHz),
@@ -594,19 +621,19 @@ section behind that cap.
 
 | Figure | OUTP | OUTN | Sizes |
 |---|---|---|---|
-| Node's own capacitance (fF) | 34.6 | 35.5 | 35.2 |
-| Coupling parasitic, sections 1, 2, 3 (fF) | 3.9, 3.5, 3.4 | 3.9, 3.5, 3.4 | 3.9, 3.5, 3.4 |
-| Gate-node capacitance, sections 1, 2, 3 (fF) | 9.0, 9.5, 9.2 | 9.0, 9.5, 9.2 | 9.0, 9.4, 9.2 |
-| Series resistance at tune 0.5 (ohm) | 0.178 | 0.178 | 0.223 |
+| Node's own capacitance (fF) | 35.6 | 36.4 | 36.4 |
+| Coupling parasitic, sections 1, 2, 3 (fF) | 4.4, 3.8, 3.3 | 4.4, 3.8, 3.3 | 4.4, 3.8, 3.3 |
+| Gate-node capacitance, sections 1, 2, 3 (fF) | 10.3, 10.6, 10.4 | 10.3, 10.6, 10.4 | 10.3, 10.6, 10.4 |
+| Series resistance at tune 0.5 (ohm) | 0.238 | 0.236 | 0.231 |
 
 The series resistance is the resistance that, in series with the node's whole
-capacitance, gives the loss of the extracted network at 10 GHz. A second
-method, an AC run of the whole core, gives 0.148 ohm at tune 0.5. The
-figure follows the varactors' state: 0.206 ohm at tune 0, just over the
-plan's budget of 0.2 ohm a node, and 0.126 ohm at tune 1 (OUTP, the same
-command with --tune). The sizes carry 0.223 ohm, which the sizing loop read
-on an earlier extraction of the leaner layout, so the tool's loss is slightly
-pessimistic.
+capacitance, gives the loss of the extracted network at 10 GHz. It is
+0.238 ohm on OUTP, over the plan's budget of 0.2 ohm a node, and the sizes
+carry 0.231 ohm, read on the extraction of commit 49918d5 before the last
+re-size, so the tool's loss is 3 % optimistic. On the netlist of commit
+57b4e67 a second method, an AC run of the whole core, gave 0.148 ohm at tune
+0.5, 0.206 ohm at tune 0 and 0.126 ohm at tune 1 (OUTP, the same command with
+--tune), against 0.178 ohm by the first, and it was not rerun here.
 
 Three limits of the extraction are known. Magic's rppd body capacitance is
 also in the kit's rppd model, so about 780 fF are counted twice on the bias

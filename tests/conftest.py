@@ -48,3 +48,34 @@ def swept_tables(tmp_path_factory):
 
     # the tables take about 140 MB, too much to leave in pytest's kept folders
     shutil.rmtree(folder, ignore_errors=True)
+
+
+# ---------------------------------------------------------------------------
+# xschem netlists
+# ---------------------------------------------------------------------------
+
+XSCHEM_TIMEOUT = 60           # s
+
+
+def xschem_netlist(folder, name, subcircuit):
+    """xschem's netlist of one schematic written into folder, as `make netlists`
+    makes it: a .subckt for a cell, a top-level deck for a testbench."""
+    xschem = shutil.which("xschem")
+    if xschem is None:
+        pytest.fail("xschem is not on PATH")
+    shutil.copy(REPOSITORY / "xschem" / "xschemrc", folder / "xschemrc")
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    setting = "set top_is_subckt 1; set undo_type memory" if subcircuit else "set undo_type memory"
+    command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", "xschemrc", "--tcl", setting,
+               "-o", ".", "-N", f"{name}.spice", f"{name}.sch"]
+    result = subprocess.run(command, cwd=folder, env=dict(os.environ, HOME=str(home),
+                                                          PDK="ihp-sg13g2"),
+                            capture_output=True, text=True, timeout=XSCHEM_TIMEOUT)
+    path = folder / f"{name}.spice"
+    if result.returncode != 0 or not path.is_file():
+        pytest.fail(f"xschem exited {result.returncode}\n{result.stderr[-1500:]}")
+    text = path.read_text()
+    if "IS MISSING" in text:
+        pytest.fail(f"{path}: a symbol is missing")
+    return text

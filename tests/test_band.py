@@ -19,6 +19,7 @@ from chainsizer.corners import corner_by_name, load_corners
 from chainsizer.measure import CELLS_FILE, measure_negr
 from chainsizer.predict import predict
 from chainsizer.vco import DesignError
+from conftest import xschem_netlist
 
 ROOT   = Path(__file__).resolve().parents[1]
 SIZES  = ROOT / "design" / "vco_sizes.json"
@@ -166,23 +167,9 @@ def test_window_holds_the_corner_predictions(case, request, swept_tables):
 
 def bench_netlist(folder, name):
     """xschem's top-level netlist of a written testbench, as `make netlists` makes it."""
-    xschem = shutil.which("xschem")
-    if xschem is None:
-        pytest.fail("xschem is not on PATH")
-    shutil.copy(ROOT / "xschem" / "xschemrc", folder / "xschemrc")
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", "xschemrc",
-               "--tcl", "set undo_type memory", "-o", ".", "-N", f"{name}.spice",
-               f"{name}.sch"]
-    result = subprocess.run(command, cwd=folder, env=dict(os.environ, HOME=str(home), PDK=KIT),
-                            capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    path = folder / f"{name}.spice"
-    if result.returncode != 0 or not path.is_file():
-        pytest.fail(f"xschem exited {result.returncode}\n{result.stderr[-1500:]}")
-    text = path.read_text()
-    if "IS MISSING" in text or not any(line.startswith("xdut ") for line in text.splitlines()):
-        pytest.fail(f"{path}: no core instance or a missing symbol")
+    text = xschem_netlist(folder, name, subcircuit=False)
+    if not any(line.startswith("xdut ") for line in text.splitlines()):
+        pytest.fail(f"{folder / name}.spice: no core instance")
     return text
 
 

@@ -19,6 +19,7 @@ from chainsizer import schematic
 from chainsizer.gmid import MimTable
 from chainsizer.sizing import rppd_length
 from chainsizer.vco import DesignError
+from conftest import xschem_netlist
 
 ROOT  = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "vco_sizes.json"
@@ -42,24 +43,7 @@ def sizes():
 
 def netlist(folder, cell):
     """xschem's SPICE netlist of one written cell, as `make netlists` makes it."""
-    xschem = shutil.which("xschem")
-    if xschem is None:
-        pytest.fail("xschem is not on PATH")
-    shutil.copy(ROOT / "xschem" / "xschemrc", folder / "xschemrc")
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, HOME=str(home), PDK=KIT)
-    command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", "xschemrc",
-               "--tcl", "set top_is_subckt 1; set undo_type memory",
-               "-o", ".", "-N", f"{cell}.spice", f"{cell}.sch"]
-    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=RUN_TIMEOUT)
-    path = folder / f"{cell}.spice"
-    if result.returncode != 0 or not path.is_file():
-        pytest.fail(f"xschem exited {result.returncode}\n{result.stderr[-1500:]}")
-    text = path.read_text()
-    assert "IS MISSING" not in text
-    return text
+    return xschem_netlist(folder, cell, subcircuit=True)
 
 
 @pytest.fixture(scope="module")

@@ -100,10 +100,10 @@ doc/vco_core.md is the core's datasheet.
 | Cell         | Ports                          | Devices                                                      |
 |--------------|--------------------------------|--------------------------------------------------------------|
 | vco_core     | VDD VSS OUTP OUTN VTUNE IBIAS  | the cells below, the inductor3 spiral, coupling and fixed cap_cmim, gate rppd |
-| vco_pair     | OUTP OUTN TAIL VSS             | two sg13_lv_nmos, w 30 um, l 0.13 um, ng 8, and two dummies   |
-| vco_tail     | TAIL IBIAS VSS                 | tail w 124 um, ng 40 and reference w 6.2 um, ng 2, l 1 um     |
-| vco_varactor | VG VTUNE VDD VSS               | one sg13_lv_pmos, w 14 um, l 0.3 um, ng 7                    |
-| vco_bias     | IBIAS VG1 VG2 VG3 VDD VSS      | NMOS copy, PMOS mirror, five rppd units and bypass cap_cmim  |
+| vco_pair     | OUTP OUTN TAIL VSS             | two sg13_lv_nmos, w 28.8 um, l 0.13 um, ng 8, and two dummies |
+| vco_tail     | TAIL IBIAS VSS                 | tail w 114 um, ng 40 and reference w 5.7 um, ng 2, l 1 um     |
+| vco_varactor | VG VTUNE VDD VSS               | one sg13_lv_pmos, w 17.55 um, l 0.3 um, ng 9                 |
+| vco_bias     | IBIAS VG1 VG2 VG3 VDD VSS      | NMOS copy, PMOS mirror, 19 rppd units and bypass cap_cmim    |
 
 Every cell and the core itself are laid out by scripts under layout/, which
 read their sizes from design/vco_sizes.json and draw from own primitives
@@ -115,7 +115,7 @@ fingers in the middle, with half the tail fingers and one dummy on each side.
 The varactor half is used in inversion mode: the gate VG is AC-coupled to
 the tank, source and drain are driven by VTUNE, and the n-well is held at VDD
 by its own tie ring inside an outer substrate ring. vco_bias draws each
-800 kohm string resistor as 15 straight rppd segments in series. vco_core
+320 kohm string unit as seven straight rppd segments in series. vco_core
 places the kit's inductor3 PCell and the tank strip along its feeds, the
 tail below the pair and the bias cell further out (doc/vco_core.md,
 section 14). `make extraction` writes the core's own extraction,

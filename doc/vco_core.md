@@ -297,7 +297,7 @@ The transient-noise cross-check is given in section 7.1.
 the operating point, and simulates the core for 1.06 us in 2 ps steps with
 those currents in place of the core's own noise. A current between OUTP and
 OUTN carries the tank's density S_i, a current across each rppd resistor of
-the bias network carries 4kT/R, and a current into the 0.5 V tap carries the
+the bias network carries 4kT/R, and a current into the top tap carries the
 mirror devices' noise at 1 MHz. The phase noise at 1 MHz is read from the
 excess phase of the rising zero crossings (chainsizer/phase.py), with a
 cubic trend removed because the taps are still settling, and the bins from

@@ -199,9 +199,9 @@ extracted core and trades 0.06 of alpha at ss_hot for 0.12 mW of power
 margin at ff_cold. The raised taps move the last section's step towards the
 top of VTUNE, which cuts the span at ss_hot (section 6).
 
-The figures of sections 7 to 10 and 13 were taken on the schematic at the
-sizes of commit 48d9970, before the layout, and were not rerun at the present
-sizes.
+The figures of sections 7 and 8 were taken on the schematic at the sizes of
+commit 48d9970, before the layout, and were not rerun at the present sizes.
+Section 13 names the commit of each of its figures.
 
 ## 6. Tuning
 
@@ -356,24 +356,26 @@ The rows alpha_mismatch and amplitude_mismatch run 20 samples with fixed
 seeds at tt in CI, on the negr bench and on the startup bench at tune 0.5
 without any shortening (a 30 ns transient in 2 ps steps). `make mc` runs 60
 samples of both benches at tt and 20 startup samples at ff_cold outside CI,
-and writes build/mc/report.md with a histogram of each row. The histograms of
-its run at the sizes of commit 48d9970 are doc/vco_mc_alpha.svg, doc/vco_mc_amplitude.svg
-and doc/vco_mc_power.svg, written by chainsizer/report.py. The figures of
-that run are listed in the following table, with the margin of the worst
-sample to the limit and the standard deviation over the samples.
+on the schematic, and writes build/mc/report.md with a histogram of each
+row. The histograms of its run on commit 3f5b7ce are doc/vco_mc_alpha.svg,
+doc/vco_mc_amplitude.svg and doc/vco_mc_power.svg, written by
+chainsizer/report.py. The figures of that run are listed in the following
+table, with the margin of the worst sample to the limit and the standard
+deviation over the samples.
 
 | Row | Corner | Samples | Worst sample | Margin | Mean | Sigma |
 |---|---|---|---|---|---|---|
-| alpha_mismatch (at least 2) | tt | 60 | 4.472 (sample 29) | 2.472 | 4.624 | 0.080 |
-| amplitude_mismatch (at least 0.4 V) | tt | 60 | 0.995 V (sample 58) | 0.595 V | 1.028 V | 0.017 V |
-| power_mismatch (at most 1.8 mW) | ff_cold | 20 | 1.847 mW (sample 4) | -0.047 mW | 1.754 mW | 0.036 mW |
+| alpha_mismatch (at least 2) | tt | 60 | 4.772 (sample 29) | 2.772 | 4.867 | 0.049 |
+| amplitude_mismatch (at least 0.4 V) | tt | 60 | 1.065 V (sample 37) | 0.665 V | 1.099 V | 0.016 V |
+| power_mismatch (at most 1.8 mW) | ff_cold | 20 | 1.635 mW (sample 4) | 0.165 mW | 1.588 mW | 0.019 mW |
 
-Power under mismatch at ff_cold misses the limit in one sample of twenty.
-Its mean lies 1.3 sigma under the limit, and the supply current at the
-operating point follows the miss (1.37 mA in sample 4 against 1.26 mA to
-1.33 mA in the rest at the sizes before the resize of section 7), which
-points at the tail mirror. The row stands in signoff/pending, and the margin
-is to be sized with the core's layout.
+Every sample holds its row. At the sizes of commit 48d9970, before the
+layout, power under mismatch at ff_cold had missed the limit in one sample
+of twenty (1.847 mW), and the design power was lowered since. The same
+samples at ff_cold gave a device stress of 1.413 V to 1.537 V on the
+schematic, which lacks the layout's capacitance on the varactor gates. On
+the extracted core the 20 sign-off samples at ff_cold reach 1.451 V
+(section 5).
 
 ![alpha under mismatch](vco_mc_alpha.svg)
 
@@ -383,24 +385,25 @@ is to be sized with the core's layout.
 
 ## 10. Corner crossings
 
-The startup bench at tune 0.5 and the negr bench were run once at the
-crossings that the specification's ranges allow, outside CI, by `make
-crossings` at the sizes of commit 48d9970 (signoff/crossings.toml, report in
+The startup bench at tune 0.5 and the negr bench were run once on the
+schematic at the crossings that the specification's ranges allow, outside
+CI, by `make crossings` on commit 3f5b7ce (signoff/crossings.toml, report in
 build/crossings/report.md). Each crossing is listed in the following table
 with its figures.
 
 | Crossing | Process | VDD (V) | Temp (C) | Passives | tm2_scale | Power (mW) | Amplitude (V) | alpha | v_stress_v (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss | 1.08 | -40 | wcs | 1.318 | 1.280 | 1.093 | 5.23 | 1.117 |
-| ff_hot_low | ff | 1.08 | 125 | bcs | 0.682 | 1.359 | 0.930 | 4.07 | 0.952 |
-| ss_bcs | ss | 1.08 | 125 | bcs | 0.682 | 1.300 | 0.994 | 4.12 | 1.020 |
-| ff_wcs | ff | 1.32 | -40 | wcs | 1.318 | 1.757 | 1.067 | 5.06 | 1.087 |
+| ss_cold | ss | 1.08 | -40 | wcs | 1.318 | 1.177 | 1.168 | 5.29 | 1.259 |
+| ff_hot_low | ff | 1.08 | 125 | bcs | 0.682 | 1.231 | 0.983 | 4.38 | 1.118 |
+| ss_bcs | ss | 1.08 | 125 | bcs | 0.682 | 1.189 | 1.067 | 4.27 | 1.219 |
+| ff_wcs | ff | 1.32 | -40 | wcs | 1.318 | 1.588 | 1.134 | 5.44 | 1.360 |
 
 Every binding row that these benches print (power at most 1.8 mW, amplitude
 at least 0.4 V, alpha at least 2) holds at every crossing. The tool's
-prediction covers only the specification's corners, so alpha_prediction is
-not measured at the crossings, and the report takes alpha from the negr
-bench's records with the measurement code of the sign-off's post script.
+prediction covers only the specification's corners, so the negr bench's post
+script stops with "no corner" at the crossings and alpha_prediction is not
+measured there. The report takes alpha from the negr bench's records with
+the measurement code of the sign-off's post script.
 
 ## 11. Testbenches
 

@@ -199,9 +199,10 @@ extracted core and trades 0.06 of alpha at ss_hot for 0.12 mW of power
 margin at ff_cold. The raised taps move the last section's step towards the
 top of VTUNE, which cuts the span at ss_hot (section 6).
 
-The figures of sections 7 and 8 were taken on the schematic at the sizes of
-commit 48d9970, before the layout, and were not rerun at the present sizes.
-Section 13 names the commit of each of its figures.
+The figures of sections 6 to 8 come from the same sign-off run, except the
+transient-noise cross-check of section 7.1, which was taken on the schematic
+at the sizes of commit 48d9970, before the layout, and was not rerun at the
+present sizes. Sections 9, 10 and 13 name the run of each of their figures.
 
 ## 6. Tuning
 
@@ -256,17 +257,24 @@ following table.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Leeson at tune 0.5 (dBc/Hz) | -105.60 | -103.00 | -108.33 |
-| Leeson at the steepest point (dBc/Hz) | -105.71 | -103.02 | -108.19 |
-| Bias FM at tune 0.5 (dBc/Hz) | -103.16 | -101.85 | -103.87 |
-| Bias FM at the steepest point (dBc/Hz) | -102.57 | -100.69 | -103.66 |
-| Sum of both, worse point (dBc/Hz) | -100.86 | -98.69 | -102.35 |
-| Steepest point (tune) | 0.5625 | 0.6875 | 0.5625 |
-| Noise factor, tune 0.5 | 7.07 | 5.56 | 8.18 |
-| Tank Q, tune 0.5 | 13.4 | 10.8 | 16.3 |
-| Tank capacitance, differential (fF) | 122.1 | 117.2 | 128.6 |
-| S_i at the carrier (A^2/Hz) | 7.22e-23 | 9.19e-23 | 5.47e-23 |
-| Gate gains at tune 0.5, sections 1 to 3 (GHz/V a gate) | 0.42, 0.36, 0.25 | 0.48, 0.37, 0.18 | 0.37, 0.34, 0.27 |
+| Leeson at tune 0.5 (dBc/Hz) | -107.05 | -104.76 | -108.86 |
+| Leeson at the steepest point (dBc/Hz) | -105.45 | -102.92 | -107.73 |
+| Bias FM at tune 0.5 (dBc/Hz) | -110.79 | -113.30 | -109.66 |
+| Bias FM at the steepest point (dBc/Hz) | -102.12 | -101.00 | -103.38 |
+| Sum of both, worse point (dBc/Hz) | -100.46 | -98.85 | -102.02 |
+| Steepest point (tune) | 0.8125 | 0.9375 | 0.6875 |
+| Noise factor, tune 0.5 | 4.74 | 3.72 | 5.77 |
+| Tank Q, tune 0.5 | 12.7 | 10.3 | 15.2 |
+| Tank capacitance, differential (fF) | 124.9 | 122.9 | 127.2 |
+| S_i at the carrier (A^2/Hz) | 5.18e-23 | 6.60e-23 | 4.11e-23 |
+| Gate gains at tune 0.5, sections 1 to 3 (GHz/V a gate) | 0.28, 0.10, 0.00 | 0.18, 0.01, -0.01 | 0.32, 0.22, 0.04 |
+| Gate gains at the steepest point, sections 1 to 3 (GHz/V a gate) | 0.44, 0.39, 0.29 | 0.40, 0.44, 0.32 | 0.40, 0.33, 0.25 |
+
+With the raised taps most of the sections sit below their step at tune 0.5,
+so the bias FM there is small, and the steepest point lies high in the
+range, where all three gates move the tank. At ss_hot the sum of both parts
+at that point is -98.85 dBc/Hz, which no row holds (the phase_noise row takes
+the Leeson part, the phase_noise_bias row the bias FM).
 
 The figures of merit of the core at tune 0.5 are given beside the X-band
 paper's own in the following table. FOM_T takes the tuning range of the noise
@@ -274,9 +282,9 @@ bench's grid over the oscillation frequency at tune 0.5, as the paper does.
 
 | Figure | X-band paper | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| FOM (dBc/Hz) | -188.95 | -184.21 | -182.51 | -186.00 |
-| FTR (%) | 12.0 | 18.2 | 17.2 | 19.1 |
-| FOM_T (dBc/Hz) | -190.5 | -189.41 | -187.22 | -191.61 |
+| FOM (dBc/Hz) | -188.95 | -186.14 | -184.62 | -187.13 |
+| FTR (%) | 12.0 | 13.4 | 10.8 | 15.3 |
+| FOM_T (dBc/Hz) | -190.5 | -188.68 | -185.24 | -190.84 |
 
 Before the gate-bias network was resized, the bias FM was -97.48 dBc/Hz at tt
 and -95.66 dBc/Hz at ss_hot at the steepest point, with 20 kohm gate
@@ -339,11 +347,11 @@ corner.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| VTUNE held at 0.6 V (MHz/V) | 345 | 487 | 280 |
-| VTUNE held at the steepest point (MHz/V) | 405 | 571 | 364 |
-| VTUNE following the supply (MHz/V) | 862 | 822 | 804 |
-| Steepest point, VTUNE (V) | 0.675 | 0.743 | 0.743 |
-| Tuning gain there (GHz/V) | 2.53 | 2.78 | 2.25 |
+| VTUNE held at 0.6 V (MHz/V) | 262 | 326 | 237 |
+| VTUNE held at the steepest point (MHz/V) | 721 | 899 | 549 |
+| VTUNE following the supply (MHz/V) | 240 | 27 | 408 |
+| Steepest point, VTUNE (V) | 0.975 | 1.013 | 0.908 |
+| Tuning gain there (GHz/V) | 2.59 | 2.75 | 2.28 |
 
 The n-wells of the varactors are tied to VDD, so a supply step changes their
 body bias and moves the capacitance at a fixed VTUNE. A well that follows

@@ -208,14 +208,13 @@ that made them.
 |---|---|---|---|
 | `make mc` | 5 min on two workers, commit 3f5b7ce | build/mc/report.md | 60 mismatch samples of startup and negr at tt, 20 startup samples at ff_cold (doc/vco_core.md, section 9) |
 | `make crossings` | 15 s on two workers, commit 3f5b7ce | build/crossings/report.md | startup and negr at the four corner crossings of signoff/crossings.toml (doc/vco_core.md, section 10) |
-| `make noise` | 18 min on three workers | build/noise/report.md | transient-noise cross-check of the noise bench at tt (doc/vco_core.md, section 7.1) |
+| `make noise` | 11 min on three workers, commit ab051ce | build/noise/report.md | transient-noise cross-check of the noise bench at tt (doc/vco_core.md, section 7.1) |
 | `make varactor-cv` | a few seconds | build/bench/varactor_cv.txt | one varactor half over VTUNE at tt (doc/design_review.rst, section 3) |
 
 `make mc` and `make crossings` exit non-zero when a binding row is missed,
 after writing their reports. The mismatch and crossing studies ran on the
-schematic of commit 3f5b7ce, and the noise cross-check on the schematic at
-the sizes of commit 48d9970, before the layout, and was not rerun at the
-present sizes. The varactor study sweeps one varactor half in the
+schematic of commit 3f5b7ce, and the noise cross-check on the schematic of
+commit ab051ce. The varactor study sweeps one varactor half in the
 cell's connection and in a direct tie, and measures the cell's value at both
 ends a second way, as the charge taken by a small gate step.
 tests/test_varactor_cv.py runs it with the unit tests.

@@ -200,9 +200,8 @@ margin at ff_cold. The raised taps move the last section's step towards the
 top of VTUNE, which cuts the span at ss_hot (section 6).
 
 The figures of sections 6 to 8 come from the same sign-off run, except the
-transient-noise cross-check of section 7.1, which was taken on the schematic
-at the sizes of commit 48d9970, before the layout, and was not rerun at the
-present sizes. Sections 9, 10 and 13 name the run of each of their figures.
+transient-noise cross-check of section 7.1, which runs on the schematic.
+Sections 7.1, 9, 10 and 13 name the run of each of their figures.
 
 ## 6. Tuning
 
@@ -310,27 +309,30 @@ mirror devices' noise at 1 MHz. The phase noise at 1 MHz is read from the
 excess phase of the rising zero crossings (chainsizer/phase.py), with a
 cubic trend removed because the taps are still settling, and the bins from
 about 3 MHz to 10 MHz are scaled to 1 MHz at -20 dB/decade. Four seeds are
-averaged. The figures of its run at the sizes of commit 48d9970 are listed in the
-following table (build/noise/report.md, 17.5 min on three workers).
+averaged. The figures of its run on the schematic of commit ab051ce are
+listed in the following table (build/noise/report.md, 11.0 min on three
+workers).
 
 | Figure | Value |
 |---|---|
-| Transient, mean of seeds 1 to 4 (dBc/Hz) | -99.67 |
-| Seeds 1 to 4 (dBc/Hz) | -98.35, -100.76, -98.41, -102.40 |
-| Leeson plus bias FM of the noise bench at tune 0.5 (dBc/Hz) | -101.20 |
-| Transient less the bench (dB) | +1.53 |
-| Simulator's own floor, every source at zero (dBc/Hz) | -140.1 |
-| Seed 1 at ten times the densities, less at one time (dB) | -0.44 |
-| Slope over the fitted bins (dB/decade) | -16.5 |
+| Transient, mean of seeds 1 to 4 (dBc/Hz) | -99.77 |
+| Seeds 1 to 4 (dBc/Hz) | -97.80, -101.62, -100.24, -100.33 |
+| Leeson plus bias FM of the noise bench at tune 0.5 (dBc/Hz) | -102.66 |
+| Transient less the bench (dB) | +2.90 |
+| Simulator's own floor, every source at zero (dBc/Hz) | -121.1 |
+| Seed 1 at ten times the densities, less at one time (dB) | +0.44 |
+| Slope over the fitted bins (dB/decade) | -27.4 |
 
-The transient agrees with the bench within 1.5 dB, about the spread of its
-four seeds. The sources are stationary and sized at the operating point, so
-the cross-check tests the Leeson arithmetic and the gate gains of the bias
-FM, not the noise factor of the oscillating pair. The sources are trrandom
-currents, not trnoise, because ngspice 45 seeds trnoise from its process
-and no seed option repeats it. The run uses reltol 1e-4, because at the
-default of 1e-3 the simulator's own phase wander reaches about -104 dBc/Hz
-at 1 MHz.
+The transient lies 2.9 dB above the bench, inside the 3.8 dB between its
+best and worst seed. At the sizes of commit 48d9970 the same run gave
++1.53 dB and a slope of -16.5 dB/decade. The slope now falls faster than the
+-20 dB/decade of white FM, and the cause was not studied. The sources are
+stationary and sized at the operating point, so the cross-check tests the
+Leeson arithmetic and the gate gains of the bias FM, not the noise factor of
+the oscillating pair. The sources are trrandom currents, not trnoise,
+because ngspice 45 seeds trnoise from its process and no seed option repeats
+it. The run uses reltol 1e-4, because at the default of 1e-3 the simulator's
+own phase wander reaches about -104 dBc/Hz at 1 MHz.
 
 ![Phase noise spectrum](vco_noise_spectrum.svg)
 

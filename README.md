@@ -161,40 +161,40 @@ All seven faults are caught in the same run and in the CI run of section 6.
 
 ## 6. Runs
 
-The .ci/run on a clean clone of commit a81f471, with an empty HOME on an
-8-core machine, passed in 767 s while a design study held four of the eight
-cores. Its stage times are listed in the following table. In the check
-stage 1187 unit tests passed with ten listed misses, `make rules` found no
-violation in the five cells, and `signoff run signoff/vco.toml` ended in
-SIGNOFF PASS: lock, rebuilt (18 views), drc, lvs and pex passed for the five
-cells, every row was met on the extracted core at its corners, and all seven
-faults were caught. `make schematic-table` then held every binding row on
-the schematic but the listed f_low. The figures of section 5 and of the
-datasheet come from `signoff run signoff/vco.toml` on commit 36af40e and
-`make schematic-table` on commit 15057e5, whose design is that of a81f471,
-and the CI run gave the same figures. The commits after a81f471 change only
-this README and the datasheet.
+The .ci/run on a clean clone of commit 535a838, with an empty HOME on an
+8-core machine, passed in 618 s. Its stage times are listed in the following
+table. In the check stage 1191 unit tests passed with seven listed misses,
+`make rules` found no violation in the five cells, and `signoff run
+signoff/vco.toml` ended in SIGNOFF PASS: lock, rebuilt (18 views), drc, lvs
+and pex passed for the five cells, every row was met on the extracted core at
+its corners, and all seven faults were caught. `make schematic-table` then
+held every binding row on the schematic but the listed f_low (10.258 GHz).
+The figures of section 5 and of the datasheet come from `signoff run
+signoff/vco.toml` on commit 5b4ed10 and `make schematic-table` on the same
+design, and the CI run gave the same rows in both tables. The commits after
+535a838 change only this README.
 
 | Stage | Time (s) | Share of the plan's 60 minutes |
 |---|---|---|
 | install | 5 | install and tables, 3 min |
 | tables | 17 | install and tables, 3 min |
-| build (sizes, spiral model, schematics, netlists, layouts, extraction) | 21 | 4 min |
-| check: unit tests | 154 | 2 min |
+| build (sizes, spiral model, schematics, netlists, layouts, extraction) | 19 | 4 min |
+| check: unit tests | 145 | 2 min |
 | check: own layout rules | about 1, timed alone | none planned |
-| check: sign-off DRC, LVS, extraction and rebuilt views | 26 | 10 min |
-| check: benches at three corners on the extracted core, with 20 mismatch samples at tt and 20 at ff_cold | 189 | 20 min |
-| check: faults | 194 | 15 min |
-| check: schematic table, every bench at three corners on the schematic with the mismatch samples | 186 | none planned |
+| check: sign-off DRC, LVS, extraction and rebuilt views | 17 | 10 min |
+| check: benches at three corners on the extracted core, with 20 mismatch samples at tt and 20 at ff_cold | 157 | 20 min |
+| check: faults | 158 | 15 min |
+| check: schematic table, every bench at three corners on the schematic with the mismatch samples | 114 | none planned |
 
-The check stage took 724 s in all, so the schematic table is a quarter of it
+The check stage took 577 s in all, so the schematic table is a fifth of it
 and of the whole run. Run alone with four workers (`make schematic-table
-JOBS=4` on commit 15057e5), the schematic table took 188 s of wall time and
-11.8 min of user CPU time. A separate `signoff run signoff/vco.toml` of
-commit 57b4e67 took 60.0 min of user CPU time and the unit tests 5.2 min.
-The table sweep and the build took 31 s and 42 s of wall time on eight cores
-in an earlier run, so at most 5 min of CPU, and CI needs about 41 min on the
-two-core machine of the plan if both cores are kept busy. The unit tests now exceed their
+JOBS=4` on commit 15057e5, the earlier taps), the schematic table took 188 s
+of wall time and 11.8 min of user CPU time. A separate `signoff run
+signoff/vco.toml` of commit 57b4e67 took 60.0 min of user CPU time and the
+unit tests 5.2 min. The table sweep and the build took 31 s and 42 s of wall
+time on eight cores in an earlier run, so at most 5 min of CPU, and CI needs
+about 41 min on the two-core machine of the plan if both cores are kept
+busy. The unit tests now exceed their
 planned share, because the extraction tests build and extract the core. On
 the extracted netlist a transient runs about four times slower than on the
 schematic (doc/vco_core.md, section 11), and the pushing and noise benches

@@ -79,3 +79,37 @@ def xschem_netlist(folder, name, subcircuit):
     if "IS MISSING" in text:
         pytest.fail(f"{path}: a symbol is missing")
     return text
+
+
+# ---------------------------------------------------------------------------
+# ngspice with the kit's settings
+# ---------------------------------------------------------------------------
+
+NGSPICE_TIMEOUT = 60          # s
+
+
+def ngspice_batch(folder, deck):
+    """Run deck in batch mode in folder with the kit's .spiceinit on one
+    thread, and return what ngspice printed. A missing tool, an error line, a
+    non-zero exit or a time-out fails the test."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    spiceinit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        pytest.fail(f"no kit .spiceinit at {spiceinit}")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "deck.spice").write_text(deck)
+    try:
+        result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, capture_output=True,
+                                text=True, timeout=NGSPICE_TIMEOUT,
+                                env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{folder}: ngspice ran past {NGSPICE_TIMEOUT} s")
+    faults = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or faults:
+        pytest.fail(f"{folder}: ngspice exited {result.returncode}\n" + "\n".join(faults[:5])
+                    + result.stdout[-1500:])
+    return result.stdout

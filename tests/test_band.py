@@ -5,8 +5,6 @@
 import copy
 import json
 import math
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -19,19 +17,17 @@ from chainsizer.corners import corner_by_name, load_corners
 from chainsizer.measure import CELLS_FILE, measure_negr
 from chainsizer.predict import predict
 from chainsizer.vco import DesignError
-from conftest import xschem_netlist
+from conftest import ngspice_batch, xschem_netlist
 
 ROOT   = Path(__file__).resolve().parents[1]
 SIZES  = ROOT / "design" / "vco_sizes.json"
 CASE   = ROOT / "tests" / "cases" / "band_5ghz.yaml"
 MODEL  = ROOT / "models" / "inductor3.spice"
 LIMITS = "signoff/vco.limits.toml"
-KIT    = "ihp-sg13g2"
 
 CORNERS      = ("tt", "ss_hot", "ff_cold")
 CORNER       = "tt"
 SIZE_TIMEOUT = 120          # s, sizing of the case
-RUN_TIMEOUT  = 60           # s per xschem or ngspice run
 
 # Room left between each predicted resonance and the window's edges, as a
 # share of the design frequency. Mismatch moves the resonance by well under
@@ -183,25 +179,7 @@ def corner_deck(netlist, corner):
 
 
 def run_ngspice(folder, deck):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    spiceinit = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        pytest.fail(f"no kit .spiceinit at {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "deck.spice").write_text(deck)
-    try:
-        result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, capture_output=True,
-                                text=True, timeout=RUN_TIMEOUT,
-                                env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{folder}: ngspice ran past {RUN_TIMEOUT} s")
-    faults = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or faults:
-        pytest.fail(f"{folder}: ngspice exited {result.returncode}\n" + "\n".join(faults[:5])
-                    + result.stdout[-1500:])
+    ngspice_batch(folder, deck)
 
 
 @pytest.fixture(scope="module")

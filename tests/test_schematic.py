@@ -5,9 +5,7 @@
 import copy
 import json
 import math
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -19,14 +17,13 @@ from chainsizer import schematic
 from chainsizer.gmid import MimTable
 from chainsizer.sizing import rppd_length
 from chainsizer.vco import DesignError
-from conftest import xschem_netlist
+from conftest import ngspice_batch, xschem_netlist
 
 ROOT  = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "vco_sizes.json"
-KIT   = "ihp-sg13g2"
 OWN   = {"vco_pair", "vco_tail", "vco_varactor", "vco_bias", "vco_core", "inductor3"}
 
-RUN_TIMEOUT = 60            # s per xschem or ngspice run
+RUN_TIMEOUT = 60            # s per chainsizer command
 TAP_TOLERANCE  = 0.03       # tap voltage against the tool's target, tt
 POLE_TOLERANCE = 0.05       # bypass pole against the ladder by hand
 POLE_LIMIT_HZ  = 100e3      # ten times below 1 MHz
@@ -252,25 +249,10 @@ def bias_deck(core_folder, corner, tap=None, reference_ua=None):
 
 
 def run_ngspice(folder, deck):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    spiceinit = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        pytest.fail(f"no kit .spiceinit at {spiceinit}")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "deck.spice").write_text(deck)
-    result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, capture_output=True,
-                            text=True, timeout=RUN_TIMEOUT,
-                            env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"))
-    faults = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or faults:
-        pytest.fail(f"ngspice exited {result.returncode}\n" + "\n".join(faults[:5])
-                    + result.stdout[-1500:])
+    """Figures that the deck echoes as NAME = VALUE lines."""
+    printed = ngspice_batch(folder, deck)
     return dict((name, float(value)) for name, value in
-                re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+                re.findall(r"^(\w+) = (\S+)$", printed, re.MULTILINE))
 
 
 @pytest.fixture(scope="module")

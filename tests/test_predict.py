@@ -155,8 +155,8 @@ def test_routing_loss_by_hand(swept_tables):
 # The plan's quarter counts the spiral's loss alone. At mid tuning the
 # varactor's channel adds 0.35 mS at ff_cold, so the same 0.6 ohm costs less.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="0.6 ohm a node lowers alpha at ff_cold, tune 0.5, from 5.66 to "
-                          "4.85 (0.858 of it), not by a quarter")
+                   reason="0.6 ohm a node lowers alpha at ff_cold, tune 0.5, from 5.51 to "
+                          "4.76 (0.864 of it), not by a quarter")
 def test_routing_costs_a_quarter_of_alpha_at_ff_cold(swept_tables):
     sizes = committed_sizes()
     model = corner_model(swept_tables, "ff_cold", sizes)

@@ -627,11 +627,11 @@ def tt_model(swept_tables, sizes):
 @pytest.mark.parametrize("amplitude", [
     pytest.param(0.6, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="driven pair 73.2 fF against 82.1 fF from the tables (-11 %)")),
+        reason="driven pair 70.2 fF against 78.7 fF from the tables (-11 %)")),
     1.1,
     pytest.param(1.4, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="driven pair 92.7 fF against 86.4 fF from the tables (+7 %)")),
+        reason="driven pair 89.1 fF against 82.9 fF from the tables (+7 %)")),
 ])
 def test_pair_capacitance_in_oscillation(sizes, prediction, tt_model, amplitude,
                                          tmp_path_factory):

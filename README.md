@@ -161,8 +161,8 @@ All seven faults are caught in the same run and in the CI run of section 6.
 
 ## 6. Runs
 
-The .ci/run on a clean clone of commit 535a838, with an empty HOME on an
-8-core machine, passed in 618 s. Its stage times are listed in the following
+The .ci/run on a clean clone of commit 96efa2a, with an empty HOME on an
+8-core machine, passed in 641 s. Its stage times are listed in the following
 table. In the check stage 1191 unit tests passed with seven listed misses,
 `make rules` found no violation in the five cells, and `signoff run
 signoff/vco.toml` ended in SIGNOFF PASS: lock, rebuilt (18 views), drc, lvs
@@ -172,21 +172,21 @@ held every binding row on the schematic but the listed f_low (10.258 GHz).
 The figures of section 5 and of the datasheet come from `signoff run
 signoff/vco.toml` on commit 5b4ed10 and `make schematic-table` on the same
 design, and the CI run gave the same rows in both tables. The commits after
-535a838 change only this README.
+96efa2a change only this README.
 
 | Stage | Time (s) | Share of the plan's 60 minutes |
 |---|---|---|
 | install | 5 | install and tables, 3 min |
-| tables | 17 | install and tables, 3 min |
-| build (sizes, spiral model, schematics, netlists, layouts, extraction) | 19 | 4 min |
-| check: unit tests | 145 | 2 min |
+| tables | 18 | install and tables, 3 min |
+| build (sizes, spiral model, schematics, netlists, layouts, extraction) | 22 | 4 min |
+| check: unit tests | 149 | 2 min |
 | check: own layout rules | about 1, timed alone | none planned |
 | check: sign-off DRC, LVS, extraction and rebuilt views | 17 | 10 min |
-| check: benches at three corners on the extracted core, with 20 mismatch samples at tt and 20 at ff_cold | 157 | 20 min |
-| check: faults | 158 | 15 min |
-| check: schematic table, every bench at three corners on the schematic with the mismatch samples | 114 | none planned |
+| check: benches at three corners on the extracted core, with 20 mismatch samples at tt and 20 at ff_cold | 162 | 20 min |
+| check: faults | 165 | 15 min |
+| check: schematic table, every bench at three corners on the schematic with the mismatch samples | 117 | none planned |
 
-The check stage took 577 s in all, so the schematic table is a fifth of it
+The check stage took 596 s in all, so the schematic table is a fifth of it
 and of the whole run. Run alone with four workers (`make schematic-table
 JOBS=4` on commit 15057e5, the earlier taps), the schematic table took 188 s
 of wall time and 11.8 min of user CPU time. A separate `signoff run

@@ -181,7 +181,7 @@ design, and the CI run gave the same rows in both tables. The commits after
 | build (sizes, spiral model, schematics, netlists, layouts, extraction) | 22 | 4 min |
 | check: unit tests | 149 | 2 min |
 | check: own layout rules | about 1, timed alone | none planned |
-| check: sign-off DRC, LVS, extraction and rebuilt views | 17 | 10 min |
+| check: sign-off DRC, LVS, extraction and rebuilt views | 18 | 10 min |
 | check: benches at three corners on the extracted core, with 20 mismatch samples at tt and 20 at ff_cold | 162 | 20 min |
 | check: faults | 165 | 15 min |
 | check: schematic table, every bench at three corners on the schematic with the mismatch samples | 117 | none planned |

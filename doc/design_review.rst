@@ -821,3 +821,9 @@ window it found none (the ff_cold tune 0 schematic sits at about 1.28 to
        passing 1.5 V at ff_cold.
      - sign-off run of commit 5b4ed10, tuning bench at ss_hot (datasheet,
        section 6).
+   * - 6
+     - Found after the review. Taps rising from 0 V after power-up, with the
+       core at full swing, fail device_voltage at ff_cold and tt.
+     - medium
+     - None. The datasheet states the condition (section 5).
+     - None, every bench starts settled.

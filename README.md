@@ -17,8 +17,9 @@ the tank's parasitics read from the extraction of the drawn core, the
 spiral's ngspice subcircuit models/inductor3.spice, and the schematics of the
 core, its cells and its testbenches under xschem/. On the extracted core the
 sign-off holds every binding row at tt, ss_hot and ff_cold, with the mismatch
-rows (doc/vco_core.md, section 5), and the stretch row device_voltage is met
-as well since the varactor taps were raised (section 5.1 of the datasheet).
+rows (doc/vco_core.md, section 5). The stretch row device_voltage is met
+once the gate-bias taps have settled, and fails while they settle after
+power-up (section 5 of the datasheet).
 On the schematic, which carries none of the layout's capacitance, every
 binding row but f_low is met at the same corners.
 

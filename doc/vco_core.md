@@ -146,7 +146,7 @@ the extracted run.
 | phase_noise, Leeson at tune 0.5 (dBc/Hz) | at most -100 | -107.05 | -104.76 | -108.86 |
 | fom, tune 0.5 (dBc/Hz) | at most -188.95 | -186.14 | -184.62 | -187.13 |
 | pushing, VTUNE held at 0.6 V (MHz/V) | at most 150 | 262 | 326 | 237 |
-| device_voltage, greatest (V) | at most 1.5 | 1.267 | 1.249 | 1.430 |
+| device_voltage, greatest with the taps settled (V) | at most 1.5 | 1.267 | 1.249 | 1.430 |
 | phase_noise_bias, worse of two points (dBc/Hz) | at most -100 | -102.12 | -101.00 | -103.38 |
 
 The FOM row is missed at every corner, because the noise factor of the tank
@@ -169,6 +169,12 @@ drain-source and gate-drain voltages stay below 1.18 V at every corner. The
 tank node itself peaks at 1.90 V against VSS at ff_cold, tune 0 (1.74 V at tt
 and 1.55 V at ss_hot), which falls on the pair's drain junction and not on
 an oxide, so it is outside the row.
+
+The startup bench starts from the settled operating point. After power-up,
+or when IBIAS is applied with VDD up, the core reaches full swing while the
+gate-bias taps are still rising from 0 V, and device_voltage fails at
+ff_cold and tt until the taps have settled. Until then the frequency also
+lies below the tuning table of section 6.
 
 ### 5.1 Device stress
 
@@ -195,9 +201,10 @@ are listed in the following table, from the vco_core device-stress study
 | taps 0.44 V, 0.6 V, 0.76 V, 1.45 mW | 49918d5 | 1.430 | 2.33 | 1.592 | 1.156 |
 
 The last design is the one signed off. It keeps 70 mV below the row on the
-extracted core and trades 0.06 of alpha at ss_hot for 0.12 mW of power
-margin at ff_cold. The raised taps move the last section's step towards the
-top of VTUNE, which cuts the span at ss_hot (section 6).
+extracted core once the taps have settled and trades 0.06 of alpha at
+ss_hot for 0.12 mW of power margin at ff_cold. The raised taps move the last
+section's step towards the top of VTUNE, which cuts the span at ss_hot
+(section 6).
 
 The figures of sections 6 to 8 come from the same sign-off run, except the
 transient-noise cross-check of section 7.1, which runs on the schematic.

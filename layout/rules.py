@@ -260,14 +260,22 @@ def check_wide(layout, top, rule, where=""):
     if wide.is_empty():
         return []
 
-    # Like the kit's deck, this measures between separate shapes, so a notch
-    # inside one merged shape is left to the plain space rule.
+    # The check runs on the metal's outline rather than on polygons, so a
+    # notch inside one merged shape counts as a space, which the kit's deck
+    # leaves out. Wide outline is checked against itself and against the
+    # rest, so that every space is found once.
+    outline = metal.edges()
+    wide_edges = outline & wide.edges()
+    narrow_edges = outline - wide_edges
     space = to_dbu(layout, rule.space_um)
     run = to_dbu(layout, rule.run_um) + 1
-    pairs = metal.separation_check(wide, space, False, db.Region.Projection, None, run, None)
+    pairs = list(wide_edges.space_check(space, False, db.Edges.Projection, None, run,
+                                        None).each())
+    pairs += list(wide_edges.separation_check(narrow_edges, space, False, db.Edges.Projection,
+                                              None, run, None).each())
     dbu = layout.dbu
     violations = []
-    for pair in pairs.each():
+    for pair in pairs:
         centre = pair.bbox().center()
         x, y = centre.x * dbu, centre.y * dbu
         length = min(pair.first.length(), pair.second.length())

@@ -16,6 +16,9 @@ from primitives import (BAR_HEIGHT, GRID, RULE, VIA_SPACE, Canvas, LayoutError,
 # inside the outer rails. A rail is never drawn wider than RAIL_WIDEST (two
 # Via1 rows on each stripe), and the finger width left over goes into the
 # gaps, because the rails' sidewall coupling to TAIL loads the tank nodes.
+# Neighbouring units of one device (the BB and AA of the order) put their
+# gate stubs on drains two regions apart, so a stub is drawn narrower than
+# twice STUB_HALF where the two would otherwise come closer than Mn.e.
 
 RAIL_MARGIN  = 300
 RAIL_GAP     = 400
@@ -57,6 +60,12 @@ def rails(finger_width):
     return spans
 
 
+def stub_width(row):
+    """Width of a gate stub, Mn.e clear of the next unit's stub of the same device."""
+    pitch = row.stripe_centre(4) - row.stripe_centre(2)
+    return min(2 * STUB_HALF, (pitch - RULE["Mn.e"]) // (2 * GRID) * 2 * GRID)
+
+
 def deep_strap(canvas, row, first, last, side, rows=None):
     """Gate strap with several contact rows; returns the whole Metal1 bar."""
     rows = STRAP_ROWS if rows is None else rows
@@ -95,6 +104,7 @@ def build(sizes):
     fingers = 2 * len(order) + 2
     row = mos_row(canvas, "nmos", 0, 0, finger_width, length, fingers)
     last = fingers - 1
+    stub_half = stub_width(row) // 2
 
     # rails
     rail_boxes = {name: canvas.box("metal2", row.left, low, row.right, high)
@@ -126,9 +136,9 @@ def build(sizes):
             stripe_via(canvas, row, drain, *rail_span["OUTN"])
             bar = deep_strap(canvas, row, first, first + 1, "bottom")
             stub = (bar.bottom, rail_span["OUTP"][0] + STUB_OVERLAP)
-        via_stack(canvas, db.Box(centre - STUB_HALF, bar.bottom, centre + STUB_HALF, bar.top),
+        via_stack(canvas, db.Box(centre - stub_half, bar.bottom, centre + stub_half, bar.top),
                   "metal1", "metal2")
-        canvas.box("metal2", centre - STUB_HALF, stub[0], centre + STUB_HALF, stub[1])
+        canvas.box("metal2", centre - stub_half, stub[0], centre + stub_half, stub[1])
 
     # guard ring and ports
     inner = db.Box(row.left, -550 - STRAP_DEPTH, row.right,

@@ -162,10 +162,47 @@ def test_topmetal2_wide_rule_stops_at_the_inductor_marker(tmp_path, ind, passes)
     assert (violations == []) == passes, violations
 
 
-def test_notch_inside_one_shape_is_left_to_the_plain_space_rule(tmp_path):
-    # as in the kit's deck: the two 0.8 um prongs of one shape, 0.22 um apart
+# A notch inside one shape is a space beside the wide prongs. The prongs
+# run up from y = 0, the notch between them is as deep as the run.
+
+@pytest.mark.parametrize("rule, layer, width, run, space, other", LEVELS, ids=NAMES)
+def test_notch_space_limit(tmp_path, rule, layer, width, run, space, other):
+    inside = cases.notch(tmp_path / "inside.gds", layer, width + STEP, space, run + STEP)
+    assert found(inside, rule) == []
+    past = cases.notch(tmp_path / "past.gds", layer, width + STEP, space - STEP, run + STEP)
+    violations = found(past, rule)
+    assert len(violations) == 1
+    assert f"space {space - STEP:.3f} um" in violations[0].text
+
+
+@pytest.mark.parametrize("rule, layer, width, run, space, other", LEVELS, ids=NAMES)
+def test_notch_width_and_depth_limits(tmp_path, rule, layer, width, run, space, other):
+    exact = cases.notch(tmp_path / "exact.gds", layer, width, space - STEP, run + STEP)
+    assert found(exact, rule) == []
+    shallow = cases.notch(tmp_path / "shallow.gds", layer, width + STEP, space - STEP, run)
+    assert found(shallow, rule) == []
+    deeper = cases.notch(tmp_path / "deeper.gds", layer, width + STEP, space - STEP,
+                         run + STEP)
+    assert len(found(deeper, rule)) == 1
+
+
+@pytest.mark.parametrize("wide_right", [False, True])
+def test_notch_beside_one_wide_prong_fails_once(tmp_path, wide_right):
+    path = cases.notch(tmp_path / "notch.gds", "Metal2", 0.4, 0.23, 1.01, other_um=0.2,
+                       wide_right=wide_right)
+    violations = found(path, "M2.e")
+    assert len(violations) == 1
+    assert "space 0.230 um over a 1.010 um run" in violations[0].text
+
+
+def test_notch_by_hand(tmp_path):
+    # the two 0.8 um prongs of one Metal2 shape, 0.22 um apart over 1.27 um,
+    # so the notch is centred at (0.91, 0.635) um
     path = cases.notch(tmp_path / "notch.gds", "Metal2", 0.8, 0.22, 1.27)
-    assert found(path) == []
+    violations = found(path)
+    assert [violation.rule for violation in violations] == ["M2.e"]
+    assert "space 0.220 um over a 1.270 um run" in violations[0].text
+    assert (violations[0].x_um, violations[0].y_um) == pytest.approx((0.91, 0.635), abs=0.0005)
 
 
 # ---------------------------------------------------------------------------

@@ -171,14 +171,21 @@ def wide_line(path, layer, wide_um, space_um, run_um, other_um=0.2, wide_right=F
     return drawing.write(path)
 
 
-def notch(path, layer, prong_um, notch_um, depth_um):
-    """One shape: a bar with two wide prongs a notch apart."""
+def notch(path, layer, prong_um, notch_um, depth_um, other_um=None, wide_right=False):
+    """One shape: a bar with two prongs a notch apart, the first prong_um wide.
+
+    The second prong is other_um wide, or as wide as the first, and
+    wide_right swaps the two.
+    """
     drawing = Drawing()
     spec = METAL[layer]
+    left, right = prong_um, prong_um if other_um is None else other_um
+    if wide_right:
+        left, right = right, left
     lone_tie(drawing)
-    drawing.box(spec, 0.0, depth_um, 2 * prong_um + notch_um, depth_um + 1.0)
-    drawing.box(spec, 0.0, 0.0, prong_um, depth_um)
-    drawing.box(spec, prong_um + notch_um, 0.0, 2 * prong_um + notch_um, depth_um)
+    drawing.box(spec, 0.0, depth_um, left + notch_um + right, depth_um + 1.0)
+    drawing.box(spec, 0.0, 0.0, left, depth_um)
+    drawing.box(spec, left + notch_um, 0.0, left + notch_um + right, depth_um)
     return drawing.write(path)
 
 

@@ -141,14 +141,14 @@ the row as chainsizer:schematic_table:ROW with its best figure.
 ## 5. Sign-off figures
 
 The following figures were reported by `signoff run signoff/vco.toml`
-(signoff 1.6c) on commit 5b4ed10. Area is the layout's, matched devices are
+(signoff 1.6c) on commit 9b4b75a. Area is the layout's, matched devices are
 counted by LVS after parallel fingers are merged, and wiring capacitance is
 the total of the netlist that the rows simulate (for vco_core the project's
 own extraction, 646 resistors with it).
 
 | Cell         | Area (um2) | Matched devices | Drawn fingers | Wiring (fF) |
 |--------------|------------|-----------------|---------------|-------------|
-| vco_pair     | 91.48      | 4               | 18            | 17.57       |
+| vco_pair     | 91.48      | 4               | 18            | 17.54       |
 | vco_tail     | 397.64     | 4               | 44            | 51.43       |
 | vco_varactor | 109.63     | 1               | 9             | 5.08        |
 | vco_bias     | 34,289     | 25              | 50            | 1,491       |
@@ -162,40 +162,36 @@ All seven faults are caught in the same run and in the CI run of section 6.
 
 ## 6. Runs
 
-The .ci/run on a clean clone of commit 96efa2a, with an empty HOME on an
-8-core machine, passed in 641 s. Its stage times are listed in the following
-table. In the check stage 1191 unit tests passed with seven listed misses,
+The .ci/run on a clean clone of commit 9b4b75a, with an empty HOME on an
+8-core machine, passed in 978 s. Its stage times are listed in the following
+table. In the check stage 1215 unit tests passed with seven listed misses,
 `make rules` found no violation in the five cells, and `signoff run
-signoff/vco.toml` ended in SIGNOFF PASS: lock, rebuilt (18 views), drc, lvs
-and pex passed for the five cells, every row was met on the extracted core at
-its corners, and all seven faults were caught. `make schematic-table` then
-held every binding row on the schematic but the listed f_low (10.258 GHz).
-The figures of section 5 and of the datasheet come from `signoff run
-signoff/vco.toml` on commit 5b4ed10 and `make schematic-table` on the same
-design, and the CI run gave the same rows in both tables. The commits after
-96efa2a change only this README.
+signoff/vco.toml` ended in SIGNOFF PASS: rebuilt (18 views), drc, lvs and
+pex passed for the five cells, every row was met on the extracted core at its
+corners, and all seven faults were caught. The lock check was not
+applicable, because the clone has no lock folder beside it. `make
+schematic-table` then held every binding row on the schematic but the listed
+f_low (10.258 GHz). The figures of section 5 and of the datasheet come from
+`signoff run signoff/vco.toml` on commit 9b4b75a and `make schematic-table`
+on the same design, and the CI run gave the same rows in both tables. The
+commits after 9b4b75a change only documents.
 
 | Stage | Time (s) | Share of the plan's 60 minutes |
 |---|---|---|
-| install | 5 | install and tables, 3 min |
-| tables | 18 | install and tables, 3 min |
-| build (sizes, spiral model, schematics, netlists, layouts, extraction) | 22 | 4 min |
-| check: unit tests | 149 | 2 min |
+| install | 6 | install and tables, 3 min |
+| tables | 27 | install and tables, 3 min |
+| build (sizes, spiral model, schematics, netlists, layouts, extraction) | 30 | 4 min |
+| check: unit tests | 233 | 2 min |
 | check: own layout rules | about 1, timed alone | none planned |
-| check: sign-off DRC, LVS, extraction and rebuilt views | 18 | 10 min |
-| check: benches at three corners on the extracted core, with 20 mismatch samples at tt and 20 at ff_cold | 162 | 20 min |
-| check: faults | 165 | 15 min |
-| check: schematic table, every bench at three corners on the schematic with the mismatch samples | 117 | none planned |
+| check: sign-off DRC, LVS, extraction and rebuilt views | 26 | 10 min |
+| check: benches at three corners on the extracted core, with 20 mismatch samples at tt and 20 at ff_cold | 256 | 20 min |
+| check: faults | 233 | 15 min |
+| check: schematic table, every bench at three corners on the schematic with the mismatch samples | 188 | none planned |
 
-The check stage took 596 s in all, so the schematic table is a fifth of it
-and of the whole run. Run alone with four workers (`make schematic-table
-JOBS=4` on commit 15057e5, the earlier taps), the schematic table took 188 s
-of wall time and 11.8 min of user CPU time. A separate `signoff run
-signoff/vco.toml` of commit 57b4e67 took 60.0 min of user CPU time and the
-unit tests 5.2 min. The table sweep and the build took 31 s and 42 s of wall
-time on eight cores in an earlier run, so at most 5 min of CPU, and CI needs
-about 41 min on the two-core machine of the plan if both cores are kept
-busy. The unit tests now exceed their
+The check stage took 915 s in all, so the schematic table is a fifth of it
+and of the whole run. The whole run took 68.3 min of user CPU time, so CI
+needs about 35 min on the two-core machine of the plan if both cores are
+kept busy. The unit tests now exceed their
 planned share, because the extraction tests build and extract the core. On
 the extracted netlist a transient runs about four times slower than on the
 schematic (doc/vco_core.md, section 11), and the pushing and noise benches
@@ -219,3 +215,13 @@ commit ab051ce. The varactor study sweeps one varactor half in the
 cell's connection and in a direct tie, and measures the cell's value at both
 ends a second way, as the charge taken by a small gate step.
 tests/test_varactor_cv.py runs it with the unit tests.
+
+## 7. Known issues
+
+The miss below is not reported by `signoff run signoff/vco.toml`. It stands
+under the name that the flow which reported it gives it, and it is not in
+signoff/pending.
+
+| Name | Case | Figure |
+|---|---|---|
+| vco:lvs:vco_core | The spiral's metal runs from LA through LC to LB, so an extraction that reads the inductor3 PCell as wiring puts OUTP, OUTN and VDD on one net. That net ties every n-well of the core, and LVS on such an extraction reports the three ports shorted through each well. The kit's Magic technology lists no inductor device and keeps the IND marker as a comment layer, so Magic reads the spiral this way (datasheet, section 15), and no layout of a centre-tapped spiral passes there. The wells were counted and placed in build/gds/vco_core.gds of commit 9b4b75a by a KLayout connectivity run outside the project. | Three ports on one net at 7 n-wells, the PMOS mirror well of vco_bias at (-17.28, -202.63) um and the six varactor section wells at y = -37.94 um. The sign-off's LVS of vco_core, in which the kit's KLayout deck extracts the spiral as an inductor3 device, matches 53 devices and 6 ports. |

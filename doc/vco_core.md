@@ -99,7 +99,7 @@ poles within 5 % of a nodal calculation of the string.
 
 Every row of the specification is held by `signoff run signoff/vco.toml` on
 the project's extraction of the laid-out core (section 15) at each corner.
-The extracted figures below come from that run on commit 5b4ed10
+The extracted figures below come from that run on commit 9b4b75a
 (build/signoff/vco/spec/values.csv). The schematic figures come from `make
 schematic-table` on the same design, which runs `signoff sim
 signoff/vco.toml startup tuning negr pushing noise --schematic` on the
@@ -111,12 +111,12 @@ build/schematic_table/table.md. The least or greatest value over tune 0,
 |---|---|---|---|---|---|---|---|
 | alpha, least | at least 2 | 3.22 | 3.82 | 2.33 | 2.84 | 4.35 | 5.10 |
 | power, greatest (mW) | at most 1.8 | 1.383 | 1.383 | 1.195 | 1.195 | 1.592 | 1.588 |
-| f_low (GHz) | at most 9.5 | 9.349 | 10.258 (missed) | | | | |
+| f_low (GHz) | at most 9.5 | 9.350 | 10.258 (missed) | | | | |
 | f_high (GHz) | at least 10.5 | 10.767 | 12.33 | | | | |
 | span (GHz) | at least 0.8 | 1.417 | 2.071 | 1.156 | 1.728 | 1.583 | 2.264 |
 | amplitude, least (V) | at least 0.4 | 0.902 | 0.960 | 0.757 | 0.824 | 1.044 | 1.124 |
-| prediction (%) | at most 8 | 0.05 | 1.40 | 0.74 | 0.32 | 0.68 | 2.42 |
-| alpha_prediction (%) | at most 25 | 1.51 | 0.92 | 1.48 | 1.23 | 1.58 | 0.49 |
+| prediction (%) | at most 8 | 0.06 | 1.40 | 0.74 | 0.32 | 0.68 | 2.42 |
+| alpha_prediction (%) | at most 25 | 1.50 | 0.92 | 1.48 | 1.23 | 1.58 | 0.49 |
 | tuning_monotonic | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Under mismatch, 20 samples with fixed seeds gave on the extracted core alpha
@@ -144,10 +144,10 @@ the extracted run.
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | phase_noise, Leeson at tune 0.5 (dBc/Hz) | at most -100 | -107.05 | -104.76 | -108.86 |
-| fom, tune 0.5 (dBc/Hz) | at most -188.95 | -186.14 | -184.62 | -187.13 |
+| fom, tune 0.5 (dBc/Hz) | at most -188.95 | -186.14 | -184.62 | -187.12 |
 | pushing, VTUNE held at 0.6 V (MHz/V) | at most 150 | 262 | 326 | 237 |
 | device_voltage, greatest with the taps settled (V) | at most 1.5 | 1.267 | 1.249 | 1.430 |
-| phase_noise_bias, worse of two points (dBc/Hz) | at most -100 | -102.12 | -101.00 | -103.38 |
+| phase_noise_bias, worse of two points (dBc/Hz) | at most -100 | -102.13 | -101.00 | -103.39 |
 
 The FOM row is missed at every corner, because the noise factor of the tank
 at its operating point is well above the Leeson assumption (section 7). The
@@ -214,21 +214,21 @@ Sections 7.1, 9, 10 and 13 name the run of each of their figures.
 
 The tuning bench runs the core at nine points of VTUNE from 0 V to VDD. The
 figures below come from the extracted core in the sign-off run of commit
-5b4ed10. The curves of the same run are plotted in doc/vco_tuning.svg, which
+9b4b75a. The curves of the same run are plotted in doc/vco_tuning.svg, which
 doc/tuning_plot.py writes from the run's figures, and listed in the following
 table.
 
 | VTUNE / VDD | tt (GHz) | ss_hot (GHz) | ff_cold (GHz) |
 |---|---|---|---|
-| 0     | 10.767 | 10.858 | 10.624 |
-| 0.125 | 10.742 | 10.839 | 10.595 |
-| 0.25  | 10.718 | 10.819 | 10.564 |
+| 0     | 10.767 | 10.858 | 10.625 |
+| 0.125 | 10.743 | 10.839 | 10.595 |
+| 0.25  | 10.718 | 10.820 | 10.565 |
 | 0.375 | 10.684 | 10.799 | 10.495 |
-| 0.5   | 10.582 | 10.750 | 10.322 |
+| 0.5   | 10.583 | 10.750 | 10.322 |
 | 0.625 | 10.380 | 10.627 | 10.033 |
-| 0.75  | 10.068 | 10.405 | 9.656 |
+| 0.75  | 10.069 | 10.405 | 9.657 |
 | 0.875 | 9.680 | 10.074 | 9.283 |
-| 1     | 9.349 | 9.702 | 9.041 |
+| 1     | 9.350 | 9.703 | 9.041 |
 
 The peak tuning gain is 2.59 GHz/V at tt, 2.75 GHz/V at ss_hot and
 2.28 GHz/V at ff_cold, between adjacent points. At ss_hot VTUNE reaches only
@@ -264,10 +264,10 @@ following table.
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Leeson at tune 0.5 (dBc/Hz) | -107.05 | -104.76 | -108.86 |
-| Leeson at the steepest point (dBc/Hz) | -105.45 | -102.92 | -107.73 |
+| Leeson at the steepest point (dBc/Hz) | -105.45 | -102.92 | -107.72 |
 | Bias FM at tune 0.5 (dBc/Hz) | -110.79 | -113.30 | -109.66 |
-| Bias FM at the steepest point (dBc/Hz) | -102.12 | -101.00 | -103.38 |
-| Sum of both, worse point (dBc/Hz) | -100.46 | -98.85 | -102.02 |
+| Bias FM at the steepest point (dBc/Hz) | -102.13 | -101.00 | -103.39 |
+| Sum of both, worse point (dBc/Hz) | -100.47 | -98.84 | -102.03 |
 | Steepest point (tune) | 0.8125 | 0.9375 | 0.6875 |
 | Noise factor, tune 0.5 | 4.74 | 3.72 | 5.77 |
 | Tank Q, tune 0.5 | 12.7 | 10.3 | 15.2 |
@@ -279,7 +279,7 @@ following table.
 With the raised taps most of the sections sit below their step at tune 0.5,
 so the bias FM there is small, and the steepest point lies high in the
 range, where all three gates move the tank. At ss_hot the sum of both parts
-at that point is -98.85 dBc/Hz, which no row holds (the phase_noise row takes
+at that point is -98.84 dBc/Hz, which no row holds (the phase_noise row takes
 the Leeson part, the phase_noise_bias row the bias FM).
 
 The figures of merit of the core at tune 0.5 are given beside the X-band
@@ -288,7 +288,7 @@ bench's grid over the oscillation frequency at tune 0.5, as the paper does.
 
 | Figure | X-band paper | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| FOM (dBc/Hz) | -188.95 | -186.14 | -184.62 | -187.13 |
+| FOM (dBc/Hz) | -188.95 | -186.14 | -184.62 | -187.12 |
 | FTR (%) | 12.0 | 13.4 | 10.8 | 15.3 |
 | FOM_T (dBc/Hz) | -190.5 | -188.68 | -185.24 | -190.84 |
 
@@ -497,7 +497,7 @@ segment lies within 2 % of the steepest slope.
 
 The faults of the specification that concern this block are listed in the
 following table with the result of `signoff run signoff/vco.toml` on commit
-5b4ed10. Each is a patch under tests/faults/ that the sign-off
+9b4b75a. Each is a patch under tests/faults/ that the sign-off
 applies to a copy of the project. The size faults are written by
 tests/faults/make_size_patches.py and rebuild the schematics, netlists,
 layouts and the extraction in the copy, so their rows are simulated on the
@@ -583,7 +583,9 @@ with the spiral's keep-out and fill markers hidden.
 
 The cells pass the kit's DRC deck and LVS in `signoff run
 signoff/vco.toml`. For vco_core the sign-off runs the kit's KLayout LVS
-deck, which sees the PCell as an inductor3 device. The areas reported there
+deck, which sees the PCell as an inductor3 device. Magic reads the spiral
+as wiring, so LVS on its extraction of the core reports OUTP, OUTN and VDD
+shorted (chainsizer README, section 7). The areas reported there
 are listed in the following table.
 
 | Cell | Area (um2) | Drawn size (um) |
@@ -611,9 +613,16 @@ following table.
 | TM2.bR | 5.25, TopMetal2 | 5 um beside a line wider than 5 um over a run above 50 um, the wide line taken outside the IND marker only |
 | closed ring | (own) | every placed vco_pair inside the hole of one closed substrate-tie ring |
 
+The spacing rules are measured on the outline of the merged metal, so a
+notch inside one shape counts as a space beside its wide sides, where the
+kit's deck measures between separate shapes only. In vco_pair the gate
+stubs of neighbouring units of one device are wide lines on drains 1.02 um
+apart, so they are drawn 0.78 um wide to leave the Mn.e space of 0.24 um
+between them.
+
 The ring check stands beside LU.b because the tail's ring lies close enough
 to keep every finger of the pair within 20 um of a tie once the pair's own
-ring is gone. On commit cc0bd48 every cell of `make layout` has no violation
+ring is gone. On commit 9b4b75a every cell of `make layout` has no violation
 and the pair in vco_pair and in vco_core sits in a closed ring.
 
 ## 15. Extraction
@@ -628,7 +637,7 @@ parameters read from the PCell. The spiral's own capacitance stays inside the
 project's inductor3 model, so it is counted once. Parallel fingers of one
 device are merged into one instance with ng, and resistors under 1 ohm off
 the tank nets are shorted. extract/README.md gives the method and the
-corrections made to Magic's output. On commit 5b4ed10 the netlist holds 34
+corrections made to Magic's output. On commit 9b4b75a the netlist holds 34
 devices (166 fingers merged), 646 resistors and 264 capacitors on 321 nodes.
 
 The tank figures below come from `python3 extract/tank.py
@@ -641,7 +650,7 @@ section behind that cap.
 
 | Figure | OUTP | OUTN | Sizes |
 |---|---|---|---|
-| Node's own capacitance (fF) | 35.6 | 36.4 | 36.4 |
+| Node's own capacitance (fF) | 35.6 | 36.3 | 36.4 |
 | Coupling parasitic, sections 1, 2, 3 (fF) | 4.4, 3.8, 3.3 | 4.4, 3.8, 3.3 | 4.4, 3.8, 3.3 |
 | Gate-node capacitance, sections 1, 2, 3 (fF) | 10.3, 10.6, 10.4 | 10.3, 10.6, 10.4 | 10.3, 10.6, 10.4 |
 | Series resistance at tune 0.5 (ohm) | 0.238 | 0.236 | 0.231 |

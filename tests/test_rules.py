@@ -154,6 +154,14 @@ def test_wide_space_by_hand(tmp_path):
     assert "space 0.215 um over a 2.000 um run" in violations[0].text
 
 
+def test_two_wide_lines_fail_once(tmp_path):
+    # both lines are wide, so each could be taken as the wide one
+    path = cases.wide_line(tmp_path / "two.gds", "Metal2", 0.4, 0.23, 1.01, other_um=0.4)
+    violations = found(path, "M2.e")
+    assert len(violations) == 1
+    assert "space 0.230 um over a 1.010 um run" in violations[0].text
+
+
 @pytest.mark.parametrize("ind, passes", [("both", True), ("wide", True), ("other", False),
                                          (None, False)])
 def test_topmetal2_wide_rule_stops_at_the_inductor_marker(tmp_path, ind, passes):

@@ -174,7 +174,7 @@ schematic-table` then held every binding row on the schematic but the listed
 f_low (10.258 GHz). The figures of section 5 and of the datasheet come from
 `signoff run signoff/vco.toml` on commit 9b4b75a and `make schematic-table`
 on the same design, and the CI run gave the same rows in both tables. The
-commits after 9b4b75a change only documents.
+commits after 9b4b75a change documents and add one rule test.
 
 | Stage | Time (s) | Share of the plan's 60 minutes |
 |---|---|---|
